@@ -1,0 +1,34 @@
+vref tpinvbe: base-emitter replica on the test pin (mode 10), then back to mode 00
+.include ../ip/vref_top.spice
+.include fixture.spice
+.param tsw=200u m1n=1 tsw2=1.2m m1nn=0
+
+.control
+set num_threads=1
+save v(VREF) v(TPIN) v(xdut.ptat) v(xdut.vber)
+tran 0.5u 1.4m 0 0.2u uic
+meas tran vref_v find v(VREF) at=195u
+meas tran ptat_v find v(xdut.ptat) at=195u
+meas tran vber_v find v(xdut.vber) at=195u
+meas tran tpin_v find v(TPIN) at=1.2m
+meas tran vref_lo min v(VREF) from=200u to=1.4m
+meas tran vref_hi max v(VREF) from=200u to=1.4m
+let alive = abs(vref_v/0.75 - 1) lt 0.03 and ptat_v ge 0.1
+if alive
+  let err = abs(tpin_v - vber_v)*1000
+  compose swing values $&vref_lo $&vref_hi
+  let bump = vecmax(abs(swing - vref_v))*1000
+  let outside = abs(v(VREF)/vref_v - 1) gt 0.005
+  let last = vecmax(time*outside)
+  let recover = 0
+  if last gt 1.2m
+    let recover = (last - 1.2m)*1e6
+  end
+  echo "tpin_vbe_err_mv = $&err"
+  echo "vref_bump_mv = $&bump"
+  echo "vref_recover_us = $&recover"
+else
+  echo "no figure: the reference is not running (VREF $&vref_v V, PTAT $&ptat_v V)"
+end
+.endc
+.end

@@ -1,0 +1,25 @@
+* vref_top: the whole reference, instances only
+.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1
+xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
+xpair d1 d2 s tb ta s vref_pair
+xamp VDD VSS tb ta gp iba d1 d2 s vref_amp
+xcurv VDD VSS VREF ptat en su psns vref_curv
+xstart VDD VSS gp vbe su psns vref_start
+xmux VDD VSS TM0 TM1 ptat vber VREF TPIN en vref_tmux
+
+* estimated wire loads between blocks, until the layout gives them
+cwgp gp VSS 40f
+cwta ta VSS 30f
+cwtb tb VSS 30f
+cwvbe vbe VSS 30f
+cwvber vber VSS 30f
+cwiba iba VSS 20f
+cwd1 d1 VSS 20f
+cwd2 d2 VSS 20f
+cws s VSS 20f
+cwptat ptat VSS 20f
+cwen en VSS 20f
+cwsu su VSS 10f
+cwpsns psns VSS 10f
+cwvref VREF VSS 30f
+.ends vref_top

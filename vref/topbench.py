@@ -1,0 +1,233 @@
+"""The whole-circuit deck that the command benches (trim, tc) share, and one ngspice session to run it."""
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from vref.ngsession import NgspiceError, Session
+from vref.trimsearch import MID_CODE, TARGET, TrimError, bits, err_pct, search
+
+STOP = 120e-6  # the start-up settles within 50 us at every corner
+TPIN_STOP = 200e-6  # R3 into TPIN's 60 pF is 19 us: 8 time constants after start-up
+STEP = 0.5e-6
+# longer internal steps lose the power-up ramp at some codes (timestep too small)
+MAX_STEP = 0.2e-6
+SETTLE_WINDOW = 20e-6
+SETTLE_TOLERANCE = 0.1e-3  # volts over the window, about 0.1 LSB
+TRIM_TEMP = 27.0
+GUARD_PCT = 3.0
+PTAT_MIN = 0.1
+PTAT_MAX = 1.0  # far above its 0.46 V at 125 degC: a higher node is a false solution
+TOP = "vref_top"
+FIXTURE = "benches/fixture.spice"
+PATCHED_RESISTORS = "build/models/models_resistors_tc.spice"
+KIT_RESISTORS = re.compile(r"^\s*\.include\s+[\"']?\S*/continuous/models_resistors\.spice[\"']?\s*$",
+                           re.IGNORECASE | re.MULTILINE)
+MODES = {"00": 0, "01": 1, "10": 2, "11": 3}
+
+
+class Withheld(Exception):
+    """The circuit is not in its running state: no figure may be printed."""
+
+
+def patch_header(text, patched):
+    """The signoff header with the kit's resistor models swapped for the patched copy."""
+    patched = Path(patched)
+    if not patched.is_file():
+        raise FileNotFoundError(f"{patched} is missing: run 'python3 scripts/xhigh_tc.py build/models'")
+    found = KIT_RESISTORS.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"the header has {len(found)} includes of continuous/models_resistors.spice, not one")
+    return KIT_RESISTORS.sub(lambda m: f".include {patched.resolve()}", text)
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r";|\s\$\s", line, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _subcircuits(text):
+    """{name: text of .subckt .. .ends} of one SPICE file."""
+    blocks, name, body = {}, None, []
+    for line in _logical_lines(text):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            name, body = words[1].lower(), [line]
+        elif name:
+            body.append(line)
+            if head == ".ends":
+                blocks[name] = "\n".join(body) + "\n"
+                name = None
+    return blocks
+
+
+def _instances(block):
+    """Subcircuit names that a block instantiates."""
+    names = set()
+    for line in block.splitlines()[1:]:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [w for w in words[1:] if "=" not in w]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def top_levels(netlist_text, ip_dir, top=TOP):
+    """The levels above the cells of the netlist, taken from ip/NAME.spice without their includes.
+
+    A leaf is never taken from ip/: the netlist (schematic or extracted) must hold every leaf.
+    """
+    have = set(_subcircuits(netlist_text))
+    need, blocks = [top.lower()], {}
+    while need:
+        name = need.pop()
+        if name in have or name in blocks or name.startswith("sky130_"):
+            continue
+        source = Path(ip_dir) / f"{name}.spice"
+        found = {}
+        if source.is_file():
+            found = _subcircuits(source.read_text())
+        if name not in found:
+            raise ValueError(f"no .subckt {name} in the netlist or in {source}")
+        blocks[name] = found[name]
+        need.extend(_instances(found[name]))
+
+    def above_cells(name, seen=()):
+        children = _instances(blocks[name])
+        return bool(children & have) or any(above_cells(c, seen + (name,)) for c in children
+                                            if c in blocks and c not in seen)
+    for name in blocks:
+        if not above_cells(name):
+            raise ValueError(f"{name} is not in the netlist and holds none of its cells: "
+                             "list it in the bench's cells")
+    return "".join(blocks.values())
+
+
+def deck_text(title, header_path, netlist_path, levels_path, fixture_path):
+    """The whole-circuit deck: signoff's header and cells, the levels above them, the benches' fixture."""
+    return f"""{title}
+.include {header_path}
+.include {netlist_path}
+.include {levels_path}
+.include {fixture_path}
+.save v(vref) v(tpin) v(xdut.ptat)
+.end
+"""
+
+
+def operating(vref, ptat):
+    """None if the circuit runs, else the reason it does not."""
+    if not abs(vref / TARGET - 1) * 100 <= GUARD_PCT:
+        return f"VREF {vref:.4f} V is not within {GUARD_PCT:g}% of {TARGET:.3f} V"
+    if not ptat >= PTAT_MIN:
+        return f"the PTAT node is at {ptat:.4f} V, below {PTAT_MIN:g} V"
+    if not ptat <= PTAT_MAX:
+        return f"the PTAT node is at {ptat:.4f} V, above {PTAT_MAX:g} V"
+    return None
+
+
+class TopBench:
+    """vref_top in its fixture, one ngspice session for one sample."""
+
+    def __init__(self, title, root=None, env=os.environ):
+        self.root = Path(root or Path.cwd())  # signoff starts benches in the project root
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not env.get(key):
+                raise RuntimeError(f"{key} is not set: run this bench through signoff")
+        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        header = self.dir / "bench_header.spice"
+        header.write_text(patch_header(Path(env["SIGNOFF_HEADER"]).read_text(), self.root / PATCHED_RESISTORS))
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        levels = self.dir / "bench_levels.spice"
+        levels.write_text(top_levels(netlist.read_text(), self.root / "ip"))
+        self.deck = self.dir / "bench.sp"
+        self.deck.write_text(deck_text(title, header.resolve(), netlist, levels.resolve(),
+                                        (self.root / FIXTURE).resolve()))
+        self.runs = 0
+        self.started = time.monotonic()
+        os.chdir(self.dir)  # ngspice writes files of its own (bsim4v5.out) into the working folder
+        self.session = Session(log_path=self.dir / "ngspice.log")
+        self.session.load(str(self.deck))
+
+    def settle(self, code, mode, temp):
+        """Final VREF, TPIN and PTAT of a start-up transient at this code, mode ('00'..'11') and temperature."""
+        levels = bits(code)
+        levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
+        self.session.alter(**levels)
+        self.session.command(f"option temp={temp:g}")
+        # power up from the all-zero state: the unpowered operating point can hold an xhigh_po
+        # resistor at a false solution (the PTAT node at 93 V was seen)
+        waves = self.session.tran(STEP, TPIN_STOP if mode == "11" else STOP, ["vref", "tpin", "xdut.ptat"],
+                                  uic=True, max_step=MAX_STEP)
+        self.runs += 1
+        t = waves["time"]
+        point = {name: float(waves[key][-1]) for name, key in (("vref", "vref"), ("tpin", "tpin"),
+                                                                 ("ptat", "xdut.ptat"))}
+        point["vref_moved"] = abs(point["vref"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["vref"])))
+        point["tpin_moved"] = abs(point["tpin"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["tpin"])))
+        return point
+
+    def running(self, code, mode, temp, figure="vref"):
+        """settle(), withheld unless the circuit runs and the figure's node has settled."""
+        return self.check(self.settle(code, mode, temp), code, mode, temp, figure)
+
+    @staticmethod
+    def check(point, code, mode, temp, figure="vref"):
+        where = f"(code {code}, mode {mode}, {temp:g} degC)"
+        reason = operating(point["vref"], point["ptat"])
+        if reason:
+            raise Withheld(f"{reason} {where}")
+        if point[f"{figure}_moved"] > SETTLE_TOLERANCE:
+            raise Withheld(f"{figure.upper()} still moved {point[f'{figure}_moved'] * 1e3:.3f} mV in the last "
+                           f"{SETTLE_WINDOW * 1e6:g} us {where}")
+        return point
+
+    def summary(self):
+        return f"{self.runs} transients in {time.monotonic() - self.started:.1f} s"
+
+
+def production_trim(bench, temp=TRIM_TEMP):
+    """Print the operating values and the untrimmed error, then trim as production does; returns the TrimResult."""
+    start = bench.settle(MID_CODE, "00", temp)
+    report("vref_op_v", start["vref"])
+    report("ptat_v", start["ptat"])
+    bench.check(start, MID_CODE, "00", temp)
+    report("untrimmed_err_pct", err_pct(start["vref"]))
+    result = search(lambda code: bench.running(code, "11", temp, figure="tpin")["tpin"])
+    print("trim readings on TPIN (code:volts): " + ", ".join(f"{c}:{v:.6f}" for c, v in result.record), flush=True)
+    report("code", result.code)
+    return result
+
+
+def report(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def main(body):
+    """Run a bench body; a withheld figure or a failed simulation exits non-zero with a plain reason."""
+    try:
+        body()
+    except Withheld as why:
+        print(f"no figures: {why}", flush=True)
+        sys.exit(1)
+    except TrimError as err:
+        if isinstance(err.__cause__, Withheld):
+            print(f"no figures: {err.__cause__}", flush=True)
+        else:
+            print(f"trim search failed: {err}", flush=True)
+        sys.exit(1)
+    except (NgspiceError, ValueError, FileNotFoundError, RuntimeError) as err:
+        print(f"simulation failed: {err}", flush=True)
+        sys.exit(2)

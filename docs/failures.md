@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went into the circuit or bench.
+
+## Start-up held in the Banba false window at -40 °C
+
+- Symptom: at tt, -40 °C, with R1's fixed part lengthened, VREF stayed at 0.06 V after the supply ramp while the supply drew 155 µA.
+- Cause: the error amplifier was already biased and held TA = TB with both PNPs off, the false window of the Banba core. Its second stage outpulled the start-up's NMOS on GP, so the two fought at a high current.
+- Fix: the start-up also sources a few µA into node A while its comparator says node A is below its own VBE. The amplifier then sees TA > TB and drives GP down itself.
+
+## Operating point on a false resistor solution
+
+- Symptom: an operating point and a ramped-transient operating point both gave VREF of 1.3 to 1.6 V, or the PTAT node at 62 V, at some corners.
+- Cause: the kit's res_xhigh_po body resistance falls towards zero at tens of volts, so Newton iterations from a poor start can land on a false solution.
+- Fix: the PSRR and line benches take their figures from transients powered up from zero, like the start-up bench. The loop bench, which needs an AC operating point, solves it plainly first and rejects any point with PTAT outside 0.1 to 0.6 V or VREF more than 3% off.
+
+## Ramped-transient operating point with VDD at zero
+
+- Symptom: the AC benches reported a dead reference.
+- Cause: ngspice's transient operating point (optran) evaluates a PWL source at t = 0, so the supply was 0 V throughout.
+- Fix: the fixture's supply PWL starts at the parameter vstart, which the AC bench sets to the supply.
+
+## PSRR under 45 dB at 125 °C
+
+- Symptom: 44.8 dB at tt, 125 °C.
+- Cause: the cascode gate GC came from a diode-connected PMOS into a resistor to ground, so it followed VDD with a gain of about 0.72 at 10 kHz. The mirror devices' VSD then moved with the supply.
+- Fix: most of GC's bias current now comes from a core leg through an NMOS mirror, which does not depend on VDD. A smaller resistor keeps it alive at start-up. PSRR rose to 45.2 dB at slow_cold, 125 °C and 46.5 dB at tt, 125 °C.
+
+## Rail-to-rail start-up kick oscillated
+
+- Symptom: with two inverters between the comparator and the kick devices, VREF ended at 0.6 to 0.7 V and transients stopped on a too-small timestep.
+- Cause: a hard on/off kick with no hysteresis releases as node A passes the comparator's threshold, and node A then falls back. This set up a relaxation oscillation.
+- Fix: the kick devices are driven straight from the comparator's analog output, which gives a graded hand-over.
+
+## VREF 1.2% high at mid code
+
+- Symptom: VREF 0.7589 V at tt, 27 °C, code 16.
+- Cause: R3 was five units equal to R2's units, which set R3/R2 = 0.625.
+- Fix: R3's units are 1.2% shorter than R2's.
+
+## Power-up transients stopped on a too-small timestep
+
+- Symptom: 3 of 30 mismatch samples of the trim bench stopped 5 to 13 µs into the power-up at one trim code, reporting trouble at the mirror drain or a trim pin.
+- Cause: long internal time steps across the start-up's kick.
+- Fix: every power-up transient is limited to 0.2 µs steps.
+
+## Error amplifier
+
+- Narrow nfet at the slow corner. Symptom: the operating point stopped at ss, -40 °C with "Pclm is not positive" on an nfet_01v8 of w = 0.42 µm, l = 20 µm. Cause: the kit's narrowest width bin gets a negative pclm at ss. Fix: nfet widths of 1 µm or more, and long weak devices as series stacks.
+- Sinks and loads swamped the pair's offset. Symptom: σVos of 0.78 mV in a 20-sample run with single L = 20 µm sinks and loads. Cause: a mirror's offset referred to the input falls only as 1/L in strong inversion, and the model stops at L = 20 µm. Fix: series stacks (sinks L = 120 µm, loads L = 80 µm), giving 0.27 mV.
+- Plain pfet loads out of headroom. Symptom: the diode side of the load sat at 0.18 V at ss, 1.62 V, -40 °C, with 0.8 mV of offset. Cause: a plain pfet's VSG of about 1.4 V there. Fix: lvt loads.
+- Fold current collapsed at ff, 125 °C. Symptom: 0.067 µA instead of 0.24 µA. Cause: the tail's bias leg was a single device mirrored from a stacked reference, so the ratio drifted over corners. Fix: a bias leg built as the same stack.
+
+## Curvature generator
+
+- Supply sensitivity of the PTAT cell. Symptom: V_PTAT moved 4.4% from 1.62 to 1.98 V and read 14% low at ss, 1.62 V, -40 °C. Cause: with a plain NMOS pair over the PNPs, one branch took the whole supply change through DIBL, with only 0.1 V of headroom when cold. Fix: a forcing amplifier drives the gate line, so both branches sit at VDD - VBE. The supply effect is now 0.06%.
+- Hot lift spread over corners. Symptom: INL of 8.9, 11.6 and 15.0 nA at ss, tt and ff, 125 °C. Cause: the tail was MC alone, so the replica's gate voltage followed MC's threshold. Fix: the tail is a ratio copy of the cell current, with MC in series only to starve it. The lift is now 3.69, 3.76 and 3.79 mV.
+- Copy ratio off. Symptom: a mirror ratio of 21 where 26 was drawn. Cause: one wide device against narrow units (narrow-width effect). Fix: separate unit instances.
+- Cell did not start on a short kick. Symptom: a 5 µs kick left the cell dead with W = 10 µm, L = 10 µm mirror units. Cause: about 20 pF on the gate line. Fix: small units and a kick released by the cell's own emitter rather than by time.
+
+## Measurement
+
+- False PTAT state in the temperature sweep. Symptom: 64 ppm/°C at tt, with the PTAT node at 93 V at -35 °C. Cause: the transient's starting operating point landed on a false res_xhigh_po solution. Fix: every point is powered up from zero (uic), and the guard rejects PTAT above 1 V.
+- Unsettled mode-11 reads. Symptom: TPIN still moved 0.73 mV in the last 20 µs of a 150 µs read, about ¾ of a code. Cause: R3 charging TPIN's 60 pF, with a 19 µs time constant. Fix: 250 µs reads in mode 11, and a settling check on every reading.
