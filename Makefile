@@ -4,7 +4,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models run test pytest signoff pending sim clean
+.PHONY: all setup models run test pytest signoff pending sim plots clean
 
 all: run
 
@@ -36,6 +36,11 @@ pending:
 # one bench at one corner while designing: make sim B=psrr C=slow_cold
 sim: models
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-docs.txt
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -42,20 +42,22 @@ xq2h VSS VSS e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1 fixed part, 13 kohm units of 5.73 um width
 xr1a nb r1a VSS sky130_fd_pr__res_xhigh_po w=5.73 l=36.8
 xr1b r1a r1b VSS sky130_fd_pr__res_xhigh_po w=5.73 l=36.8
-xr1c r1b t0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.8
+xr1c r1b t0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=28.76
 
 * trim segments, each shunted through a switch and a resistor
-* about 30x the switch's on-resistance: code up, R1 down, VREF up
-xs0 t0 t1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=8.2
-xh0 t0 h0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=26.3
-xs1 t1 t2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=8.2
-xh1 t1 h1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=12.1
-xs2 t2 t3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=13.1
-xh2 t2 h2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=15.0
-xs3 t3 t4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=18.4
-xh3 t3 h3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=13.4
-xs4 t4 e2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=26.3
-xh4 t4 h4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.9
+* about 30x the switch's on-resistance: code up, R1 down, VREF up.
+* the LSB is 0.30% of R1, 0.13% of VREF at 27 C, where VREF moves 0.43
+* times R1's change; the step grows with that share when hot
+xs0 t0 t1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=6.44
+xh0 t0 h0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=20.65
+xs1 t1 t2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=6.44
+xh1 t1 h1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.50
+xs2 t2 t3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=10.28
+xh2 t2 h2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=11.78
+xs3 t3 t4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=14.44
+xh3 t3 h3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=10.52
+xs4 t4 e2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=20.65
+xh4 t4 h4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.34
 
 * trim switches
 xsw0 TRIM0 trimb0 h0 t1 VDD VSS vref_core_switch

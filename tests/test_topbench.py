@@ -100,6 +100,23 @@ def test_dead_or_far_circuit_is_withheld(vref, ptat, reason):
     assert said is None if reason is None else reason in said
 
 
+@pytest.mark.parametrize("code, vref, runs", [
+    (0, 0.7242, True),    # code 0 at ff, 125 degC: 3.4% under 0.750 V, 1.4% under its own centre
+    (0, 0.7120, False),   # 3.05% under code 0's centre
+    (0, 0.7730, False),   # 3.07% over 0.750 V
+    (31, 0.7870, True),   # 4.9% over 0.750 V, 2.9% over its own centre
+    (31, 0.7880, False),  # 3.06% over code 31's centre
+    (31, 0.7390, True),   # code 31 at -40 degC, where the step is smaller
+    (31, 0.7270, False),  # 3.07% under 0.750 V
+    (16, 0.7276, True),
+    (31, 0.0, False),
+])
+def test_guard_follows_the_trim_code(code, vref, runs):
+    centre = topbench.guard_centre(code)
+    assert centre == pytest.approx(0.750 * (1 + (code - 16) * 0.0013))
+    assert (operating(vref, 0.35, centre) is None) == runs
+
+
 @pytest.mark.parametrize("error, code, said", [
     (Withheld("VREF 0.0 V is not within 3%"), 1, "no figures: VREF"),
     (TrimError("readings do not rise"), 1, "trim search failed"),

@@ -11,7 +11,7 @@ from vref.ngsession import NgspiceError, Session
 from vref.trimsearch import MID_CODE, TARGET, TrimError, bits, err_pct, search
 
 STOP = 120e-6  # the start-up settles within 50 us at every corner
-TPIN_STOP = 200e-6  # R3 into TPIN's 60 pF is 19 us: 8 time constants after start-up
+TPIN_STOP = 300e-6  # R3 into TPIN's 60 pF is 19 us: 13 time constants after a 50 us start-up
 STEP = 0.5e-6
 # longer internal steps lose the power-up ramp at some codes (timestep too small)
 MAX_STEP = 0.2e-6
@@ -19,6 +19,7 @@ SETTLE_WINDOW = 20e-6
 SETTLE_TOLERANCE = 0.1e-3  # volts over the window, about 0.1 LSB
 TRIM_TEMP = 27.0
 GUARD_PCT = 3.0
+TRIM_LSB_PCT = 0.13  # the trim's designed step: the guard's centre follows the code
 PTAT_MIN = 0.1
 PTAT_MAX = 1.0  # far above its 0.46 V at 125 degC: a higher node is a false solution
 TOP = "vref_top"
@@ -126,10 +127,21 @@ def deck_text(title, header_path, netlist_path, levels_path, fixture_path):
 """
 
 
-def operating(vref, ptat):
-    """None if the circuit runs, else the reason it does not."""
-    if not abs(vref / TARGET - 1) * 100 <= GUARD_PCT:
-        return f"VREF {vref:.4f} V is not within {GUARD_PCT:g}% of {TARGET:.3f} V"
+def guard_centre(code):
+    """VREF that the code gives by design at the nominal point."""
+    return TARGET * (1 + (code - MID_CODE) * TRIM_LSB_PCT / 100)
+
+
+def operating(vref, ptat, centre=TARGET):
+    """None if the circuit runs, else the reason it does not.
+
+    VREF must lie within GUARD_PCT of the band from the target to the code's centre: the step
+    shrinks when cold, so a far code can sit nearer the target than its centre.
+    """
+    low, high = min(TARGET, centre) * (1 - GUARD_PCT / 100), max(TARGET, centre) * (1 + GUARD_PCT / 100)
+    if not low <= vref <= high:
+        band = f"{TARGET:.3f} V" if centre == TARGET else f"the band from {TARGET:.3f} V to {centre:.4f} V"
+        return f"VREF {vref:.4f} V is not within {GUARD_PCT:g}% of {band}"
     if not ptat >= PTAT_MIN:
         return f"the PTAT node is at {ptat:.4f} V, below {PTAT_MIN:g} V"
     if not ptat <= PTAT_MAX:
@@ -186,7 +198,7 @@ class TopBench:
     @staticmethod
     def check(point, code, mode, temp, figure="vref"):
         where = f"(code {code}, mode {mode}, {temp:g} degC)"
-        reason = operating(point["vref"], point["ptat"])
+        reason = operating(point["vref"], point["ptat"], guard_centre(code))
         if reason:
             raise Withheld(f"{reason} {where}")
         if point[f"{figure}_moved"] > SETTLE_TOLERANCE:

@@ -2,7 +2,7 @@
 
 cavern-vref is a trimmable, curvature-corrected bandgap voltage reference for SKY130 (sky130A), meant for automotive and industrial sensor-interface chips whose converters need a full-scale reference that holds from -40 to 125 °C after one trim at 27 °C. It gives VREF = 0.750 V from a 1.62 to 1.98 V supply into 10 pF. A 5-bit trim of the PTAT resistor spans about ±2% of the output, and a test mode routes the PTAT node, a base-emitter replica or VREF itself to a test pin for the production tester.
 
-Every block is hand-written SPICE at transistor level on the kit's devices. Nothing is drawn yet.
+Every block is a SPICE subcircuit at transistor level on the kit's devices. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -56,13 +56,34 @@ Every block is hand-written SPICE at transistor level on the kit's devices. Noth
 
 ## Results
 
-All figures below are from the schematic, made by the project's sign-off run (`signoff run signoff/vref.toml`, see Sign-off) unless the row says otherwise. The worst value over the corners and temperatures that the row asks for is given.
+All figures below are from the schematic, made by the project's whole sign-off run (`signoff run signoff/vref.toml`, see Sign-off) of 25 December 2026. A range spans the corners, temperatures or samples that the row asks for, and the last column but one names where the worst value sits.
 
-RESULTS_TABLE
+| row | limit | result (schematic) | worst at | status |
+|---|---|---|---|---|
+| VREF at mid code, tt, 1.8 V, 27 °C, against 0.750 V | ±0.5% | -0.047% | tt | met |
+| VREF after one trim at 27 °C | ±0.2% | -0.037 to +0.027% | tt | met at every corner |
+| temperature coefficient after trim, box method, -40 to 125 °C | ≤ 30 ppm/°C | 6.7 to 8.0 ppm/°C | slow_cold | met (patched resistor model) |
+| untrimmed spread, mean ± 3σ, 30 samples | ±1.5% | -4.08 to +3.07% | tt | not met, in signoff/pending |
+| every sample after trim | ±0.2% | -0.41 to +0.07%, 2 of 30 outside | tt | not met, in signoff/pending |
+| temperature coefficient after trim under mismatch, mean + 3σ (stretch) | ≤ 15 ppm/°C | 204 ppm/°C; samples 8.6 to 166 ppm/°C | tt | missed, from the same mirror legs |
+| PSRR at 10 kHz | ≥ 45 dB | 48.4 dB | slow_cold, 125 °C | met (60 dB stretch missed) |
+| VREF change, supply 1.62 to 1.98 V | ≤ 1 mV | 0.127 mV | fast_hot, 125 °C | met |
+| supply current, tt, 27 °C | ≤ 30 µA | 20.1 µA | tt | met |
+| phase margin | ≥ 55° | 60.7° | fast_hot, 125 °C | met |
+| start-up, end of a 10 µs ramp to within 0.5% | ≤ 100 µs | 46.3 µs | slow_cold, 125 °C | met |
+| TPIN against the PTAT node, mode 01, 1 ms | ≤ 1 mV | 0.59 mV | slow_cold, 125 °C | met |
+| TPIN against the base-emitter replica, mode 10, 1 ms | ≤ 1 mV | 0.42 mV | fast_hot, 27 °C | met |
+| curvature lift at 125 °C, mode 00 less mode 11 | 2.5 to 5.0 mV | 4.06 to 4.19 mV | every corner | met |
+| trim step at 27 °C | 0.08 to 0.18% | 0.117 to 0.144% | every corner | met |
+| trim span at 27 °C | beyond ±1.8% | -2.01 to +2.07% | every corner | met |
+| trim span at -40 °C, largest step at 125 °C | beyond ±1.8%, ≤ 0.18% | -1.55 / +1.59%, 0.190% | slow_cold, fast_hot | not met, in signoff/pending |
+| area | | not drawn yet | | in signoff/pending |
+
+The supply current is taken from a transient after start-up. The TC row's figures come from the command bench that loads the resistor model with its temperature coefficient restored (see Simulation models). The datasheet (`docs/datasheet.md`) has the block figures, the curves and the trim procedure.
 
 ## Simulation models
 
-ngspice turns the kit's res_xhigh_po body into a voltage-dependent source and drops its temperature coefficient (tc1 of about -2.47e-3/K at 2 kΩ/sq). Silicon keeps it, and it moves VREF's temperature curve by tens of ppm/°C, so the design was balanced with it restored. `scripts/xhigh_tc.py` writes the kit's model with the coefficient applied to the body (under `build/models`, never committed), and the `tc` and `trim` benches load it in place of the kit's file. The plain decks that signoff assembles keep the kit's model as ngspice reads it. That gap stands in signoff/pending.
+ngspice turns the kit's res_xhigh_po body into a voltage-dependent source and drops its temperature coefficient (tc1 of about -2.47e-3/K at 2 kΩ/sq). Silicon keeps it, and it moves VREF's temperature curve by tens of ppm/°C, so the design was balanced with it restored. `scripts/xhigh_tc.py` writes the kit's model with the coefficient applied to the body (under `build/models`, never committed), and the command benches `trim`, `tc` and `codes` load it in place of the kit's file. The same copy holds the body's voltage coefficient at its 5 V value above 5 V. The kit's fit turns the resistance negative above about 50 V, and a power-up transient was seen to settle on that branch. The plain decks that signoff assembles keep the kit's model as ngspice reads it. That gap stands in signoff/pending.
 
 ## Sign-off
 
@@ -75,7 +96,7 @@ On a fresh machine with the kit in `$PDK_ROOT`, ngspice and signoff:
     make run     # the whole reference at tt, 1.8 V, 27 °C, mid code: VREF's error and the supply current
     make test    # what CI runs: pytest, the whole sign-off run, then signoff/pending
 
-`make sim B=psrr C=slow_cold` runs one bench at one corner while designing.
+`make sim B=psrr C=slow_cold` runs one bench at one corner while designing, and `make plots` draws the datasheet's curves from the last sign-off run (it installs matplotlib, which nothing else needs).
 
 ## Layout of the repository
 
