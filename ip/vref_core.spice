@@ -45,7 +45,7 @@ xr1b r1a r1b VSS sky130_fd_pr__res_xhigh_po w=5.73 l=36.8
 xr1c r1b t0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=28.76
 
 * trim segments, each shunted through a switch and a resistor
-* about 30x the switch's on-resistance: code up, R1 down, VREF up.
+* about 23x the switch's on-resistance: code up, R1 down, VREF up.
 * the LSB is 0.30% of R1, 0.13% of VREF at 27 C, where VREF moves 0.43
 * times R1's change; the step grows with that share when hot
 xs0 t0 t1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=6.44
@@ -113,7 +113,7 @@ xrrh rr7 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.5
 * bit inverter
 xmin OFF ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmip OFF ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* lvt transmission gate, about 0.6 kohm at ss, -40 C, 1.62 V with the signal at 0.8 V: 30x under
+* lvt transmission gate, about 0.6 kohm at ss, -40 C, 1.62 V with the signal at 0.8 V: 23x under
 * the smallest shunt resistor; bodies on the rails, so the junctions hold R1's nodes to the supply
 xmsn A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmsp A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6

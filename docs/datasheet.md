@@ -72,7 +72,7 @@ Conditions: tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_ho
 
 (2) The untrimmed spread comes mostly from the core's mirror legs. An error between the VREF leg and the core's legs scales VREF at every temperature, and trimming it out through R1 shifts the balance of the PTAT and VBE terms, which tilts the curve. The larger mirror legs that the spread needs should also bring this row down.
 
-(3) The trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C, so one step in percent grows 1.7 times across the range. The trim is made at 27 °C.
+(3) The trim moves the PTAT term only. By hand calculation from VBE and R3/R2, that term's share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C, and the `codes` bench shows one step in percent growing 1.7 times across the range. The trim is made at 27 °C.
 
 The unmet rows and every part not built yet are listed, with their reasons, in `signoff/pending`.
 

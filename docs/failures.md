@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went into the circuit or bench.
+Each entry is a failure met while designing, with its cause and the fix that went into the circuit or bench. Every figure here is from the schematic, in runs of one bench (`signoff sim`) or in the whole sign-off run, and an entry that used another run names it.
 
 ## Start-up held in the Banba false window at -40 °C
 
@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - False PTAT state in the temperature sweep. Symptom: 64 ppm/°C at tt, with the PTAT node at 93 V at -35 °C. Cause: the transient's starting operating point landed on a false res_xhigh_po solution. Fix: every point is powered up from zero (uic), and the guard rejects PTAT above 1 V.
 - Unsettled mode-11 reads. Symptom: TPIN still moved 0.73 mV in the last 20 µs of a 150 µs read, about ¾ of a code, and still 0.11 mV in a 200 µs read at slow_cold, 27 °C. Cause: R3 charging TPIN's 60 pF, with a 19 µs time constant, after a start-up of up to 50 µs. Fix: 300 µs reads in mode 11, and a settling check on every reading.
-- Guard too tight at the trim's ends. Symptom: the `codes` bench withheld its figures at fast_hot, 125 °C, with VREF at 0.7242 V at code 0. Cause: the guard held every code within 3% of 0.750 V, but code 0 is designed 2.1% low and the untrimmed curve sits 1.4% low there. Fix: the guard's centre follows the code by the designed 0.13% a step.
+- Guard too tight at the trim's ends. Symptom: the `codes` bench withheld its figures at fast_hot, 125 °C, with VREF at 0.7242 V at code 0. A first fix, which centred the 3% window on the code's designed VREF, then withheld a live mismatch sample of `tc` reading 0.7390 V at code 31, -40 °C, where the step is smaller. Cause: the guard held every code within 3% of 0.750 V, but code 0 is designed 2.1% low and the untrimmed curve sits 1.4% low there. Fix: VREF must lie within 3% of the band from 0.750 V to the code's designed VREF (0.13% a step). A dead circuit still fails it.
 - False resistor state in a power-up transient. Symptom: the `codes` bench at tt read VREF = 0 V at code 31, and one mismatch sample of `tc` read 4 mV at code 13, 125 °C, with VDD pushed to 1.84 V through the supply's 1 Ω. A node of R1 sat at -4e8 V. Cause: the kit's res_xhigh_po voltage coefficient, 1 - bp2 + bp2·sqrt(1 + (bq2·|V|·Efac)²) with bp2 < 0, turns a segment's resistance negative above about 50 V, and a Newton excursion early in the transient settled on that branch, which then feeds power. Fix: the patched model that the command benches load holds the coefficient at its 5 V value above 5 V, which changes no state a 1.98 V chip can reach. Both failing points then start and settle. The plain decks keep the kit's model (see the README, Simulation models).
 
 ## Mirror resized for matching, first attempt (not taken)
@@ -75,4 +75,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Trim step
 
 - Step too coarse at the trim temperature. Symptom: at tt, 27 °C the steps were 0.149 to 0.185% and the span -2.53 to +2.66% against a designed 0.13% step. Cause: the LSB was 0.38% of R1, and VREF moves about 0.43 times R1's change at 27 °C, the PTAT term's share of VREF. Fix: every segment and shunt 0.785 times as long, R1's fixed part longer by the same resistance at code 16. The steps are now 0.117 to 0.143% at tt, 27 °C, and the span -2.01 to +2.07%.
-- Step and span away from 27 °C. Symptom: at slow_cold, -40 °C the span is -1.55 to +1.59%, and at fast_hot, 125 °C the largest step is 0.19%. Cause: the trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C, so one step in percent grows 1.7 times across the range. The rows allow 0.18/0.1125 = 1.6 between the largest step hot and the smallest mean step that gives 1.8% cold, before the codes' own spread of about 1.2. Not fixed: the trim is made at 27 °C, where the rows are met at every corner, and the rows at the corners' own temperatures stand in signoff/pending.
+- Step and span away from 27 °C. Symptom: at slow_cold, -40 °C the span is -1.55 to +1.59%, and at fast_hot, 125 °C the largest step is 0.19%. Cause: the trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C (a hand calculation from node A's VBE and R3/R2), so one step in percent grows 1.7 times across the range, as the `codes` runs show. The rows allow 0.18/0.1125 = 1.6 between the largest step hot and the smallest mean step that gives 1.8% cold, before the codes' own spread of about 1.2. Not fixed: the trim is made at 27 °C, where the rows are met at every corner, and the rows at the corners' own temperatures stand in signoff/pending.

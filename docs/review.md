@@ -8,7 +8,7 @@ The plan was reviewed twice. Each finding below names the test or run that cover
 |---|---|---|---|---|---|
 | DR1 input-pair offset budget 3x too small | high | pair of 8 + 8 pfet_01v8_lvt units, 4,800 µm² a side | `trim` over 30 fixed-seed samples (rows spread_untrimmed, spread_trimmed) | not met: mean ± 3σ of -4.08 to +3.07% untrimmed, and 2 of 30 samples outside ±0.2% after trim. A run with mismatch in one block at a time (outside the project, see the design failures) put 0.94% of the 1.19% σ on the core's mirror legs. The sensitivity run as a project target has not been run | signoff run, signoff/pending |
 | DR2 unfolded first stage breaks line, PSRR and hot operation | high | folded first stage with VDD-referenced cascoded PMOS loads, PMOS common-source second stage | `amp` deck at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C (rows amp_gain, amp_supply, pair_vsd); `line` and `psrr` rows at the same nine points | met at all nine points: gain 136.6 dB or more, supply sensitivity 2.0 µV at most, pair VSD 0.209 V or more; line 0.127 mV at most and PSRR 48.4 dB or more | signoff run |
-| DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shunt resistor is about 30x the gate's on-resistance at slow_cold, -40 °C, 1.62 V, which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (rows trim_step_min, trim_step_max, trim_span_down, trim_span_up) and at 27 °C at every corner (the same rows with _at_trim); `tc` at codes 0, 15, 16 and 31 | monotonic everywhere. At 27 °C every row is met. At -40 °C the span and at 125 °C the largest step miss, because the step follows the PTAT term's share of VREF (see signoff/pending). `tc` at fixed codes and all codes at slow_cold at 27 and 125 °C: not yet run | signoff run, signoff/pending |
+| DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shortest shunt resistor is about 23x the gate's on-resistance at slow_cold, -40 °C, 1.62 V (a hand calculation), which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (rows trim_step_min, trim_step_max, trim_span_down, trim_span_up) and at 27 °C at every corner (the same rows with _at_trim); `tc` at codes 0, 15, 16 and 31 | monotonic everywhere. At 27 °C every row is met. At -40 °C the span and at 125 °C the largest step miss, because the step follows the PTAT term's share of VREF (see signoff/pending). `tc` at fixed codes and all codes at slow_cold at 27 and 125 °C: not yet run | signoff run, signoff/pending |
 | DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at about 1/10 of Q1's current and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP | `startup` from the dead state at all nine points (rows settle, start_ptat); planted fault startup_kick_cut | met at all nine points, settled within 46.3 µs and the PTAT node at 0.267 V or more; the fault fails settle. The 30-seed start-up runs at slow_cold and fast_hot have not been run | signoff run |
 | DR5 mode 10 can knock the core into its false state | high | TPIN reads VBER, a replica leg with its own PNP and R2 copy; node A goes only to the start-up | `tpinvbe` bench: 00 to 10 to 00 with TPIN starting at 0 V, at all nine points (rows tpin_vbe, mode10_recover) | met at all nine points: VREF never leaves its 0.5% band when TPIN returns from mode 10 to 00 from 0 V | signoff run |
 | DR6 benches would pass on a dead circuit | high | every whole-circuit bench prints VREF and PTAT and withholds its figure unless VREF is within 3% of 0.750 V and PTAT lies between 0.1 and 0.6 V (1 V in the command benches) | planted fault startup_kick_cut (fails spec:settle); the guard withholds `psrr`, `line`, `tc` figures in the dead runs met while designing | met: the fault is caught. The guards withheld figures of the command benches on dead or false states while designing (see the design failures) | signoff run |
