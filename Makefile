@@ -4,7 +4,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models run test pytest signoff pending sim plots clean
+.PHONY: all setup models layout run test pytest signoff pending sim plots clean
 
 all: run
 
@@ -15,6 +15,16 @@ models: build/models/models_resistors_tc.spice
 
 build/models/models_resistors_tc.spice: scripts/xhigh_tc.py
 	$(PYTHON) scripts/xhigh_tc.py build/models
+
+# drawn leaves: one klayout.db script a cell, sizes read from ip/CELL.spice
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/vref_*.py)))
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py ip/%.spice layout/common.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/$*.py ip/$*.spice $@
 
 # the whole reference at tt, 1.8 V, 27 degC, mid code: VREF's error and the supply current
 run: setup models

@@ -30,22 +30,22 @@ xpcba CPLOW CP CPMID VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd
 xpcbb CPMID CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; loads get 0.4 to 0.55 v
 
 * tail
-xpt S BP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; about 0.7 ua, 0.35 ua a side
+xpt S BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; about 1.4 ua, 0.7 ua a side: charges the pair's 50 pF within the start-up
 
 * folded sinks
 * long stacks keep gm low against the pair's, so their mismatch counts less at the input
-xns1a D1 IB SINKA1 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 0.6 ua, l = 120 in all
-xns1b SINKA1 IB SINKA2 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns1c SINKA2 IB SINKA3 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns1d SINKA3 IB SINKA4 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns1e SINKA4 IB SINKA5 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns1f SINKA5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns2a D2 IB SINKB1 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; matches side 1
-xns2b SINKB1 IB SINKB2 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns2c SINKB2 IB SINKB3 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns2d SINKB3 IB SINKB4 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns2e SINKB4 IB SINKB5 VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
-xns2f SINKB5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stack
+xns1a D1 IB SINKA1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; 0.9 ua, l = 120 in all
+xns1b SINKA1 IB SINKA2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns1c SINKA2 IB SINKA3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns1d SINKA3 IB SINKA4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns1e SINKA4 IB SINKA5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns1f SINKA5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns2a D2 IB SINKB1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; matches side 1
+xns2b SINKB1 IB SINKB2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns2c SINKB2 IB SINKB3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns2d SINKB3 IB SINKB4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns2e SINKB4 IB SINKB5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+xns2f SINKB5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
 
 * nmos cascodes
 xnc1 X CN D1 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.2 ua, weak inversion
@@ -69,7 +69,7 @@ xpo OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=8
 xno OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; about 1.6 ua
 
 * miller compensation
-xrz X Z VSS sky130_fd_pr__res_xhigh_po w=1.41 l=54 ; about 80 kohm, zero into the left half plane
-xcc Z OUT sky130_fd_pr__cap_mim_m3_1 w=83 l=83 ; about 14 pF
+xrz X Z VSS sky130_fd_pr__res_xhigh_po w=1.41 l=280 ; about 400 kohm, zero near 100 khz in the left half plane
+xcc Z OUT sky130_fd_pr__cap_mim_m3_1 w=45 l=45 ; about 4 pF
 
 .ends vref_amp

@@ -1,5 +1,5 @@
 * vref_start: start-up of the core and of the curvature generator's ptat cell
-.subckt vref_start VDD VSS GP VBE SU PSNS
+.subckt vref_start VDD VSS GP VBE SU PSNS IB
 
 * bias, always on: about 120 nA at tt, 40 nA at ss, -40 C, 1.62 V
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,4 +36,13 @@ xml3 ld2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xml4 kick2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long channel: at most about 1 uA out of SU
 xmk2 SU kick2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier bias precharge: the degenerated legs cap the core's current while it starts,
+* and IBA alone takes about 100 us to charge the 70 pF of gates on IB, so a few uA go
+* into IB until a long nfet like the bias stack sees it carry a third of its current or so
+xmbd ibq IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbl ibq pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbi ibqb ibq VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbj ibqb ibq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbb IB ibqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends vref_start

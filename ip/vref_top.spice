@@ -4,7 +4,7 @@ xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
 xpair d1 d2 s tb ta s vref_pair
 xamp VDD VSS tb ta gp iba d1 d2 s vref_amp
 xcurv VDD VSS VREF ptat en su psns vref_curv
-xstart VDD VSS gp vbe su psns vref_start
+xstart VDD VSS gp vbe su psns iba vref_start
 xmux VDD VSS TM0 TM1 ptat vber VREF TPIN en vref_tmux
 
 * estimated wire loads between blocks, until the layout gives them

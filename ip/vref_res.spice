@@ -1,0 +1,124 @@
+* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre
+* typed out by scripts/vref_res_netlist.py
+.subckt vref_res VA TA VB TB R1E VREF VDD UA UB UO VSS
+
+* R1 fixed part, node B to the trim chain
+xr1_1 VB n1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
+xr1_2 n1_1 n1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
+xr1_3 n1_2 n1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
+xr1_4 n1_3 R1E VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
+
+* R2 of node A over its tap, two strings
+xr2aa_1 VA n2aa0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_2 n2aa0_1 n2aa0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_3 n2aa0_2 n2aa0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_4 n2aa0_3 TA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_5 VA n2aa1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_6 n2aa1_1 n2aa1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_7 n2aa1_2 n2aa1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2aa_8 n2aa1_3 TA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+
+* R2 of node A under its tap
+xr2ba_1 TA n2ba0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_2 n2ba0_1 n2ba0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_3 n2ba0_2 n2ba0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_4 n2ba0_3 n2ba0_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_5 n2ba0_4 n2ba0_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_6 n2ba0_5 n2ba0_6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_7 n2ba0_6 n2ba0_7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_8 n2ba0_7 n2ba0_8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_9 n2ba0_8 n2ba0_9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_10 n2ba0_9 n2ba0_10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_11 n2ba0_10 n2ba0_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_12 n2ba0_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_13 TA n2ba1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_14 n2ba1_1 n2ba1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_15 n2ba1_2 n2ba1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_16 n2ba1_3 n2ba1_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_17 n2ba1_4 n2ba1_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_18 n2ba1_5 n2ba1_6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_19 n2ba1_6 n2ba1_7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_20 n2ba1_7 n2ba1_8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_21 n2ba1_8 n2ba1_9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_22 n2ba1_9 n2ba1_10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_23 n2ba1_10 n2ba1_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ba_24 n2ba1_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+
+* R2 of node B over its tap
+xr2ab_1 VB n2ab0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_2 n2ab0_1 n2ab0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_3 n2ab0_2 n2ab0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_4 n2ab0_3 TB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_5 VB n2ab1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_6 n2ab1_1 n2ab1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_7 n2ab1_2 n2ab1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2ab_8 n2ab1_3 TB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+
+* R2 of node B under its tap
+xr2bb_1 TB n2bb0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_2 n2bb0_1 n2bb0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_3 n2bb0_2 n2bb0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_4 n2bb0_3 n2bb0_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_5 n2bb0_4 n2bb0_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_6 n2bb0_5 n2bb0_6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_7 n2bb0_6 n2bb0_7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_8 n2bb0_7 n2bb0_8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_9 n2bb0_8 n2bb0_9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_10 n2bb0_9 n2bb0_10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_11 n2bb0_10 n2bb0_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_12 n2bb0_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_13 TB n2bb1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_14 n2bb1_1 n2bb1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_15 n2bb1_2 n2bb1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_16 n2bb1_3 n2bb1_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_17 n2bb1_4 n2bb1_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_18 n2bb1_5 n2bb1_6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_19 n2bb1_6 n2bb1_7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_20 n2bb1_7 n2bb1_8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_21 n2bb1_8 n2bb1_9 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_22 n2bb1_9 n2bb1_10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_23 n2bb1_10 n2bb1_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xr2bb_24 n2bb1_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+
+* R3
+xr3_1 VREF n3_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_2 n3_1 n3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_3 n3_2 n3_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_4 n3_3 n3_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_5 n3_4 n3_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_6 n3_5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+
+* degeneration of mirror leg A
+xrda_1 VDD nda0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_2 nda0_1 nda0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_3 nda0_2 nda0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_4 nda0_3 UA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_5 VDD nda1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_6 nda1_1 nda1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_7 nda1_2 nda1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_8 nda1_3 UA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+
+* degeneration of mirror leg B
+xrdb_1 VDD ndb0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_2 ndb0_1 ndb0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_3 ndb0_2 ndb0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_4 ndb0_3 UB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_5 VDD ndb1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_6 ndb1_1 ndb1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_7 ndb1_2 ndb1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_8 ndb1_3 UB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+
+* degeneration of the VREF leg
+xrdo_1 VDD ndo0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_2 ndo0_1 ndo0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_3 ndo0_2 ndo0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_4 ndo0_3 UO VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_5 VDD ndo1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_6 ndo1_1 ndo1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_7 ndo1_2 ndo1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_8 ndo1_3 UO VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+
+* dummies at the row ends
+xrdum_1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+xrdum_2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
+.ends vref_res
