@@ -1,10 +1,11 @@
 # cavern-vref
 CONFIG := signoff/vref.toml
+LAYOUT_CONFIG := signoff/vref_layout.toml
 PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models layout run test pytest signoff pending sim plots clean
+.PHONY: all setup models layout run test pytest signoff pending sim plots sensitivity sensitivity-op tc-grid-check dr3 clean
 
 all: run
 
@@ -27,7 +28,7 @@ build/gds/%.gds: layout/%.py ip/%.spice layout/common.py
 	$(LAYOUT_PYTHON) layout/$*.py ip/$*.spice $@
 
 # the whole reference at tt, 1.8 V, 27 degC, mid code: VREF's error and the supply current
-run: setup models
+run: setup models layout
 	signoff sim $(CONFIG) op --corner tt
 
 # what CI runs
@@ -36,16 +37,35 @@ test: setup models pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
 
 pending:
 	@echo "--- signoff/pending: rows and parts not met or not built yet ---"
 	@cat signoff/pending
 
 # one bench at one corner while designing: make sim B=psrr C=slow_cold
-sim: models
+sim: models layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# mismatch in one group of devices at a time over the locked seeds (outside CI):
+# each group's sigma of the untrimmed error and of the TC after trim
+sensitivity: models layout
+	$(PYTHON) scripts/sensitivity.py --bench tc --figures untrimmed_err_pct,tc_ppm
+
+# the same for the untrimmed error alone, from the op bench (minutes)
+sensitivity-op: models layout
+	$(PYTHON) scripts/sensitivity.py --bench op --figures vref_err_pct
+
+# the tc bench's search against the whole 5 degC grid, one session a corner (outside CI)
+tc-grid-check: models layout
+	signoff sim runs/tc.toml tc_grid --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/tc_grid_check
+
+# fixed trim codes over temperature, and every code at slow_cold (design review DR3, outside CI)
+dr3: models layout
+	signoff sim runs/tc.toml tc_code --corner tt,slow_cold,fast_hot --samples 0 --at code=0,15,16,31 -j 6 --out build/dr3_tc
+	signoff sim $(CONFIG) codes --corner slow_cold --at temp=27,125 -j 2 --out build/dr3_codes
 
 # datasheet plots from the last sign-off run
 plots:

@@ -5,23 +5,30 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from vref.boxmethod import box_tc, write_curve  # noqa: E402
+from vref.tempsearch import extremes  # noqa: E402
 from vref.topbench import TRIM_TEMP, TopBench, main, production_trim, report  # noqa: E402
 
-# every 5 degC, and the trim temperature as the box's nominal point
-TEMPS = sorted(set(range(-40, 126, 5)) | {int(TRIM_TEMP)})
+
+def figures(bench, code, sweep, prefix=""):
+    """VREF over temperature at this code, swept by sweep(evaluate); the curve and the box figures."""
+    curve = sweep(lambda temp: bench.running(code, "00", temp)["vref"], extra=(TRIM_TEMP,))
+    write_curve(bench.dir / f"{prefix}tc.csv", curve.temps, curve.volts)
+    volts = dict(zip(curve.temps, curve.volts))
+    print(f"temperatures simulated: {curve.points}, peak at {max(volts, key=volts.get):g} degC, "
+          f"dip at {min(volts, key=volts.get):g} degC", flush=True)
+    box = box_tc(curve.temps, curve.volts, nominal_temp=TRIM_TEMP)
+    print(f"box method: Vnom taken at {box.vnom_from}, {box.vnom:.6f} V", flush=True)
+    report(f"{prefix}tc_ppm", box.tc_ppm)
+    nominal = volts[TRIM_TEMP]
+    report(f"{prefix}vref_cold_mv", (curve.volts[0] - nominal) * 1e3)
+    report(f"{prefix}vref_hot_mv", (curve.volts[-1] - nominal) * 1e3)
+    report(f"{prefix}tc_points", curve.points)
+    return curve, box
 
 
 def body():
     bench = TopBench("cavern-vref temperature bench")
-    code = production_trim(bench).code
-    volts = [bench.running(code, "00", temp)["vref"] for temp in TEMPS]
-    write_curve(bench.dir / "tc.csv", TEMPS, volts)
-    box = box_tc(TEMPS, volts, nominal_temp=TRIM_TEMP)
-    print(f"box method: Vnom taken at {box.vnom_from}, {box.vnom:.6f} V", flush=True)
-    report("tc_ppm", box.tc_ppm)
-    nominal = volts[TEMPS.index(int(TRIM_TEMP))]
-    report("vref_cold_mv", (volts[0] - nominal) * 1e3)
-    report("vref_hot_mv", (volts[-1] - nominal) * 1e3)
+    figures(bench, production_trim(bench).code, extremes)
     print(bench.summary(), flush=True)
 
 

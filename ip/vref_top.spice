@@ -7,19 +7,12 @@ xcurv VDD VSS VREF ptat en su psns vref_curv
 xstart VDD VSS gp vbe su psns iba vref_start
 xmux VDD VSS TM0 TM1 ptat vber VREF TPIN en vref_tmux
 
-* estimated wire loads between blocks, until the layout gives them
+* estimated wire loads on the nets that no drawn leaf reaches; the drawn leaves'
+* nets take their capacitance from the extraction
 cwgp gp VSS 40f
-cwta ta VSS 30f
-cwtb tb VSS 30f
-cwvbe vbe VSS 30f
-cwvber vber VSS 30f
 cwiba iba VSS 20f
-cwd1 d1 VSS 20f
-cwd2 d2 VSS 20f
-cws s VSS 20f
 cwptat ptat VSS 20f
 cwen en VSS 20f
 cwsu su VSS 10f
 cwpsns psns VSS 10f
-cwvref VREF VSS 30f
 .ends vref_top

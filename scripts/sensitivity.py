@@ -1,7 +1,8 @@
 """Mismatch sensitivity: a bench over the fixed seeds with mismatch in one group of devices at a time.
 
 Each group runs in a copy of the project under build/sensitivity/GROUP whose ip/ netlists keep
-mismatch on that group's devices only. Prints each figure's mean and sigma for each group.
+mismatch on that group's devices only. The runs simulate the schematics of every leaf, drawn or
+not, because the restriction is made in ip/. Prints each figure's mean and sigma for each group.
 """
 import argparse
 import re
@@ -74,7 +75,7 @@ def main():
     for group in args.groups.split(","):
         out = ROOT / "build" / "sensitivity" / group
         kept = prepare(group, out)
-        command = ["signoff", "sim", "signoff/vref.toml", args.bench, "--corner", "tt",
+        command = ["signoff", "sim", "signoff/vref.toml", args.bench, "--corner", "tt", "--schematic",
                    "--samples", str(args.samples)]
         done = subprocess.run(command, cwd=out, capture_output=True, text=True)
         (out / "sim.log").write_text(done.stdout + done.stderr)

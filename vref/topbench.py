@@ -8,20 +8,22 @@ from pathlib import Path
 import numpy as np
 
 from vref.ngsession import NgspiceError, Session
-from vref.trimsearch import MID_CODE, TARGET, TrimError, bits, err_pct, search
+from vref.trimsearch import MID_CODE, TrimError, bits, err_pct, search
 
-STOP = 120e-6  # the start-up settles within 50 us at every corner
-TPIN_STOP = 300e-6  # R3 into TPIN's 60 pF is 19 us: 13 time constants after a 50 us start-up
+STOP = 200e-6  # at slow_cold, -40 degC, with the resistors' temperature coefficient restored, the start-up
+# kicks twice and VREF stays within 0.1 mV only from about 106 us
+TPIN_STOP = 300e-6  # R3 into TPIN's 60 pF is 19 us: 10 time constants after a start-up of up to 110 us
 STEP = 0.5e-6
 # longer internal steps lose the power-up ramp at some codes (timestep too small)
 MAX_STEP = 0.2e-6
 SETTLE_WINDOW = 20e-6
 SETTLE_TOLERANCE = 0.1e-3  # volts over the window, about 0.1 LSB
 TRIM_TEMP = 27.0
-GUARD_PCT = 3.0
-TRIM_LSB_PCT = 0.13  # the trim's designed step: the guard's centre follows the code
+# running at any code and sample; dead 0 V, false window 0.06 V, false resistor 1.3 to 1.6 V
+VREF_MIN = 0.6
+VREF_MAX = 0.9
 PTAT_MIN = 0.1
-PTAT_MAX = 1.0  # far above its 0.46 V at 125 degC: a higher node is a false solution
+PTAT_MAX = 0.6  # 0.46 V at 125 degC; a false resistor solution held it at 62 and 93 V
 TOP = "vref_top"
 FIXTURE = "benches/fixture.spice"
 PATCHED_RESISTORS = "build/models/models_resistors_tc.spice"
@@ -127,21 +129,10 @@ def deck_text(title, header_path, netlist_path, levels_path, fixture_path):
 """
 
 
-def guard_centre(code):
-    """VREF that the code gives by design at the nominal point."""
-    return TARGET * (1 + (code - MID_CODE) * TRIM_LSB_PCT / 100)
-
-
-def operating(vref, ptat, centre=TARGET):
-    """None if the circuit runs, else the reason it does not.
-
-    VREF must lie within GUARD_PCT of the band from the target to the code's centre: the step
-    shrinks when cold, so a far code can sit nearer the target than its centre.
-    """
-    low, high = min(TARGET, centre) * (1 - GUARD_PCT / 100), max(TARGET, centre) * (1 + GUARD_PCT / 100)
-    if not low <= vref <= high:
-        band = f"{TARGET:.3f} V" if centre == TARGET else f"the band from {TARGET:.3f} V to {centre:.4f} V"
-        return f"VREF {vref:.4f} V is not within {GUARD_PCT:g}% of {band}"
+def operating(vref, ptat):
+    """None if the circuit runs, else the reason it does not."""
+    if not VREF_MIN <= vref <= VREF_MAX:
+        return f"VREF {vref:.4f} V is outside {VREF_MIN:g} to {VREF_MAX:g} V"
     if not ptat >= PTAT_MIN:
         return f"the PTAT node is at {ptat:.4f} V, below {PTAT_MIN:g} V"
     if not ptat <= PTAT_MAX:
@@ -198,7 +189,7 @@ class TopBench:
     @staticmethod
     def check(point, code, mode, temp, figure="vref"):
         where = f"(code {code}, mode {mode}, {temp:g} degC)"
-        reason = operating(point["vref"], point["ptat"], guard_centre(code))
+        reason = operating(point["vref"], point["ptat"])
         if reason:
             raise Withheld(f"{reason} {where}")
         if point[f"{figure}_moved"] > SETTLE_TOLERANCE:

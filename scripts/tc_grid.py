@@ -1,0 +1,51 @@
+"""Command bench: the tc bench's search and the whole 5 degC grid in one session, on one circuit.
+
+Fails when the two box figures differ, or a temperature that both simulated reads differently.
+"""
+import importlib.util
+import os
+import sys
+from pathlib import Path
+import time
+
+sys.path.insert(0, os.getcwd())
+
+from vref.tempsearch import extremes, full_grid  # noqa: E402
+from vref.topbench import TopBench, main, production_trim, report  # noqa: E402
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "tc.py"
+spec = importlib.util.spec_from_file_location("tc_bench", BENCH)
+tc_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tc_bench)
+
+SAME_UV = 1.0  # one circuit, one temperature: only the solver's noise
+
+
+def timed(what, run):
+    started = time.monotonic()
+    result = run()
+    report(f"{what}_s", time.monotonic() - started, digits=4)
+    return result
+
+
+def body():
+    bench = TopBench("cavern-vref temperature bench, search and whole grid")
+    code = timed("trim", lambda: production_trim(bench).code)
+    search, search_box = timed("search", lambda: tc_bench.figures(bench, code, extremes))
+    grid, grid_box = timed("grid", lambda: tc_bench.figures(bench, code, full_grid, prefix="grid_"))
+    report("tc_diff_ppm", search_box.tc_ppm - grid_box.tc_ppm)
+    volts = dict(zip(grid.temps, grid.volts))
+    moved = max(abs(v - volts[t]) for t, v in zip(search.temps, search.volts)) * 1e6
+    report("point_diff_uv", moved)
+    print(bench.summary(), flush=True)
+    if moved > SAME_UV:
+        print(f"the two sweeps read one temperature {moved:.3f} uV apart", flush=True)
+        sys.exit(1)
+    if abs(search_box.tc_ppm - grid_box.tc_ppm) > 1e-3:
+        print(f"the search's box {search_box.tc_ppm:.6g} is not the grid's {grid_box.tc_ppm:.6g} ppm/degC",
+              flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(body)

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: VREF 0.7589 V at tt, 27 °C, code 16.
 - Cause: R3 was five units equal to R2's units, which set R3/R2 = 0.625.
-- Fix: R3's units are 1.2% shorter than R2's.
+- Correction: this entry once gave the fix as R3 units 1.2% shorter than R2's, but no commit held them: R3/R2 has been 0.625 by drawn length throughout (since the array was drawn, six R3 units of 153.33 µm, 920 µm in all, against R2's two parallel strings of sixteen 184 µm units, 1,472 µm in equivalent length). What moved VREF to within 0.1% at mid code is not recorded. The `r3_r2` row of the drawn array holds the ratio at 0.625 ± 0.5%.
 
 ## Power-up transients stopped on a too-small timestep
 
@@ -71,6 +71,30 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Cause: a run with mismatch switched on in one block at a time (same 30 seeds, tt, schematic, a scratch script outside the project) gave σ shares of 0.94% for the core's mirror legs, 0.30% for the R2 tap dividers, 0.30% for the input pair, 0.16% for the rest of the amplifier and under 0.1% each for R1, R3 and the PNPs. The mirror legs are lvt pfets of 200 µm² in moderate inversion, so gm/I is about 9/V.
 - Attempt: four w = 24 µm, l = 20 µm lvt units in series a leg (1,920 µm², W/L 0.3, gm/I near 4/V) and R2 units doubled in area. The spread fell to σ 0.25% (mean -0.16%).
 - Why it was not taken: GP then sits 0.35 V lower and carries far more gate capacitance. Start-up took up to 164 µs at slow_cold, phase margin fell to 51°, PSRR to 44.1 dB at slow_cold, 125 °C (the VREF leg's cascode left saturation), and line reached 1.6 mV. The spread rows stay in signoff/pending. The next attempt needs the start-up and the amplifier's GP drive sized for the larger mirror, and less total gate area on GP.
+
+## Mirror legs degenerated, second attempt (taken)
+
+- Symptom: the untrimmed spread of the first circuit, σ 1.20% over the 30 locked seeds at tt (`make sensitivity-op`, schematic, on the circuit of commit bc79568), 1.08% of it from the mirror legs alone.
+- Cause: lvt legs of 200 µm² at a gm/I near 9/V turn 1.1 mV of threshold difference into 1% of current.
+- Fix: each matched leg (A, B, VREF) is an 800 µm² lvt device over about 0.3 V of xhigh_po degeneration, so the threshold's share falls by 1 + gm·R (about 3.7) and the rest follows a resistor ratio. The degeneration resistors sit in the drawn array with four times one string's area. The legs' share fell to σ 0.15% and the whole spread to σ 0.35% (same run, the design as landed). The first attempt's larger gate area is avoided, so GP keeps its pole.
+
+## Cascode bias after degeneration: PSRR 29 dB
+
+- Symptom: PSRR of 29.2 dB at slow_cold, -40 °C once the legs were degenerated (`signoff sim` of psrr).
+- Cause: the cascode bias GC took its current through a new series resistor from VDD, and with the start-up resistor to ground formed a divider. GC followed VDD with a gain of 0.80 at 10 kHz, and the mirror devices' VSD moved with the supply.
+- Fix: GC's diode carries half a leg's current from its own degenerated leg, so the series drop above GC is a small resistance against the start-up resistor, which is twice as long. GC follows VDD at 0.93 to 0.98.
+
+## Start-up slowed by the degenerated legs
+
+- Symptom: settling of 113 to 153 µs at slow_cold, and a relaxation between the start-up kick and the loop in one mismatch sample of the op bench that left the transient grinding for minutes.
+- Cause: degeneration caps the legs' current during start-up, so IBA stays near its final 1.2 µA. It alone took about 100 µs to charge the 70 pF of gates on the amplifier's bias line, and the 0.7 µA tail then took as long again to lift the input pair's common source over the pair's 50 pF. The kick released before the amplifier could hold the loop, and the core fell back.
+- Fix: a bias precharge in vref_start drives a few µA into IB until a long nfet like the bias stack's sees it carry about a third of its current. A short detector tripped too early when hot, at 0.4 V, and is not used. The tail current is doubled to 1.4 µA, with sinks of 0.9 µA. Settling is now 35 to 69 µs at the nine points.
+
+## Loop slowed by the degenerated legs
+
+- Symptom: the unity-gain frequency fell from 43 to 74 kHz to 9 to 20 kHz, and settling and PSRR at 10 kHz fell with it. Halving the Miller capacitor restored the frequency, but then PSRR at slow_cold, 125 °C was 44.5 dB and phase margin at fast_hot, 125 °C 55.6°.
+- Cause: degeneration divides the core's transconductance from GP by 1 + gm·R, about 3.7. The non-dominant poles had moved down with R2's and the degeneration's larger poly area.
+- Fix: a Miller capacitor of 4 pF (was 14 pF) with a 400 kΩ nulling resistor, which puts the zero near 100 kHz. The unity-gain frequency is 56 to 121 kHz, phase margin 63° or more and PSRR 47.8 dB or more at the nine points (schematic).
 
 ## Trim step
 
