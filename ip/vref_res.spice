@@ -81,12 +81,12 @@ xr2bb_23 n2bb1_10 n2bb1_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
 xr2bb_24 n2bb1_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
 
 * R3
-xr3_1 VREF n3_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
-xr3_2 n3_1 n3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
-xr3_3 n3_2 n3_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
-xr3_4 n3_3 n3_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
-xr3_5 n3_4 n3_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
-xr3_6 n3_5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.33
+xr3_1 VREF n3_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_2 n3_1 n3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_3 n3_2 n3_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_4 n3_3 n3_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_5 n3_4 n3_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_6 n3_5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 
 * degeneration of mirror leg A
 xrda_1 VDD nda0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: VREF 0.7589 V at tt, 27 °C, code 16.
 - Cause: R3 was five units equal to R2's units, which set R3/R2 = 0.625.
-- Correction: this entry once gave the fix as R3 units 1.2% shorter than R2's, but no commit held them: R3/R2 has been 0.625 by drawn length throughout (since the array was drawn, six R3 units of 153.33 µm, 920 µm in all, against R2's two parallel strings of sixteen 184 µm units, 1,472 µm in equivalent length). What moved VREF to within 0.1% at mid code is not recorded. The `r3_r2` row of the drawn array holds the ratio at 0.625 ± 0.5%.
+- Correction: this entry once gave the fix as R3 units 1.2% shorter than R2's, but no commit held them: R3/R2 was 0.625 by drawn length in every commit up to the drawn array. What moved VREF to within 0.1% at mid code is not recorded. R3 is now six units of 153.64 µm against R2's two parallel strings of sixteen 184 µm units (R3/R2 = 0.6263, see the next entry), and the `r3_r2` row of the drawn array holds the ratio within 0.622 to 0.628.
 
 ## Power-up transients stopped on a too-small timestep
 
@@ -95,6 +95,18 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: the unity-gain frequency fell from 43 to 74 kHz to 9 to 20 kHz, and settling and PSRR at 10 kHz fell with it. Halving the Miller capacitor restored the frequency, but then PSRR at slow_cold, 125 °C was 44.5 dB and phase margin at fast_hot, 125 °C 55.6°.
 - Cause: degeneration divides the core's transconductance from GP by 1 + gm·R, about 3.7. The non-dominant poles had moved down with R2's and the degeneration's larger poly area.
 - Fix: a Miller capacitor of 4 pF (was 14 pF) with a 400 kΩ nulling resistor, which puts the zero near 100 kHz. The unity-gain frequency is 56 to 121 kHz, phase margin 63° or more and PSRR 47.8 dB or more at the nine points (schematic).
+
+## Mismatch mean under the target
+
+- Symptom: the trim bench over the 30 locked seeds at tt (extracted leaves) gave a mean untrimmed error of -0.26% with σ 0.40%, so mean - 3σ was -1.45% against -1.5%, while the circuit without mismatch read -0.06%.
+- Cause: the samples' mean sits 0.2% under the mismatch-free circuit, more than the mean's standard error of 0.07% on these seeds.
+- Fix: R3's units are 0.2% longer (153.64 µm), which centres the samples' mean instead of the mismatch-free circuit. At tt without mismatch VREF now reads +0.13% at mid code.
+
+## Start-up kicks twice at slow_cold
+
+- Symptom: with the resistors' temperature coefficient restored (command benches), a power-up at slow_cold, -40 °C drops back once near 40 µs and stays within 0.1 mV only from about 106 µs, so the command benches' 120 µs power-up withheld their figures there.
+- Cause: the amplifier's tail gate BP waits for the bias line, and the input pair's common source follows the taps until the tail lifts it over the pair's 50 pF. While the pair is off the folded stage drives GP high, and the core falls back until the kick returns. A precharge of BP through the start-up removed the drop, but at slow_cold, 125 °C the circuit then settled at 0.626 V, a false state, so it was not taken.
+- Fix: none in the circuit yet. The command benches power up for 200 µs, and the settle row, on the plain decks, is met at all nine points in the sign-off run (README, Results).
 
 ## Trim step
 
