@@ -5,7 +5,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models layout run test pytest signoff pending sim plots sensitivity sensitivity-op tc-grid-check dr3 clean
+.PHONY: all setup models layout run test pytest signoff pending sim plots sensitivity sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
 
 all: run
 
@@ -66,6 +66,18 @@ tc-grid-check: models layout
 dr3: models layout
 	signoff sim runs/tc.toml tc_code --corner tt,slow_cold,fast_hot --samples 0 --at code=0,15,16,31 -j 6 --out build/dr3_tc
 	signoff sim $(CONFIG) codes --corner slow_cold --at temp=27,125 -j 2 --out build/dr3_codes
+
+# review runs outside CI: start-up over mismatch, the knee's spread and MNL at +-3 sigma, crossed corners
+review: review-startup review-curv review-crossings
+
+review-startup: models layout
+	signoff sim runs/startup_mismatch.toml startup -j 3 --out build/review/startup
+
+review-curv: models layout
+	$(PYTHON) scripts/review_curv.py --tc -j 3 --out build/review/curv
+
+review-crossings: models layout
+	signoff sim runs/crossings.toml amp curv mux startup op loop -j 3 --out build/review/crossings
 
 # datasheet plots from the last sign-off run
 plots:

@@ -1,5 +1,6 @@
 vref psrr: 10 kHz supply ripple to VREF, from a transient
 .include ../ip/vref_top.spice
+.include ../ip/vref_core.spice
 .include fixture.spice
 * 20 mV of ripple from 200 us; the last three periods are analysed
 .param ripple=20m tripple=200u
@@ -11,7 +12,8 @@ save v(VREF) v(xdut.ptat) v(vsupr) v(vsup)
 tran 0.2u 700u 0 0.2u uic
 meas tran vref_v find v(VREF) at=195u
 meas tran ptat_v find v(xdut.ptat) at=195u
-let alive = abs(vref_v/0.75 - 1) lt 0.03 and ptat_v ge 0.1 and ptat_v le 0.6
+* running at any code and sample; dead 0 V, false window 0.06 V, false resistor 1.3 to 1.6 V
+let alive = vref_v ge 0.6 and vref_v le 0.9 and ptat_v ge 0.1 and ptat_v le 0.6
 if alive
   linearize v(VREF) v(vsupr) v(vsup)
   let first = 400u/0.2u

@@ -1,14 +1,19 @@
 vref startup: 10 us supply ramp from a dead state, settling into the 0.5% band
 .include ../ip/vref_top.spice
+.include ../ip/vref_core.spice
 .include fixture.spice
 
 .control
 set num_threads=1
-save v(VREF) v(xdut.ptat)
+* kick into node A: xmka's drain current, positive out of its drain
+save v(VREF) v(xdut.ptat) @m.xdut.xstart.xmka.msky130_fd_pr__pfet_01v8[id]
 tran 0.1u 300u 0 0.1u uic
+let kick = @m.xdut.xstart.xmka.msky130_fd_pr__pfet_01v8[id]
 meas tran vref_v find v(VREF) at=300u
 meas tran ptat_v find v(xdut.ptat) at=300u
-let alive = abs(vref_v/0.75 - 1) lt 0.03 and ptat_v ge 0.1
+meas tran kick_a find kick at=300u
+* running at any code and sample; dead 0 V, false window 0.06 V, false resistor 1.3 to 1.6 V
+let alive = vref_v ge 0.6 and vref_v le 0.9 and ptat_v ge 0.1 and ptat_v le 0.6
 if alive
   let outside = abs(v(VREF)/vref_v - 1) gt 0.005
   let last = vecmax(time*outside)
@@ -18,6 +23,8 @@ if alive
   end
   echo "settle_us = $&settle"
   echo "ptat_v = $&ptat_v"
+  let kick_na = kick_a*1e9
+  echo "kick_na = $&kick_na"
 else
   echo "no figure: the reference did not start (VREF $&vref_v V, PTAT $&ptat_v V after 300 us)"
 end

@@ -1,5 +1,6 @@
 vref tpinvbe: base-emitter replica on the test pin (mode 10), then back to mode 00
 .include ../ip/vref_top.spice
+.include ../ip/vref_core.spice
 .include fixture.spice
 .param tsw=200u m1n=1 tsw2=1.2m m1nn=0
 
@@ -13,7 +14,8 @@ meas tran vber_v find v(xdut.vber) at=195u
 meas tran tpin_v find v(TPIN) at=1.2m
 meas tran vref_lo min v(VREF) from=200u to=1.4m
 meas tran vref_hi max v(VREF) from=200u to=1.4m
-let alive = abs(vref_v/0.75 - 1) lt 0.03 and ptat_v ge 0.1
+* running at any code and sample; dead 0 V, false window 0.06 V, false resistor 1.3 to 1.6 V
+let alive = vref_v ge 0.6 and vref_v le 0.9 and ptat_v ge 0.1 and ptat_v le 0.6
 if alive
   let err = abs(tpin_v - vber_v)*1000
   compose swing values $&vref_lo $&vref_hi

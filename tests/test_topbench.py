@@ -85,40 +85,46 @@ def test_fixture_loads_and_drives_the_top_as_the_benches_need():
 
 @pytest.mark.parametrize("vref, ptat, reason", [
     (0.750, 0.35, None),
-    (0.7724, 0.35, None),
-    (0.7276, 0.35, None),
-    (0.7274, 0.35, "not within 3%"),
-    (0.7726, 0.35, "not within 3%"),
-    (0.0, 0.0, "not within 3%"),
-    (math.nan, 0.35, "not within 3%"),
-    (0.750, 0.09, "below 0.1 V"),
+    (0.7275, 0.35, None),   # a live sample 3% low before trim
+    (0.7725, 0.35, None),   # and 3% high
+    (0.7120, 0.27, None),   # code 0 of a low sample, cold
+    (0.7880, 0.46, None),   # code 31 of a high sample, hot
+    (0.6001, 0.35, None),
+    (0.5999, 0.35, "outside 0.6 to 0.9 V"),
+    (0.8999, 0.35, None),
+    (0.9001, 0.35, "outside 0.6 to 0.9 V"),
+    (0.0, 0.0, "outside 0.6 to 0.9 V"),      # dead core
+    (0.06, 0.35, "outside 0.6 to 0.9 V"),    # Banba false window
+    (1.3, 0.35, "outside 0.6 to 0.9 V"),     # false resistor solutions
+    (1.6, 0.35, "outside 0.6 to 0.9 V"),
+    (math.nan, 0.35, "outside 0.6 to 0.9 V"),
+    (0.750, 0.1001, None),
+    (0.750, 0.0999, "below 0.1 V"),
+    (0.750, 0.0, "below 0.1 V"),
     (0.750, math.nan, "below 0.1 V"),
-    (0.750, 92.66, "above 1 V"),
+    (0.750, 0.5999, None),
+    (0.750, 0.6001, "above 0.6 V"),
+    (0.759, 62.0, "above 0.6 V"),            # false-high PTAT node lifting VREF by 9 mV
+    (0.750, 92.66, "above 0.6 V"),
 ])
-def test_dead_or_far_circuit_is_withheld(vref, ptat, reason):
+def test_dead_or_false_circuit_is_withheld_and_a_live_one_is_not(vref, ptat, reason):
     said = operating(vref, ptat)
     assert said is None if reason is None else reason in said
 
 
-@pytest.mark.parametrize("code, vref, runs", [
-    (0, 0.7242, True),    # code 0 at ff, 125 degC: 3.4% under 0.750 V, 1.4% under its own centre
-    (0, 0.7120, False),   # 3.05% under code 0's centre
-    (0, 0.7730, False),   # 3.07% over 0.750 V
-    (31, 0.7870, True),   # 4.9% over 0.750 V, 2.9% over its own centre
-    (31, 0.7880, False),  # 3.06% over code 31's centre
-    (31, 0.7390, True),   # code 31 at -40 degC, where the step is smaller
-    (31, 0.7270, False),  # 3.07% under 0.750 V
-    (16, 0.7276, True),
-    (31, 0.0, False),
-])
-def test_guard_follows_the_trim_code(code, vref, runs):
-    centre = topbench.guard_centre(code)
-    assert centre == pytest.approx(0.750 * (1 + (code - 16) * 0.0013))
-    assert (operating(vref, 0.35, centre) is None) == runs
+def test_withheld_point_names_its_values_and_where():
+    point = {"vref": 0.06, "ptat": 0.35, "vref_moved": 0.0, "tpin_moved": 0.0}
+    with pytest.raises(Withheld, match=r"VREF 0.0600 V is outside 0.6 to 0.9 V \(code 31, mode 11, -40 degC\)"):
+        topbench.TopBench.check(point, 31, "11", -40)
+
+
+def test_live_point_far_from_the_target_is_not_withheld():
+    point = {"vref": 0.7242, "ptat": 0.46, "vref_moved": 0.0, "tpin_moved": 0.0}
+    assert topbench.TopBench.check(point, 0, "00", 125) is point
 
 
 @pytest.mark.parametrize("error, code, said", [
-    (Withheld("VREF 0.0 V is not within 3%"), 1, "no figures: VREF"),
+    (Withheld("VREF 0.0000 V is outside 0.6 to 0.9 V"), 1, "no figures: VREF"),
     (TrimError("readings do not rise"), 1, "trim search failed"),
     (FileNotFoundError("models missing"), 2, "simulation failed"),
 ])
