@@ -45,22 +45,23 @@ def prepare(group, out):
 
 
 def samples(out, bench, count):
-    """{figure: [value of each sample]} from the sample runs' logs; a sample without figures fails."""
+    """({figure: [value of each sample]}, [samples that gave no figures]) from the sample runs' logs."""
     runs = sorted((out / "build" / "signoff").glob(f"*/spec/{bench}/tt_sample_*"))
     if len(runs) != count:
         raise SystemExit(f"{out}: {len(runs)} sample runs of {bench}, not {count}")
-    figures = {}
+    figures, failed = {}, []
     for run in runs:
         found = {}
-        for line in (run / "run.log").read_text(errors="replace").splitlines():
+        log = run / ("command.log" if (run / "command.log").exists() else "run.log")
+        for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
                 found[match.group(1)] = float(match.group(2))
         if not found:
-            raise SystemExit(f"{run}: no figures in run.log")
+            failed.append(run.name)
         for name, value in found.items():
             figures.setdefault(name, []).append(value)
-    return figures
+    return figures, failed
 
 
 def main():
@@ -79,19 +80,24 @@ def main():
                    "--samples", str(args.samples)]
         done = subprocess.run(command, cwd=out, capture_output=True, text=True)
         (out / "sim.log").write_text(done.stdout + done.stderr)
-        figures = samples(out, args.bench, args.samples)
+        figures, failed = samples(out, args.bench, args.samples)
+        if failed:
+            print(f"{group}: no figures from {', '.join(failed)} (see {out}/sim.log); "
+                  "the statistics below leave them out", flush=True)
+        if len(failed) > args.samples // 10:
+            raise SystemExit(f"group {group}: {len(failed)} of {args.samples} samples gave no figures")
         for name in wanted:
             values = figures.get(name)
-            if not values or len(values) != args.samples:
+            if not values or len(values) != args.samples - len(failed):
                 raise SystemExit(f"group {group}: figure {name} in {len(values or [])} of {args.samples} samples")
-            rows.append((group, kept, name, statistics.mean(values),
+            rows.append((group, kept, name, len(values), statistics.mean(values),
                          statistics.stdev(values), min(values), max(values)))
-            print(f"{group:6} {name:20} mean {rows[-1][3]:+.4f} sigma {rows[-1][4]:.4f} "
-                  f"range {rows[-1][5]:+.4f} .. {rows[-1][6]:+.4f}", flush=True)
-    print("\n| group | devices with mismatch | figure | mean | sigma | lowest | highest |")
-    print("|---|---|---|---|---|---|---|")
-    for group, kept, name, mean, sigma, low, high in rows:
-        print(f"| {group} | {kept} | {name} | {mean:+.3f} | {sigma:.3f} | {low:+.3f} | {high:+.3f} |")
+            print(f"{group:6} {name:20} mean {rows[-1][4]:+.4f} sigma {rows[-1][5]:.4f} "
+                  f"range {rows[-1][6]:+.4f} .. {rows[-1][7]:+.4f}", flush=True)
+    print("\n| group | devices with mismatch | figure | samples | mean | sigma | lowest | highest |")
+    print("|---|---|---|---|---|---|---|---|")
+    for group, kept, name, count, mean, sigma, low, high in rows:
+        print(f"| {group} | {kept} | {name} | {count} | {mean:+.3f} | {sigma:.3f} | {low:+.3f} | {high:+.3f} |")
 
 
 if __name__ == "__main__":
