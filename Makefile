@@ -74,7 +74,7 @@ review-startup: models layout
 	signoff sim runs/startup_mismatch.toml startup -j 3 --out build/review/startup
 
 review-curv: models layout
-	$(PYTHON) scripts/review_curv.py --tc -j 3 --out build/review/curv
+	$(PYTHON) scripts/review_curv.py --tc -j 2 --out build/review/curv
 
 review-crossings: models layout
 	signoff sim runs/crossings.toml amp curv mux startup op loop -j 3 --out build/review/crossings

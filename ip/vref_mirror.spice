@@ -1,12 +1,40 @@
 * vref_mirror: the core's cascoded PMOS mirror on GP and the cascode bias
-.subckt vref_mirror VDD VSS GP VA VB VREF VBER IBA UA UB UO
+.subckt vref_mirror VDD VSS GP VA VB VREF VBER IBA
 
-* mirror legs on GP, lvt for headroom at 1.62 V and -40 C; their sources UA, UB, UO sit
-* about 0.3 V under VDD on degeneration resistors in vref_res, so that a leg's error follows
-* the resistors' ratio more than the devices' threshold, whose share falls by 1 + gm R, about 3.7
-xmpa sa GP UA VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xmpb sb GP UB VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xmpo so GP UO VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* mirror legs on GP, lvt for headroom at 1.62 V and -40 C; their sources sit about 0.3 V
+* under VDD on degeneration resistors, so that a leg's error follows the resistors' ratio more
+* than the devices' threshold, whose share falls by 1 + gm R, about 3.7
+xmpa sa GP ua VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmpb sb GP ub VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xmpo so GP uo VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* degeneration, about 125 kohm a leg: two strings of four units, four times one string's area,
+* because a leg's current error follows this ratio almost 1:1; kept out of vref_res, where
+* units next to R2 and R3 coupled the supply into the taps and cost 11 dB of PSRR
+xrda_1 VDD nda0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_2 nda0_1 nda0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_3 nda0_2 nda0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_4 nda0_3 ua VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_5 VDD nda1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_6 nda1_1 nda1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_7 nda1_2 nda1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrda_8 nda1_3 ua VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_1 VDD ndb0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_2 ndb0_1 ndb0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_3 ndb0_2 ndb0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_4 ndb0_3 ub VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_5 VDD ndb1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_6 ndb1_1 ndb1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_7 ndb1_2 ndb1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdb_8 ndb1_3 ub VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_1 VDD ndo0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_2 ndo0_1 ndo0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_3 ndo0_2 ndo0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_4 ndo0_3 uo VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_5 VDD ndo1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_6 ndo1_1 ndo1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_7 ndo1_2 ndo1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
+xrdo_8 ndo1_3 uo VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
 
 * replica leg: same current as leg A, small and unmatched
 xmpr sr GP ur VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.6 ps=40.6

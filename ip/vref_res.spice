@@ -1,6 +1,6 @@
 * vref_res: the core's matched resistors, equal-width xhigh_po units about one centre
 * typed out by scripts/vref_res_netlist.py
-.subckt vref_res VA TA VB TB R1E VREF VDD UA UB UO VSS
+.subckt vref_res VA TA VB TB R1E VREF VSS
 
 * R1 fixed part, node B to the trim chain
 xr1_1 VB n1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
@@ -87,36 +87,6 @@ xr3_3 n3_2 n3_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_4 n3_3 n3_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_5 n3_4 n3_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_6 n3_5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
-
-* degeneration of mirror leg A
-xrda_1 VDD nda0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_2 nda0_1 nda0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_3 nda0_2 nda0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_4 nda0_3 UA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_5 VDD nda1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_6 nda1_1 nda1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_7 nda1_2 nda1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrda_8 nda1_3 UA VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-
-* degeneration of mirror leg B
-xrdb_1 VDD ndb0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_2 ndb0_1 ndb0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_3 ndb0_2 ndb0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_4 ndb0_3 UB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_5 VDD ndb1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_6 ndb1_1 ndb1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_7 ndb1_2 ndb1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdb_8 ndb1_3 UB VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-
-* degeneration of the VREF leg
-xrdo_1 VDD ndo0_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_2 ndo0_1 ndo0_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_3 ndo0_2 ndo0_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_4 ndo0_3 UO VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_5 VDD ndo1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_6 ndo1_1 ndo1_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_7 ndo1_2 ndo1_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
-xrdo_8 ndo1_3 UO VSS sky130_fd_pr__res_xhigh_po w=5.73 l=179
 
 * dummies at the row ends
 xrdum_1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184

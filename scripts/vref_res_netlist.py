@@ -15,9 +15,6 @@ R2B_UNITS = 12
 R1_UNITS, R1_UNIT = 4, 25.59  # R1's fixed part, node B to the trim chain
 R3_UNITS, R3_UNIT = 6, 153.64  # VREF's resistor, 0.626 of R2: VREF 0.2% over target at tt, the mean of the
 # 30 locked mismatch seeds sitting 0.2% under the circuit without mismatch
-# degeneration of mirror legs A, B and VREF, about 0.3 V: two strings of four units a leg,
-# four times one string's area, since a leg's current error follows this ratio almost 1:1
-DEG_STRINGS, DEG_UNITS, DEG_UNIT = 2, 4, 179.0
 DUMMIES = 2
 
 
@@ -44,19 +41,12 @@ def r2(node, tap, suffix):
     return numbered(f"r2a{suffix}", upper), numbered(f"r2b{suffix}", lower)
 
 
-def degeneration(leg, source):
-    lines = []
-    for string in range(DEG_STRINGS):
-        lines += chain(f"rd{leg}", "VDD", source, DEG_UNITS, DEG_UNIT, f"nd{leg}{string}_")
-    return numbered(f"rd{leg}", lines)
-
-
 def main():
     upper_a, lower_a = r2("VA", "TA", "a")
     upper_b, lower_b = r2("VB", "TB", "b")
     print("* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre")
     print("* typed out by scripts/vref_res_netlist.py")
-    print(".subckt vref_res VA TA VB TB R1E VREF VDD UA UB UO VSS")
+    print(".subckt vref_res VA TA VB TB R1E VREF VSS")
     sections = [
         ("R1 fixed part, node B to the trim chain", chain("r1", "VB", "R1E", R1_UNITS, R1_UNIT, "n1_")),
         ("R2 of node A over its tap, two strings", upper_a),
@@ -64,9 +54,6 @@ def main():
         ("R2 of node B over its tap", upper_b),
         ("R2 of node B under its tap", lower_b),
         ("R3", chain("r3", "VREF", "VSS", R3_UNITS, R3_UNIT, "n3_")),
-        ("degeneration of mirror leg A", degeneration("a", "UA")),
-        ("degeneration of mirror leg B", degeneration("b", "UB")),
-        ("degeneration of the VREF leg", degeneration("o", "UO")),
         ("dummies at the row ends", [f"xrdum_{i} VSS VSS VSS {MODEL} w={WIDTH:g} l={R2_UNIT:g}"
                                      for i in range(1, DUMMIES + 1)]),
     ]

@@ -11,8 +11,7 @@ WRAP_PREFIX = "nomm_"
 
 # (subcircuit, instance name) -> in the group; names are lower case, instance names without the x
 GROUPS = {
-    "legs": lambda cell, name: (cell == "vref_mirror" and re.fullmatch(r"m[pc][abo]\w*", name) is not None)
-    or (cell == "vref_res" and re.fullmatch(r"rd[abo]_\d+", name) is not None),
+    "legs": lambda cell, name: cell == "vref_mirror" and re.fullmatch(r"m[pc][abo]\w*|rd[abo]_\d+", name) is not None,
     "taps": lambda cell, name: cell == "vref_res" and name.startswith("r2"),
     "pair": lambda cell, name: cell == "vref_pair",
     "amp": lambda cell, name: cell == "vref_amp",

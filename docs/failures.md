@@ -76,7 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: the untrimmed spread of the first circuit, σ 1.20% over the 30 locked seeds at tt (`make sensitivity-op`, schematic, on the circuit of commit bc79568), 1.08% of it from the mirror legs alone.
 - Cause: lvt legs of 200 µm² at a gm/I near 9/V turn 1.1 mV of threshold difference into 1% of current.
-- Fix: each matched leg (A, B, VREF) is an 800 µm² lvt device over about 0.3 V of xhigh_po degeneration, so the threshold's share falls by 1 + gm·R (about 3.7) and the rest follows a resistor ratio. The degeneration resistors sit in the drawn array with four times one string's area. The legs' share fell to σ 0.15% and the whole spread to σ 0.35% (same run, the design as landed). The first attempt's larger gate area is avoided, so GP keeps its pole.
+- Fix: each matched leg (A, B, VREF) is an 800 µm² lvt device over about 0.3 V of xhigh_po degeneration, so the threshold's share falls by 1 + gm·R (about 3.7) and the rest follows a resistor ratio. The degeneration resistors have four times one string's area (in vref_mirror, see the supply-coupling entry below). The legs' share fell to σ 0.15% and the whole spread to σ 0.35% (same run, the design as landed). The first attempt's larger gate area is avoided, so GP keeps its pole.
 
 ## Cascode bias after degeneration: PSRR 29 dB
 
@@ -107,6 +107,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: with the resistors' temperature coefficient restored (command benches), a power-up at slow_cold, -40 °C drops back once near 40 µs and stays within 0.1 mV only from about 106 µs, so the command benches' 120 µs power-up withheld their figures there.
 - Cause: the amplifier's tail gate BP waits for the bias line, and the input pair's common source follows the taps until the tail lifts it over the pair's 50 pF. While the pair is off the folded stage drives GP high, and the core falls back until the kick returns. A precharge of BP through the start-up removed the drop, but at slow_cold, 125 °C the circuit then settled at 0.626 V, a false state, so it was not taken.
 - Fix: none in the circuit yet. The command benches power up for 200 µs, and the settle row, on the plain decks, is met at all nine points in the sign-off run (README, Results).
+
+## Supply coupled into the taps through the resistor array
+
+- Symptom: PSRR of 43.4 dB at slow_cold, -40 °C, 43.8 dB at slow_cold, 27 °C and 44.2 dB at tt, -40 °C in the sign-off run of commit 6214308, with the drawn leaves extracted, against 54.9 dB at slow_cold, -40 °C on the schematic. With only vref_res back on its schematic the figure returned to 54.8 dB.
+- Cause: the mirror legs' degeneration resistors had joined the interdigitated array. Their nodes carry the supply's ripple, and each sat next to R2 and R3 units, 20 to 40 fF from a tap chain's inner node (Magic's extraction), so the supply reached the taps, where the amplifier multiplies an error by about 10.
+- Fix: the degeneration resistors are back in vref_mirror, a schematic leaf, with the same units, and vref_res holds R1, R2 and R3 only (76 units). PSRR on the extraction is 49.0 dB or more at the nine points (`signoff sim`, commit after 6214308). A shielded block of its own in the array is the way to draw them later.
 
 ## Trim step
 
