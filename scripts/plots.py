@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a finished sign-off run (build/signoff/vref), all from the schematic.
+"""Datasheet plots from a finished sign-off run (build/signoff/vref): drawn leaves extracted, the rest schematic.
 
 docs/vref_temperature.png: VREF against temperature after the 27 degC trim at each corner,
 from the tc bench's curves (patched resistor model).
@@ -50,7 +50,7 @@ def main():
         axis.plot(temps, [v * 1e3 for v in volts], marker=".", label=label)
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF after one trim at 27 °C (schematic)")
+    axis.set_title("VREF after one trim at 27 °C (core leaves extracted)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     fig.tight_layout()
@@ -62,7 +62,7 @@ def main():
     axis.plot(codes, [v * 1e3 for v in volts], marker=".")
     axis.set_xlabel("trim code")
     axis.set_ylabel("VREF (mV)")
-    axis.set_title("VREF against trim code, tt, 1.8 V, 27 °C (schematic)")
+    axis.set_title("VREF against trim code, tt, 1.8 V, 27 °C (core leaves extracted)")
     axis.grid(True, alpha=0.3)
     fig.tight_layout()
     fig.savefig("docs/vref_trim.png")
