@@ -7,12 +7,12 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 | finding | severity | fix in the circuit | test or run | result | recorded |
 |---|---|---|---|---|---|
 | DR1 input-pair offset budget 3x too small | high | pair of 8 + 8 pfet_01v8_lvt units, 4,800 µm² a side; the mirror legs that dominated the first circuit's spread are now degenerated (see RV5) and R2 has four times its area | `trim` over 30 fixed-seed samples (rows spread_untrimmed, spread_trimmed); `make sensitivity-op`, the untrimmed error with mismatch in one group of devices at a time | met: mean ± 3σ -1.33 to +1.15% (σ 0.41%) untrimmed and every sample within -0.050 to +0.077% after trim (see the README's Results). The sensitivity run is tabled below (Mismatch sensitivity) | signoff run, this table |
-| DR2 unfolded first stage breaks line, PSRR and hot operation | high | folded first stage with VDD-referenced cascoded PMOS loads, PMOS common-source second stage | `amp` deck at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C (rows amp_gain, amp_supply, pair_vsd); `line` and `psrr` rows at the same nine points | met at all nine points: gain 136.6 dB or more, supply sensitivity 2.0 µV at most, pair VSD 0.209 V or more; line 0.127 mV at most and PSRR 48.4 dB or more | signoff run |
+| DR2 unfolded first stage breaks line, PSRR and hot operation | high | folded first stage with VDD-referenced cascoded PMOS loads, PMOS common-source second stage | `amp` deck at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C (rows amp_gain, amp_supply, pair_vsd); `line` and `psrr` rows at the same nine points | met at all nine points: gain 140.0 dB or more, supply sensitivity 1.56 µV at most, pair VSD 0.239 V or more (signoff run of 6214308); line 0.239 mV at most and PSRR 49.0 dB or more (signoff sim on commit 61cb898, see the README) | signoff run |
 | DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shortest shunt resistor is about 23x the gate's on-resistance at slow_cold, -40 °C, 1.62 V (a hand calculation), which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (stretch rows trim_step_max, trim_span_down, trim_span_up, gating row trim_step_min) and at 27 °C at slow_cold and fast_hot (the _at_trim rows); `make dr3`: `tc` at codes 0, 15, 16 and 31 with no trim, and all codes at slow_cold at 27 and 125 °C | monotonic everywhere; every gating row met in the signoff run. `make dr3` on the circuits between commits 2e080b5 and 35f6fdd (the runs overlapped edits of vref_amp and vref_start that were reverted, so these figures are indicative and are to be run again; patched R): box TC at tt 70.5, 10.5, 8.7 and 64.8 ppm/°C at codes 0, 15, 16 and 31 (a far code leaves a straight slope, as expected); codes at slow_cold, 27 °C: steps 0.117 to 0.143%, span -2.00 / +2.06%; at 125 °C: steps 0.154 to 0.188% (the stretch row trim_step_max, 0.18%, is exceeded where no trim is made), span -2.65 / +2.73%. The fixed-code `tc` at slow_cold needed a 200 µs power-up, which the command benches now use (see the design failures) | this table, signoff run |
 | DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at about 1/10 of Q1's current and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP; a bias precharge brings the amplifier up while the degenerated legs start | `startup` from the dead state at all nine points (rows settle, start_ptat, start_ptat_max, kick_off); planted fault startup_kick_cut; `make review-startup`: 30 fixed seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot (schematics) | met at all nine points in the signoff run; the fault fails settle. `make review-startup` on the circuit of commit 35f6fdd, which commit 6214308 keeps (schematics): settle 33.8 to 72.4 µs over the 90 samples, none over 100 µs | signoff run, this table |
 | DR5 mode 10 can knock the core into its false state | high | TPIN reads VBER, a replica leg with its own PNP and R2 copy; node A goes only to the start-up | `tpinvbe` bench: 00 to 10 to 00 with TPIN starting at 0 V, at all nine points (rows tpin_vbe, mode10_recover) | met at all nine points: VREF never leaves its 0.5% band when TPIN returns from mode 10 to 00 from 0 V | signoff run |
 | DR6 benches would pass on a dead circuit | high | every whole-circuit bench prints VREF and PTAT and withholds its figure unless VREF lies between 0.6 and 0.9 V and PTAT between 0.1 and 0.6 V: a dead core sits near 0 V, the Banba false window near 0.06 V, the kit resistor's false solutions at 1.3 to 1.6 V, and a live die at any code and sample well inside | planted fault startup_kick_cut (fails spec:settle); tests/test_topbench.py holds the command benches' band on both sides of each edge | met: the fault is caught | signoff run |
-| DR7 the trim row measured a VREF production can't trim | high | the `trim` bench trims as production does: TPIN in mode 11 into 100 MΩ ∥ 50 pF, aim 0.750 V × (1 − R3/100 MΩ), then scores VREF in mode 00 | `trim` at every corner (row function) and over 30 samples (spread_trimmed) | met at every corner, -0.037 to +0.027% after trim; spread_trimmed not met because the untrimmed spread exceeds the trim range (DR1) | signoff run |
+| DR7 the trim row measured a VREF production can't trim | high | the `trim` bench trims as production does: TPIN in mode 11 into 100 MΩ ∥ 50 pF, aim 0.750 V × (1 − R3/100 MΩ), then scores VREF in mode 00 | `trim` at every corner (row function) and over 30 samples (spread_trimmed) | met at every corner, -0.048 to +0.083% after trim (signoff run of 6214308); spread_trimmed met, -0.050 to +0.077% over the 30 samples (signoff sim on commit 61cb898) | signoff run |
 | DR8 the phase-margin rule could not reach 55° | medium | capacitor across each R2A (compensated taps, 14.5 pF MIM), cascoded mirror, Miller compensation of 4 pF with a 400 kΩ nulling resistor | `loop` (Tian's probe at the amplifier's output) at all nine points (row phase_margin) | met: 64.7° or more at the nine points (see the README and PR3) | signoff run |
 | DR9 the TC split was optimistic | medium | knee set by 1.5 V_PTAT against a matched replica device whose gate is the PTAT cell's own VBE, so the threshold cancels; MC starves the branch when cold | `tc` at every corner (row tc); `curvdelta` at 125 °C and 27 °C at every corner (rows curv_lift_hot, curv_lift_trim); `make review-curv`: MNL's threshold moved by ±3σ (±4.09 mV) in a copy of the netlist | met in the signoff run. `make review-curv` on the circuit of commit 6214308 (schematics, patched R for tc), MNL at +3σ / nominal / -3σ: lift at 125 °C 4.084 / 4.143 / 4.202 mV, at 27 °C 0.012 / 0.013 / 0.015 mV; tc at ±3σ 10.79 / 10.19 ppm/°C (10.50 nominal in the signoff run) | signoff run, this table |
 | DR10 test-mux switches in the dead zone; kit's resistor TC misquoted | medium | lvt and isolated-body switches, T-switch for VREF with a long TPIN-side device; the kit's body tc1 of -2.47e-3/K is restored in the command benches | `mux` deck at every corner and temperature (rows mux_ron_ptat, mux_ron_vber, mux_ron_vref, mux_leak, mux_decode) | met in the signoff run | signoff run |
@@ -21,10 +21,10 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 
 | case | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
-| 1 dropping the resistors' temperature coefficient hides drift in VREF | high | `scripts/xhigh_tc.py` writes the kit's res_xhigh_po with tc1 and tc2 applied to the body through temper; R1 and the knee were balanced with it | `tc` and `trim` command benches load the patched model (row tc) | met (patched R), 6.7 to 8.0 ppm/°C. The plain decks run through signoff keep the kit's model as ngspice reads it, because signoff loads the kit's models ahead of the project's: listed in signoff/pending with reason 'tool:' | signoff run, signoff/pending |
-| 2 every row passes with the correction dead or its disable stuck | high | none needed in the circuit | `curvdelta` bench: VREF in mode 00 less VREF in mode 11, TPIN unloaded; rows curv_lift_hot (2.5 to 5.0 mV at 125 °C) and curv_lift_trim (±0.1 mV at 27 °C) at every corner | met: 4.06 to 4.19 mV at 125 °C and 0.009 to 0.020 mV at 27 °C | signoff run |
+| 1 dropping the resistors' temperature coefficient hides drift in VREF | high | `scripts/xhigh_tc.py` writes the kit's res_xhigh_po with tc1 and tc2 applied to the body through temper; R1 and the knee were balanced with it | `tc` and `trim` command benches load the patched model (row tc) | met (patched R), 10.4 to 10.6 ppm/°C in the signoff run of 6214308. The plain decks run through signoff keep the kit's model as ngspice reads it, because signoff loads the kit's models ahead of the project's: listed in signoff/pending with reason 'tool:' | signoff run, signoff/pending |
+| 2 every row passes with the correction dead or its disable stuck | high | none needed in the circuit | `curvdelta` bench: VREF in mode 00 less VREF in mode 11, TPIN unloaded; rows curv_lift_hot (2.5 to 5.0 mV at 125 °C) and curv_lift_trim (±0.1 mV at 27 °C) at every corner | met: 4.07 to 4.19 mV at 125 °C and 0.009 to 0.020 mV at 27 °C (signoff run of 6214308) | signoff run |
 | 3 start-up could only sense VBER, so mode 10 would fire it | high | vref_core brings node A out on its port VBE and vref_curv brings out PSNS; both go to vref_start only, and VBER goes to the test mux only | `tpinvbe` (mode 00 to 10 to 00 with TPIN at 0 V) | met: VREF stays within its 0.5% band at all nine points | signoff run |
-| 4 no bench reads the base-emitter node on the test pin | medium | none needed in the circuit | `tpinvbe` at every corner and -40, 27, 125 °C (row tpin_vbe: TPIN against the unloaded replica within 1 mV after 1 ms) | met: 0.10 to 0.42 mV at all nine points | signoff run |
+| 4 no bench reads the base-emitter node on the test pin | medium | none needed in the circuit | `tpinvbe` at every corner and -40, 27, 125 °C (row tpin_vbe: TPIN against the unloaded replica within 1 mV after 1 ms) | met: 0.15 to 0.46 mV at all nine points (signoff run of 6214308) | signoff run |
 
 ## Review of the first whole circuit (RV1 to RV5) and of the revised plan (PR1 to PR5)
 
