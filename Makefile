@@ -5,7 +5,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models layout run test pytest signoff pending sim plots sensitivity sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
+.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
 
 all: run
 
@@ -13,6 +13,13 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 models: build/models/models_resistors_tc.spice
+
+# the Verilog-A model, compiled for ngspice
+model: build/model/vref.osdi
+
+build/model/vref.osdi: model/vref.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/models/models_resistors_tc.spice: scripts/xhigh_tc.py
 	$(PYTHON) scripts/xhigh_tc.py build/models
@@ -32,12 +39,12 @@ run: setup models layout
 	signoff sim $(CONFIG) op --corner tt
 
 # what CI runs
-test: setup models pytest signoff pending
+test: setup models model flow pytest signoff pending
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model flow
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
 
@@ -46,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner while designing: make sim B=psrr C=slow_cold
-sim: models layout
+sim: models model layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # mismatch in one group of devices at a time over the locked seeds (outside CI):
@@ -78,6 +85,19 @@ review-curv: models layout
 
 review-crossings: models layout
 	signoff sim runs/crossings.toml amp curv mux startup op loop -j 3 --out build/review/crossings
+
+# the model's production trim over 1000 dies with mismatch (outside CI)
+population: models layout model
+	signoff sim $(CONFIG) model --corner tt --out build/population/model
+	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json
+
+# the register through the stock flow on sky130hd at 50 MHz: build/flow
+flow:
+	bash flow/run.sh
+
+# the generated tables of README.md and docs/datasheet.md from the last sign-off runs
+docs:
+	$(PYTHON) scripts/docs.py
 
 # datasheet plots from the last sign-off run
 plots:

@@ -1,66 +1,74 @@
+* vref_amp: the error amplifier around vref_pair, folded first stage, pmos second stage, miller compensation
 .subckt vref_amp VDD VSS INP INN OUT IB D1 D2 S
 
-* bias reference, a six-high stack like the sinks
-xnba IB IB REF1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 1 ua, 30/18 of a sink
-xnbb REF1 IB REF2 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; stack
-xnbc REF2 IB REF3 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; stack
-xnbd REF3 IB REF4 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; stack
-xnbe REF4 IB REF5 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; stack
-xnbf REF5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; stack
+* bias reference, a six-high stack like the sinks: 1 ua, 30/18 of a sink
+xnba IB IB REF1 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnbb REF1 IB REF2 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnbc REF2 IB REF3 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnbd REF3 IB REF4 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnbe REF4 IB REF5 VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnbf REF5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* pmos bias
-xnbpa BP IB PREF1 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; 0.25 ua, stacked like the sinks
-xnbpb PREF1 IB PREF2 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; so the fold current tracks
-xnbpc PREF2 IB PREF3 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; stack
-xnbpd PREF3 IB PREF4 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; stack
-xnbpe PREF4 IB PREF5 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; stack
-xnbpf PREF5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; stack
+* pmos bias, 0.25 ua, stacked like the sinks so the fold current tracks
+xnbpa BP IB PREF1 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnbpb PREF1 IB PREF2 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnbpc PREF2 IB PREF3 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnbpd PREF3 IB PREF4 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnbpe PREF4 IB PREF5 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnbpf PREF5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xpbp BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pmos reference
 
 * nmos cascode bias
 xpcn CN BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.2 ua
 xncn CN CN CNLOW VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; replica of the nmos cascodes
-xncb1 CNLOW CN CNMID VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; triode, l = 40 in all
-xncb2 CNMID CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the sink drains near 0.25 v
+* triode, l = 40 in all: sets the sink drains near 0.25 v
+xncb1 CNLOW CN CNMID VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncb2 CNMID CN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascode bias
 xncp CP IB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=20 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; about 0.25 ua
 xpcp CP CP CPLOW VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; replica of the pmos cascodes
-xpcba CPLOW CP CPMID VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; triode, l = 40 in all
-xpcbb CPMID CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; loads get 0.4 to 0.55 v
+* triode, l = 40 in all: loads get 0.4 to 0.55 v
+xpcba CPLOW CP CPMID VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcbb CPMID CP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail
 xpt S BP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; about 1.4 ua, 0.7 ua a side: charges the pair's 50 pF within the start-up
 
 * folded sinks
 * long stacks keep gm low against the pair's, so their mismatch counts less at the input
-xns1a D1 IB SINKA1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; 0.9 ua, l = 120 in all
-xns1b SINKA1 IB SINKA2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns1c SINKA2 IB SINKA3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns1d SINKA3 IB SINKA4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns1e SINKA4 IB SINKA5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns1f SINKA5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns2a D2 IB SINKB1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; matches side 1
-xns2b SINKB1 IB SINKB2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns2c SINKB2 IB SINKB3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns2d SINKB3 IB SINKB4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns2e SINKB4 IB SINKB5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
-xns2f SINKB5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; stack
+* side 1, 0.9 ua, l = 120 in all
+xns1a D1 IB SINKA1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns1b SINKA1 IB SINKA2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns1c SINKA2 IB SINKA3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns1d SINKA3 IB SINKA4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns1e SINKA4 IB SINKA5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns1f SINKA5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+* side 2, matches side 1
+xns2a D2 IB SINKB1 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns2b SINKB1 IB SINKB2 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns2c SINKB2 IB SINKB3 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns2d SINKB3 IB SINKB4 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns2e SINKB4 IB SINKB5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
+xns2f SINKB5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* nmos cascodes
-xnc1 X CN D1 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.2 ua, weak inversion
+* nmos cascodes, 0.2 ua, weak inversion
+xnc1 X CN D1 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
 xnc2 G CN D2 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode side of the mirror
 
 * cascoded pmos mirror, long stacks for matching
 * lvt loads because a plain pfet's vsg leaves the diode side no headroom at 1.62 v and -40 C
-xpl1a Y1 G LOADA1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 0.2 ua, l = 80 in all
-xpl1b LOADA1 G LOADA2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
-xpl1c LOADA2 G LOADA3 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
-xpl1d LOADA3 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
-xpl2a Y2 G LOADB1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; matches side 1
-xpl2b LOADB1 G LOADB2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
-xpl2c LOADB2 G LOADB3 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
-xpl2d LOADB3 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; stack
+* load side 1, 0.2 ua, l = 80 in all
+xpl1a Y1 G LOADA1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl1b LOADA1 G LOADA2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl1c LOADA2 G LOADA3 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl1d LOADA3 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* load side 2, matches side 1
+xpl2a Y2 G LOADB1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl2b LOADB1 G LOADB2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl2c LOADB2 G LOADB3 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpl2d LOADB3 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pmos cascodes
 xpc1 X CP Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
 xpc2 G CP Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode side
 

@@ -1,5 +1,4 @@
-* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre
-* typed out by scripts/vref_res_netlist.py
+* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre, typed out by scripts/vref_res_netlist.py
 .subckt vref_res VA TA VB TB R1E VREF VSS
 
 * R1 fixed part, node B to the trim chain

@@ -1,8 +1,8 @@
 * vref_trim: R1's five trim segments, each shunted through a resistor and a switch
 .subckt vref_trim R1E EB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 
-* trim segments, each shunted through a switch and a resistor
-* about 23x the switch's on-resistance: code up, R1 down, VREF up.
+* segments and their shunts, each shunt about 23x its switch's on-resistance:
+* code up, R1 down, VREF up.
 * the LSB is 0.30% of R1, 0.13% of VREF at 27 C, where VREF moves 0.43
 * times R1's change; the step grows with that share when hot
 xs0 R1E t1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=6.44

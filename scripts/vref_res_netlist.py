@@ -44,8 +44,8 @@ def r2(node, tap, suffix):
 def main():
     upper_a, lower_a = r2("VA", "TA", "a")
     upper_b, lower_b = r2("VB", "TB", "b")
-    print("* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre")
-    print("* typed out by scripts/vref_res_netlist.py")
+    print("* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre, "
+          "typed out by scripts/vref_res_netlist.py")
     print(".subckt vref_res VA TA VB TB R1E VREF VSS")
     sections = [
         ("R1 fixed part, node B to the trim chain", chain("r1", "VB", "R1E", R1_UNITS, R1_UNIT, "n1_")),

@@ -1,0 +1,396 @@
+"""Command bench: the Verilog-A model's parameters from block simulations, then the model against the whole circuit."""
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from vref import modelfit as fit  # noqa: E402
+from vref.tempsearch import grids  # noqa: E402
+from vref.topbench import TRIM_TEMP, TopBench, main, patch_header, production_trim, report  # noqa: E402
+from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, bits, search  # noqa: E402
+
+OSDI = "build/model/vref.osdi"
+TNOM = TRIM_TEMP
+BLOCK_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+KTAP = 0.75  # R2B over R2, by the units of vref_res
+NGSPICE_SECONDS = 600
+
+# running levels that the blocks are held at: node A's VBE and its fall, VREF, the amplifier's bias line
+VBE_27 = 0.6785
+VBE_SLOPE = -1.79e-3
+VREF_LEVEL = 0.751
+IBA_LEVEL = 0.728
+GP_BELOW_VDD = 1.05
+LEG_27 = 2.38e-6
+LEG_SLOPE = 2.2e-3  # per K, relative
+
+HEAD = """.control
+set num_threads=1
+set appendwrite
+set wr_singlescale
+"""
+
+
+def vbe_expr():
+    return f"{VBE_27}{VBE_SLOPE:+g}*(temper-{TNOM:g})"
+
+
+class Blocks:
+    """The leaves alone, each in a small deck run by ngspice in batch mode; one op a temperature."""
+
+    def __init__(self, folder, header, netlist, vdd, temps=BLOCK_TEMPS):
+        self.dir = Path(folder)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist, self.vdd, self.temps = header, netlist, vdd, list(temps)
+
+    def run(self, name, circuit, steps, vectors):
+        """Run `steps` (control lines) at each temperature, after which `vectors` are written; rows by temperature."""
+        out = self.dir / f"{name}.txt"
+        if out.exists():
+            out.unlink()
+        loop = " ".join(f"{t:g}" for t in self.temps)
+        deck = (f"cavern-vref model block {name}\n.include {self.header}\n.include {self.netlist}\n{circuit}\n"
+                f"{HEAD}{steps.get('before', '')}"
+                f"foreach t {loop}\n  option temp=$t\n  let temp_c = $t\n{steps['each']}"
+                f"  wrdata {out.name} temp_c {' '.join(vectors)}\nend\n.endc\n.end\n")
+        (self.dir / f"{name}.sp").write_text(deck)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, capture_output=True, text=True,
+                                  timeout=NGSPICE_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"block {name}: ngspice ran past {NGSPICE_SECONDS} s") from None
+        (self.dir / f"{name}.log").write_text(done.stdout + done.stderr)
+        bad = [line for line in (done.stdout + done.stderr).splitlines()
+               if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
+               or "no convergence" in line.lower() or "timestep too small" in line.lower()]
+        if done.returncode != 0 or bad:
+            raise RuntimeError(f"block {name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}")
+        return read_rows(out, len(vectors), self.temps)
+
+
+def read_rows(path, count, temps):
+    """{temperature: [values]} from wrdata rows: a scale column, the temperature, then `count` values."""
+    if not path.is_file():
+        raise RuntimeError(f"{path.name} was not written")
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != count + 2:
+            raise RuntimeError(f"{path.name} line {number}: {len(words)} columns, not {count + 2}")
+        try:
+            values = [float(w) for w in words[1:]]
+        except ValueError:
+            raise RuntimeError(f"{path.name} line {number}: not numbers: {line.strip()}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise RuntimeError(f"{path.name} line {number}: a value is not finite")
+        rows[round(values[0], 6)] = values[1:]
+    missing = [t for t in temps if round(float(t), 6) not in rows]
+    if missing or len(rows) != len(temps):
+        raise RuntimeError(f"{path.name}: temperatures {missing} missing, {len(rows)} rows for {len(temps)}")
+    return rows
+
+
+def columns(rows, temps):
+    return np.array([rows[round(float(t), 6)] for t in temps]).T
+
+
+def resistors(blocks, params):
+    """R1 at code 0 and the share each trim bit takes off it, R2 and R3; all over temperature."""
+    circuit = f"""xr va ta vb tb r1e vref 0 vref_res
+xt r1e eb t0 t1 t2 t3 t4 vdd 0 vref_trim
+vdd vdd 0 {blocks.vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+bva va 0 v = {vbe_expr()}
+bvb vb 0 v = {vbe_expr()}
+beb eb 0 v = {vbe_expr()}-0.0544*(temper+273.15)/{TNOM + fit.CELSIUS0:g}
+vvr vref 0 {VREF_LEVEL}
+"""
+    each = "  op\n  let r2 = v(va)/(-i(bva))\n  let r1 = (v(vb)-v(eb))/i(beb)\n  let r3 = v(vref)/(-i(vvr))\n"
+    temps = blocks.temps
+    r1, r2, r3 = columns(blocks.run("res", circuit, {"each": each}, ["r1", "r2", "r3"]), temps)
+    for name, values in (("r1", r1), ("r2", r2), ("r3", r3)):
+        params[name], params[f"{name}tc1"], params[f"{name}tc2"] = fit.fit_tc(temps, values, TNOM)
+    taken = []
+    for bit in range(5):
+        on = circuit.replace(f"vt{bit} t{bit} 0 0", f"vt{bit} t{bit} 0 {blocks.vdd}")
+        (with_bit,) = columns(blocks.run(f"res_bit{bit}", on, {"each": each}, ["r1"]), temps)
+        taken.append(r1 - with_bit)
+        params[f"dr{bit}"] = fit.fit_tc(temps, taken[-1], TNOM)[0]
+        if params[f"dr{bit}"] <= 0:
+            raise RuntimeError(f"trim bit {bit} does not lower R1")
+    _, params["drtc1"], params["drtc2"] = fit.fit_tc(temps, sum(taken), TNOM)
+
+
+def r1_expr(params, code):
+    dt = f"(temper-{TNOM:g})"
+    taken = sum(params[f"dr{b}"] for b in range(5) if code >> b & 1)
+    return (f"({params['r1']:.9g}*(1{params['r1tc1']:+.9g}*{dt}{params['r1tc2']:+.9g}*{dt}^2)"
+            f"-{taken:.9g}*(1{params['drtc1']:+.9g}*{dt}{params['drtc2']:+.9g}*{dt}^2))")
+
+
+def transistors(blocks, params):
+    """Q1's VBE at the core's current and 1.25 times it, and Q2's at the same current as Q1."""
+    current = f"{{k}}*1.012*8.617333e-5*(temper+273.15)*ln(8)/{r1_expr(params, MID_CODE)}"
+    circuit = f""".param k=1
+xq ea eb er 0 vref_bjt
+bea 0 ia i = {current}
+vma ia ea 0
+beb 0 ib i = {current}
+vmb ib eb 0
+ier 0 er 1u
+"""
+    each = "  op\n  let ie = i(vma)\n  let dvbe = v(ea)-v(eb)\n"
+    temps = blocks.temps
+    samples = []
+    for level in (1.0, 1.25):
+        steps = {"before": f"alterparam k = {level}\nreset\n", "each": each}
+        rows = blocks.run(f"bjt_{level:g}", circuit, steps, ["ie", "v(ea)", "dvbe"])
+        samples.append(columns(rows, temps))
+    currents = np.concatenate([s[0] for s in samples])
+    vbe = np.concatenate([s[1] for s in samples])
+    pnp = fit.fit_pnp(temps * 2, currents, vbe, TNOM)
+    params.update(nf=pnp["nf"], is0=pnp["is0"], xti=pnp["xti"], eg=pnp["eg"], na=8.0)
+    nd = samples[0][2] / (fit.thermal_voltage(temps) * math.log(8.0))
+    params["nd"], params["ndtc"], params["ndtc2"] = fit.fit_tc(temps, nd, TNOM)
+    return pnp["worst_v"]
+
+
+def mirror(blocks, params):
+    """The VREF and replica legs against leg A, with GP servoed to the core's current; at the supply +-10%."""
+    target = f"{LEG_27:g}*(1+{LEG_SLOPE:g}*(temper-{TNOM:g}))"
+    circuit = f"""xm vdd 0 gp va vb vref vber iba vref_mirror
+vdd vdd 0 {{vsup}}
+.param vsup={blocks.vdd}
+bsa va 0 v = {vbe_expr()}
+bsb vb 0 v = {vbe_expr()}
+vsr vref 0 {VREF_LEVEL}
+bsv vber 0 v = {vbe_expr()}
+vsi iba 0 {IBA_LEVEL}
+bgp gp 0 v = max(0.2, min({blocks.vdd - 0.2:g}, {blocks.vdd - GP_BELOW_VDD:g} + 1e8*(i(bsa) - {target})))
+"""
+    # the servo is clamped: unclamped, it settled on a state with GP far below VSS, where the cascode
+    # bias had collapsed, at 65 degC and above
+    each = "  op\n  let m3 = i(vsr)/i(bsa)\n  let mr = i(bsv)/i(bsa)\n  let lega = i(bsa)\n"
+    temps = blocks.temps
+    m3, mr, lega = columns(blocks.run("mirror", circuit, {"each": each}, ["m3", "mr", "lega"]), temps)
+    want = LEG_27 * (1 + LEG_SLOPE * (np.asarray(temps) - TNOM))
+    if np.max(np.abs(lega / want - 1)) > 0.01 or np.max(np.abs(m3 - 1)) > 0.01:
+        raise RuntimeError("the mirror block missed its current or its ratio is off by 1%: "
+                           f"leg A {np.min(lega) * 1e6:.3f} to {np.max(lega) * 1e6:.3f} uA, "
+                           f"VREF leg ratio {np.min(m3):.5f} to {np.max(m3):.5f}")
+    params["m3"], params["m3tc1"], params["m3tc2"] = fit.fit_tc(temps, m3, TNOM)
+    params["mr"] = float(np.mean(mr))
+    shifted = {}
+    for sign in (-1, 1):
+        vsup = blocks.vdd * (1 + 0.1 * sign)
+        steps = {"before": f"alterparam vsup = {vsup:g}\nreset\n", "each": each}
+        rows = blocks.run(f"mirror_vdd{sign:+d}", circuit, steps, ["m3", "mr", "lega"])
+        shifted[sign] = columns(rows, temps)[0]
+    return fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
+                     [float(np.mean(shifted[-1])), float(np.mean(shifted[1]))])
+
+
+def amplifier(blocks, params):
+    """The error amplifier's offset at the taps, output held where GP sits; at the supply +-10%."""
+    circuit = f"""vsup vdd 0 {{vsup}}
+.param vsup={blocks.vdd}
+iib vdd ib 1u
+bcm cm 0 v = {KTAP}*({vbe_expr()})
+berr nerr 0 v = 1000*(v(vdd)-{GP_BELOW_VDD}-v(out))
+rservo nerr nd 1e12
+cservo nd 0 1000
+bdiff inp 0 v = v(cm)+1e-3*v(nd)
+vinn inn cm 0
+xpair d1 d2 s inp inn s vref_pair
+xamp vdd 0 inp inn out ib d1 d2 s vref_amp
+"""
+    each = "  op\n  let vos = 1e-3*v(nd)\n"
+    temps = blocks.temps
+    offsets = {}
+    for sign in (0, -1, 1):
+        vsup = blocks.vdd * (1 + 0.1 * sign)
+        steps = {"before": f"alterparam vsup = {vsup:g}\nreset\n", "each": each}
+        offsets[sign] = columns(blocks.run(f"amp_vdd{sign:+d}", circuit, steps, ["vos"]), temps)[0]
+    # the amplifier's positive input is tap B: node B sits vos / ktap above node A
+    params["vos"] = -float(np.mean(offsets[0]))
+    params["ktap"] = KTAP
+    params["etap"] = 0.0  # the taps' ratio error: none without mismatch
+    return -fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
+                      [float(np.mean(offsets[-1])), float(np.mean(offsets[1]))])
+
+
+def correction(blocks, params):
+    """The PTAT node, its source resistance, and the correction current into VREF held at its level."""
+    circuit = f"""vdd vdd 0 {{vsup}}
+.param vsup={blocks.vdd} en=1 iload=0
+ben en 0 v = {{en}}*v(vdd)
+vvr vref 0 {VREF_LEVEL}
+iptat 0 ptat {{iload}}
+xc vdd 0 vref ptat en su psns vref_curv
+bkick su 0 i = 0.5u/(1+exp((v(psns)-0.45)/0.005))
+.nodeset v(su)={blocks.vdd - 0.6:g} v(psns)=0.68
+"""
+    each = "  op\n  let inl = i(vvr)\n"
+    temps = blocks.temps
+    runs = {}
+    for name, alters in (("curv", ""), ("curv_load", "alterparam iload = 10n\n"), ("curv_off", "alterparam en = 0\n"),
+                         ("curv_vddm", f"alterparam vsup = {0.9 * blocks.vdd:g}\n"),
+                         ("curv_vddp", f"alterparam vsup = {1.1 * blocks.vdd:g}\n")):
+        steps = {"before": alters + ("reset\n" if alters else ""), "each": each}
+        runs[name] = columns(blocks.run(name, circuit, steps, ["inl", "v(ptat)", "v(psns)"]), temps)
+    inl, vptat, psns = runs["curv"]
+    if np.min(psns) < 0.3:
+        raise RuntimeError(f"the PTAT cell did not start: its emitter at {np.min(psns):.3f} V")
+    params["vp0"], params["vptc"] = fit.fit_ptat(temps, vptat, TNOM)
+    knee = fit.fit_knee(vptat, inl)
+    params.update(vknee=knee["vknee"], wknee=knee["wknee"], ginl=knee["ginl"])
+    params["rptat"] = float(np.mean((runs["curv_load"][1] - vptat) / 10e-9))
+    off = float(np.max(np.abs(runs["curv_off"][0])))
+    slope = fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
+                      [float(np.mean(runs["curv_vddm"][0])), float(np.mean(runs["curv_vddp"][0]))])
+    return knee["worst_a"], off, slope
+
+
+def switch(blocks, params):
+    """The test mux's VREF switch in mode 11, 10 mV across it."""
+    circuit = f"""vdd vdd 0 {blocks.vdd}
+vm0 tm0 0 {blocks.vdd}
+vm1 tm1 0 {blocks.vdd}
+vp ptat 0 0.35
+vb vber 0 {VBE_27}
+vr vref 0 {VREF_LEVEL}
+vt tpin 0 {VREF_LEVEL - 0.01:g}
+xm vdd 0 tm0 tm1 ptat vber vref tpin en vref_tmux
+"""
+    each = "  op\n  let ron = 0.01/i(vt)\n"
+    (ron,) = columns(blocks.run("mux", circuit, {"each": each}, ["ron"]), blocks.temps)
+    if np.any(ron <= 0):
+        raise RuntimeError("the VREF switch passes no current in mode 11")
+    params["ron"] = float(np.mean(ron))
+
+
+def line_coefficient(params, dm3_dvdd, dvos_dvdd, dinl_dvdd):
+    """VREF's change per volt of supply from the mirror's ratio, the amplifier's offset and the correction, at 27 C."""
+    r1 = params["r1"] - params["dr4"]
+    dvref_dvos = -params["r3"] * params["m3"] * (1 / r1 + 1 / params["r2"]) / params["ktap"]
+    leg = VREF_LEVEL / params["r3"]
+    return params["r3"] * leg * dm3_dvdd + dvref_dvos * dvos_dvdd + params["r3"] * dinl_dvdd
+
+
+MODEL_PARAMS = ["is0", "nf", "xti", "eg", "na", "nd", "ndtc", "ndtc2", "r1", "r1tc1", "r1tc2", "dr0", "dr1", "dr2", "dr3",
+                "dr4", "drtc1", "drtc2", "r2", "r2tc1", "r2tc2", "r3", "r3tc1", "r3tc2", "m3", "m3tc1", "m3tc2",
+                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom"]
+
+
+def model_card(params, name="vrefm"):
+    missing = [p for p in MODEL_PARAMS if p not in params]
+    if missing:
+        raise RuntimeError(f"model parameters not fitted: {missing}")
+    return f".model {name} vref_model " + " ".join(f"{p}={params[p]:.10g}" for p in MODEL_PARAMS)
+
+
+def model_deck(card, osdi, vdd, code, mode, temps, out):
+    levels = bits(code)
+    m0, m1 = int(mode[1]), int(mode[0])
+    pins = " ".join(f"t{b}" for b in range(5))
+    sources = "".join(f"vt{b} t{b} 0 {levels[f'b{b}'] * vdd:g}\n" for b in range(5))
+    loop = " ".join(f"{t:g}" for t in temps)
+    return f"""cavern-vref model at code {code}, mode {mode}
+{card}
+vdd vdd 0 {vdd}
+{sources}vm0 m0 0 {m0 * vdd:g}
+vm1 m1 0 {m1 * vdd:g}
+n1 vdd 0 vref tpin {pins} m0 m1 vrefm
+rtp tpin 0 {TESTER_LOAD:g}
+.control
+pre_osdi {osdi}
+set num_threads=1
+set appendwrite
+set wr_singlescale
+foreach t {loop}
+  option temp=$t
+  let temp_c = $t
+  op
+  wrdata {out} temp_c v(vref) v(tpin)
+end
+.endc
+.end
+"""
+
+
+def run_model(folder, card, osdi, vdd, code, mode, temps):
+    """{temperature: (vref, tpin)} of the model at one code and mode."""
+    name = f"model_c{code}_m{mode}"
+    (folder / f"{name}.sp").write_text(model_deck(card, osdi, vdd, code, mode, temps, f"{name}.txt"))
+    out = folder / f"{name}.txt"
+    if out.exists():
+        out.unlink()
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=NGSPICE_SECONDS)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise RuntimeError(f"the model run {name} failed; see {name}.log")
+    return {t: tuple(v) for t, v in read_rows(out, 2, temps).items()}
+
+
+def body():
+    root = Path.cwd()
+    osdi = (root / OSDI).resolve()
+    if not osdi.is_file():
+        raise FileNotFoundError(f"{OSDI} is missing: run 'make model'")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bench = TopBench("cavern-vref model bench: the whole circuit")
+    blocks = Blocks(bench.dir / "blocks", (bench.dir / "bench_header.spice").resolve(),
+                    Path(os.environ["SIGNOFF_NETLIST"]).resolve(), vdd)
+
+    params = {"tnom": TNOM, "vdd0": vdd}
+    resistors(blocks, params)
+    vbe_worst = transistors(blocks, params)
+    dm3 = mirror(blocks, params)
+    dvos = amplifier(blocks, params)
+    knee_worst, inl_off, dinl = correction(blocks, params)
+    switch(blocks, params)
+    params["kline"] = line_coefficient(params, dm3, dvos, dinl)
+    card = model_card(params)
+    (bench.dir / "vref_model.params").write_text(card + "\n")
+    (bench.dir / "vref_model.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
+    print(f"fit: VBE within {vbe_worst * 1e3:.3f} mV, correction current within {knee_worst * 1e9:.3f} nA, "
+          f"{inl_off * 1e9:.4f} nA in mode 11", flush=True)
+    for name in ("nd", "na", "nf", "m3", "vos", "ginl", "vknee", "kline"):
+        report(f"fit_{name}", params[name])
+    report("fit_q2_units", math.exp(params["nd"] * math.log(params["na"]) / params["nf"]))
+
+    # the model's own trim, as production does it
+    own = search(lambda c: run_model(bench.dir, card, osdi, vdd, c, "11", [TNOM])[round(TNOM, 6)][1])
+    report("model_trim_code", own.code)
+
+    # the whole circuit, trimmed at 27 C, then at the tc bench's coarse grid
+    code = production_trim(bench).code
+    report("model_code_less_circuit", own.code - code)
+    temps = grids()[1]
+    circuit = {t: bench.running(code, "00", t)["vref"] for t in temps}
+    model = run_model(bench.dir, card, osdi, vdd, code, "00", temps)
+    with open(bench.dir / "model.csv", "w") as f:
+        f.write("temp_c,vref_circuit_v,vref_model_v\n")
+        for t in temps:
+            f.write(f"{t:g},{circuit[t]:.7f},{model[round(float(t), 6)][0]:.7f}\n")
+    worst, where = fit.worst_difference([circuit[t] for t in temps], [model[round(float(t), 6)][0] for t in temps])
+    print("model less circuit (degC:mV): " + ", ".join(
+        f"{t:g}:{(model[round(float(t), 6)][0] - circuit[t]) * 1e3:+.3f}" for t in temps), flush=True)
+    print(f"worst at {temps[where]:g} degC", flush=True)
+    report("model_err_mv", worst * 1e3)
+    print(bench.summary(), flush=True)
+
+
+if __name__ == "__main__":
+    main(body)

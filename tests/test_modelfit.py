@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vref import modelfit as fit
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model as bench  # noqa: E402
+
+TEMPS = [-40, -10, 27, 60, 95, 125]
+
+
+def pnp_vbe(temps, currents, nf=1.013, is0=5.5e-18, xti=5.6, eg=1.11, tnom=27.0):
+    temps = np.asarray(temps, dtype=float)
+    ratio = (temps + fit.CELSIUS0) / (tnom + fit.CELSIUS0)
+    vt = fit.thermal_voltage(temps)
+    is_t = is0 * ratio ** (xti / nf) * np.exp(eg / (nf * vt) * (ratio - 1))
+    return nf * vt * np.log(np.asarray(currents) / is_t)
+
+
+def test_pnp_fit_returns_the_parameters_it_was_made_with():
+    temps = TEMPS * 2
+    currents = [1e-6] * 6 + [2e-6] * 6
+    got = fit.fit_pnp(temps, currents, pnp_vbe(temps, currents))
+    assert got["nf"] == pytest.approx(1.013, rel=1e-6)
+    assert got["is0"] == pytest.approx(5.5e-18, rel=1e-4)
+    assert got["xti"] == pytest.approx(5.6, rel=1e-4)
+    assert got["eg"] == pytest.approx(1.11, rel=1e-6)
+    assert got["worst_v"] < 1e-9
+
+
+def test_pnp_fit_needs_two_currents_and_good_numbers():
+    with pytest.raises(ValueError, match="two currents"):
+        fit.fit_pnp(TEMPS, [1e-6] * 6, pnp_vbe(TEMPS, [1e-6] * 6))
+    with pytest.raises(ValueError, match="positive"):
+        fit.fit_pnp(TEMPS * 2, [1e-6] * 6 + [-1e-6] * 6, [0.6] * 12)
+    with pytest.raises(ValueError, match="finite"):
+        fit.fit_pnp(TEMPS * 2, [1e-6] * 6 + [2e-6] * 6, [0.6] * 11 + [float("nan")])
+    with pytest.raises(ValueError, match="unequal"):
+        fit.fit_pnp(TEMPS, [1e-6] * 5, [0.6] * 6)
+
+
+def test_area_ratio_of_eight_and_of_seven_units():
+    vt = fit.thermal_voltage(TEMPS)
+    unit = np.full(6, 0.65)
+    assert fit.area_ratio(TEMPS, unit, unit - 1.01 * vt * math.log(8), 1.01) == pytest.approx(8.0, rel=1e-9)
+    assert fit.area_ratio(TEMPS, unit, unit - 1.01 * vt * math.log(7), 1.01) == pytest.approx(7.0, rel=1e-9)
+    # swapped: the array would be the smaller device
+    with pytest.raises(ValueError, match="not below"):
+        fit.area_ratio(TEMPS, unit - 0.05, unit, 1.01)
+
+
+def test_tc_fit_of_a_quadratic_resistor():
+    dt = np.asarray(TEMPS) - 27.0
+    r0, tc1, tc2 = fit.fit_tc(TEMPS, 500e3 * (1 - 2.47e-3 * dt + 2.7e-6 * dt * dt))
+    assert r0 == pytest.approx(500e3, rel=1e-9)
+    assert tc1 == pytest.approx(-2.47e-3, rel=1e-6)
+    assert tc2 == pytest.approx(2.7e-6, rel=1e-6)
+    with pytest.raises(ValueError, match="needed"):
+        fit.fit_tc([27, 28], [1.0, 1.0])
+
+
+def test_ptat_fit():
+    ratio = (np.asarray(TEMPS) + fit.CELSIUS0) / (27 + fit.CELSIUS0)
+    vp0, vptc = fit.fit_ptat(TEMPS, 0.3436 * ratio * (1 - 1e-4 * (np.asarray(TEMPS) - 27)))
+    assert vp0 == pytest.approx(0.3436, rel=1e-9)
+    assert vptc == pytest.approx(-1e-4, rel=1e-6)
+
+
+def test_knee_fit_finds_the_knee_it_was_made_with():
+    vptat = np.linspace(0.27, 0.45, 37)
+    current = fit.knee(vptat, 0.38, 0.012, 2.1e-7)
+    got = fit.fit_knee(vptat, current)
+    assert got["vknee"] == pytest.approx(0.38, abs=1e-3)
+    assert got["wknee"] == pytest.approx(0.012, rel=0.1)
+    assert got["ginl"] == pytest.approx(2.1e-7, rel=0.05)
+    assert got["worst_a"] < 0.05e-9
+    # twice the slope is seen as twice the slope
+    assert fit.fit_knee(vptat, 2 * current)["ginl"] == pytest.approx(4.2e-7, rel=0.05)
+    with pytest.raises(ValueError, match="never flows"):
+        fit.fit_knee(vptat, -current)
+
+
+def test_worst_difference_in_both_orders():
+    assert fit.worst_difference([0.75, 0.75, 0.75], [0.7501, 0.7497, 0.7502]) == (pytest.approx(3e-4), 1)
+    assert fit.worst_difference([0.75, 0.75, 0.75], [0.7497, 0.7501, 0.7502]) == (pytest.approx(3e-4), 0)
+    assert fit.worst_difference([0.75, 0.75], [0.7502, 0.7505]) == (pytest.approx(5e-4), 1)
+    with pytest.raises(ValueError):
+        fit.worst_difference([0.75], [])
+
+
+def test_slope():
+    assert fit.slope([1.62, 1.98], [0.7500, 0.7503]) == pytest.approx(0.0003 / 0.36)
+    assert fit.slope([1.62, 1.98], [0.7503, 0.7500]) == pytest.approx(-0.0003 / 0.36)
+    with pytest.raises(ValueError, match="abscissa"):
+        fit.slope([1.8, 1.8], [0.75, 0.76])
+
+
+def test_block_rows_read_and_reject(tmp_path):
+    out = tmp_path / "b.txt"
+    out.write_text(" 1.0e+00 -4.0e+01 2.0e+00\n 1.0e+00 2.7e+01 3.0e+00\n")
+    rows = bench.read_rows(out, 1, [-40, 27])
+    assert rows == {-40.0: [2.0], 27.0: [3.0]}
+    with pytest.raises(RuntimeError, match="missing"):
+        bench.read_rows(out, 1, [-40, 27, 125])
+    out.write_text(" 1.0e+00 -4.0e+01 2.0e+00\n 1.0e+00 2.7e+01\n")
+    with pytest.raises(RuntimeError, match="columns"):
+        bench.read_rows(out, 1, [-40, 27])
+    out.write_text(" 1.0e+00 -4.0e+01 nan\n")
+    with pytest.raises(RuntimeError, match="finite"):
+        bench.read_rows(out, 1, [-40])
+    out.write_text(" 1.0e+00 -4.0e+01 x\n")
+    with pytest.raises(RuntimeError, match="not numbers"):
+        bench.read_rows(out, 1, [-40])
+    with pytest.raises(RuntimeError, match="not written"):
+        bench.read_rows(tmp_path / "none.txt", 1, [-40])
+
+
+def test_model_card_holds_every_parameter():
+    params = {name: 1.0 for name in bench.MODEL_PARAMS}
+    card = bench.model_card(params)
+    assert card.startswith(".model vrefm vref_model ")
+    assert all(f" {name}=1" in card for name in bench.MODEL_PARAMS)
+    params.pop("ginl")
+    with pytest.raises(RuntimeError, match="ginl"):
+        bench.model_card(params)
+
+
+def test_line_coefficient_signs():
+    params = {"r1": 56.6e3, "dr4": 2.49e3, "r2": 516e3, "r3": 323e3, "m3": 1.0, "ktap": 0.75}
+    # a VREF leg that grows with the supply lifts VREF; an offset that grows with it lowers VREF
+    assert bench.line_coefficient(params, 1e-5, 0.0, 0.0) == pytest.approx(323e3 * (0.751 / 323e3) * 1e-5)
+    assert bench.line_coefficient(params, 0.0, 1e-6, 0.0) < 0
+    assert bench.line_coefficient(params, 0.0, 0.0, 1e-10) == pytest.approx(323e3 * 1e-10)

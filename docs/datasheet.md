@@ -1,6 +1,6 @@
 # cavern-vref datasheet
 
-cavern-vref is a trimmable, curvature-corrected bandgap reference for SKY130. It gives VREF = 0.750 V into 10 pF from a 1.62 to 1.98 V supply over -40 to 125 °C, after one trim at 27 °C. Every figure in the table below comes from the project's whole sign-off run of commit 6214308 (`make signoff` on a clean clone), in which the drawn leaves (the PNP array, the resistor array and the input pair) are simulated from their extraction and the other leaves from their schematics with estimated wire loads. A figure from another run says so.
+cavern-vref is a trimmable, curvature-corrected bandgap reference for SKY130. It gives VREF = 0.750 V into 10 pF from a 1.62 to 1.98 V supply over -40 to 125 °C, after one trim at 27 °C. The tables of figures are written by `scripts/docs.py` from the last sign-off runs; each names its commit and says whether a figure comes from the model, from schematics with the drawn leaves (the PNP array, the resistor array and the input pair) extracted, or from a drawn leaf's extraction alone.
 
 ## Operation
 
@@ -36,60 +36,133 @@ Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which t
 
 ## Electrical characteristics
 
-Conditions: tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C, and each at -40, 27 and 125 °C where the row asks, VREF into 10 pF. Samples are 30 fixed-seed mismatch draws at tt. The drawn leaves are extracted, the others schematic. Rows marked (2) were re-run on the commit after 6214308, which moved the mirror legs' degeneration resistors out of the drawn array (see the README's Results); the others come from the sign-off run of commit 6214308.
+Conditions: tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C, and each at -40, 27 and 125 °C where the row asks, VREF into 10 pF. Samples are 30 fixed-seed mismatch draws at tt. The TC rows come from the command bench `tc`, which loads res_xhigh_po with its body temperature coefficient restored; ngspice drops that coefficient from the kit's model, and silicon keeps it.
 
-| parameter | condition | value | limit | status |
-|---|---|---|---|---|
-| VREF at mid code | tt, 27 °C | 0.75099 V (+0.132%) | ±0.5% | met |
-| VREF after one trim | every corner, 27 °C | -0.048 to +0.083% | ±0.2% | met |
-| temperature coefficient, box method | after trim, -40 to 125 °C, every corner | 10.4 to 10.6 ppm/°C | ≤ 30 ppm/°C | met (1) |
-| untrimmed spread, mean ± 3σ (2) | 30 samples | -1.33 to +1.15% (σ 0.41%) | ±1.5% | met |
-| error after trim, every sample (2) | 30 samples | -0.050 to +0.077% | ±0.2% | met |
-| temperature coefficient under mismatch, after each sample's trim | 30 samples | 6.0 to 59.2 ppm/°C, median 11.6, mean + 3σ 49.8 ppm/°C, 3 samples above 30 ppm/°C | ≤ 15 ppm/°C, mean + 3σ | stretch, missed |
-| PSRR at 10 kHz (2) | nine points | 49.0 to 62.2 dB | ≥ 45 dB (60 dB stretch) | met |
-| VREF change, 1.62 to 1.98 V (2) | nine points | 0.060 to 0.239 mV | ≤ 1 mV | met |
-| supply current | tt, 27 °C, after start-up | 21.7 µA | ≤ 30 µA | met |
-| phase margin of the loop (2) | nine points | 64.7 to 88.1° | ≥ 55° | met |
-| start-up, end of a 10 µs ramp to within 0.5% (2) | nine points | 40.6 to 73.6 µs | ≤ 100 µs | met |
-| start-up kick into node A after settling (2) | nine points | 2.8e-5 nA at most | ≤ 1 nA | met |
-| TPIN against the PTAT node, mode 01, after 1 ms | nine points | 0.23 to 0.59 mV | ≤ 1 mV | met |
-| TPIN against the unloaded replica, mode 10, after 1 ms | nine points | 0.15 to 0.46 mV | ≤ 1 mV | met |
-| VREF disturbed by mode 10 with TPIN starting at 0 V | nine points | never leaves its 0.5% band | back within 100 µs | met |
-| curvature lift, mode 00 less mode 11 | every corner, 125 °C | 4.07 to 4.19 mV | 2.5 to 5.0 mV | met |
-| the same | every corner, 27 °C | 0.009 to 0.020 mV | ±0.1 mV | met |
-| trim step | every corner, 27 °C | 0.117 to 0.144% | 0.08 to 0.18% | met |
-| trim span, code 0 and code 31 against code 16 | every corner, 27 °C | -2.01 to -2.00%, +2.06 to +2.07% | beyond ±1.8% | met |
-| smallest trim step at the corners' own temperatures | every corner | 0.091% at least | ≥ 0.08% | met |
-| trim step and span at the corners' own temperatures | slow_cold at -40 °C, fast_hot at 125 °C | span -1.55 / +1.59% cold, largest step 0.189% hot | beyond ±1.8%, ≤ 0.18% | stretch (3) |
-| amplifier DC gain | nine points | 140.0 to 144.1 dB | ≥ 80 dB | met |
-| amplifier input-referred supply sensitivity, 1.62 to 1.98 V | nine points | 1.56 µV at most | ≤ 29 µV | met |
-| input pair source-drain voltage | nine points | 0.239 V at least | ≥ 0.15 V | met |
-| amplifier supply current, 1 µA bias | three corners | 4.94 to 5.21 µA | ≤ 6 µA | met |
-| curvature generator supply current | tt, 27 °C | 3.84 µA | ≤ 4 µA | met |
-| test mux on-resistance, PTAT / VBER / VREF switch | nine points | 3.1 / 3.0 / 9.7 kΩ at most | ≤ 20 kΩ | met |
-| leakage out of VREF through the open T-switch | nine points, TPIN at either rail | 0.066 nA at most | ≤ 0.3 nA | met |
+<!-- generated by scripts/docs.py (electrical) from the sign-off run of commit 652903a with local changes to 9 files: edit the script, not this table -->
+Run build/docs_dev/vref: verdict FAIL. Run build/docs_dev/vref_layout: verdict PASS. **Stale:** the run read files that differ from the tree at commit 652903a with local changes to 9 files (vref: build/gds/vref_bjt.gds, build/gds/vref_pair.gds, build/gds/vref_res.gds, ip/vref_amp.spice, ip/vref_core.spice, ip/vref_curv.spice, ip/vref_mirror.spice, ip/vref_pair.spice, ip/vref_res.spice, ip/vref_tmux.spice, ip/vref_trim.spice; vref_layout: ip/vref_pair.spice, ip/vref_res.spice), so these figures are not today's circuit's.
 
-(1) From the command bench `tc`, which loads res_xhigh_po with its body temperature coefficient restored. ngspice drops that coefficient from the kit's model, and silicon keeps it. The nominal die trims to code 15, where the curve keeps a slight tilt.
+Corners: tt is tt, 1.8 V, 27 °C; slow_cold is ss, 1.62 V, -40 °C, res and cap high; fast_hot is ff, 1.98 V, 125 °C, res and cap low.
 
-(2) See the README's Results for the runs behind these rows.
+| row | parameter | condition | limit | result | worst at | status | source |
+|---|---|---|---|---|---|---|---|
+| `function_tt` | VREF at mid code against 0.750 V | tt | ±0.5% | 0.1323% | 0.1323% at tt | met | schematic, core extracted |
+| `function` | VREF after one trim at 27 °C | every corner | ±0.2% | -0.04756 to 0.08296% (3 points) | 0.08296% at slow_cold | met | schematic, core extracted |
+| `tc` | temperature coefficient after trim, box method, -40 to 125 °C | every corner | ≤ 30 ppm/°C | 10.41 to 10.63 ppm/°C (3 points) | 10.63 ppm/°C at slow_cold | met | schematic, core extracted |
+| `tc_mismatch` | temperature coefficient after trim under mismatch | tt, 30 samples | mean + 3σ: ≤ 15 ppm/°C (stretch) | -18.84 to 49.82 ppm/°C (mean ∓ 3σ) | 49.82 ppm/°C at tt, 3sigma of 30 samples | stretch, missed | schematic, core extracted |
+| `spread_untrimmed` | untrimmed error under mismatch | tt, 30 samples | mean ± 3σ: ±1.5% | -1.287 to 1.168% (mean ∓ 3σ) | -1.287% at tt, 3sigma of 30 samples | met | schematic, core extracted |
+| `spread_trimmed` | error after trim, every sample | tt, 30 samples | ±0.2% | -0.05042 to 0.106% (30 samples) | 0.106% at tt sample 18 | met | schematic, core extracted |
+| `psrr` | PSRR at 10 kHz | every corner, -40, 27, 125 °C | ≥ 45 dB | 43.37 to 52.73 dB (9 points) | 43.37 dB at slow_cold, -40 °C | missed | schematic, core extracted |
+| `psrr_stretch` | PSRR at 10 kHz | every corner, -40, 27, 125 °C | ≥ 60 dB (stretch) | 43.37 to 52.73 dB (9 points) | 43.37 dB at slow_cold, -40 °C | stretch, missed | schematic, core extracted |
+| `line` | VREF change, supply 1.62 to 1.98 V | every corner, -40, 27, 125 °C | ≤ 1 mV | 0.06 to 0.239 mV (9 points) | 0.239 mV at fast_hot, 125 °C | met | schematic, core extracted |
+| `idd` | supply current after start-up | tt | ≤ 30 µA | 21.66 µA | 21.66 µA at tt | met | schematic, core extracted |
+| `phase_margin` | phase margin of the loop | every corner, -40, 27, 125 °C | ≥ 55° | 64.54 to 87.83° (9 points) | 64.54° at fast_hot, 125 °C | met | schematic, core extracted |
+| `settle` | start-up, end of a 10 µs ramp to within 0.5% | every corner, -40, 27, 125 °C | ≤ 100 µs | 41.58 to 73.21 µs (9 points) | 73.21 µs at slow_cold, -40 °C | met | schematic, core extracted |
+| `start_ptat` | PTAT node after start-up, least | every corner, -40, 27, 125 °C | ≥ 0.1 V | 0.2674 to 0.4507 V (17 points) | 0.2674 V at fast_hot, -40 °C | met | schematic, core extracted |
+| `test_pin` | TPIN against the PTAT node, mode 01, 1 ms | every corner, -40, 27, 125 °C | ≤ 1 mV | 0.2283 to 0.5901 mV (9 points) | 0.5901 mV at slow_cold, 125 °C | met | schematic, core extracted |
+| `model` | Verilog-A model against the transistors | every corner | ≤ 1 mV | not run |  | not run, pending | not run |
+| `logic_bench` | trim and test register, self-checking bench | tt | ≤ 0 | not run |  | not run, pending | not run |
+| `logic_reset` | register outputs unknown after reset | tt | ≤ 0 | not run |  | not run, pending | not run |
+| `slack_setup_slow` | setup slack, slow corner | tt | ≥ 0 ns | not run |  | not run, pending | not run |
+| `slack_hold_slow` | hold slack, slow corner | tt | ≥ 0 ns | not run |  | not run, pending | not run |
+| `slack_setup_fast` | setup slack, fast corner | tt | ≥ 0 ns | not run |  | not run, pending | not run |
+| `slack_hold_fast` | hold slack, fast corner | tt | ≥ 0 ns | not run |  | not run, pending | not run |
+| `route` | routing DRC, antenna and unrouted nets | tt | ≤ 0 | not run |  | not run, pending | not run |
+| `start_ptat_max` | PTAT node after start-up, most | every corner, -40, 27, 125 °C | ≤ 0.6 V | 0.2674 to 0.4507 V (17 points) | 0.4507 V at slow_cold, 125 °C | met | schematic, core extracted |
+| `kick_off` | start-up kick into node A after settling | every corner, -40, 27, 125 °C | ≤ 1 nA | 1.273e-13 to 2.804e-5 nA (9 points) | 2.804e-5 nA at fast_hot, 125 °C | met | schematic, core extracted |
+| `tpin_vbe` | TPIN against the base-emitter replica, mode 10, 1 ms | every corner, -40, 27, 125 °C | ≤ 1 mV | 0.1537 to 0.4572 mV (9 points) | 0.4572 mV at slow_cold, -40 °C | met | schematic, core extracted |
+| `mode10_recover` | VREF back in its 0.5% band after mode 10 | every corner, -40, 27, 125 °C | ≤ 100 µs | 0 µs (all 9 points) | 0 µs at tt, -40 °C | met | schematic, core extracted |
+| `curv_lift_hot` | curvature lift at 125 °C, mode 00 less mode 11 | every corner, 125 °C | 2.5 to 5 mV | 4.068 to 4.195 mV (3 points) | 4.195 mV at fast_hot, 125 °C | met | schematic, core extracted |
+| `curv_lift_trim` | curvature lift at 27 °C | every corner, 27 °C | ±0.1 mV | 0.0086 to 0.0195 mV (3 points) | 0.0195 mV at fast_hot, 27 °C | met | schematic, core extracted |
+| `trim_step_min` | smallest trim step, corner's own temperature | every corner | ≥ 0.08% | 0.09085 to 0.154% (3 points) | 0.09085% at slow_cold | met | schematic, core extracted |
+| `trim_step_max` | largest trim step, corner's own temperature | every corner | ≤ 0.18% (stretch) | 0.1103 to 0.1895% (3 points) | 0.1895% at fast_hot | stretch, missed | schematic, core extracted |
+| `trim_span_down` | code 0 against code 16, corner's own temperature | every corner | ≤ -1.8% (stretch) | -2.662 to -1.548% (3 points) | -1.548% at slow_cold | stretch, missed | schematic, core extracted |
+| `trim_span_up` | code 31 against code 16, corner's own temperature | every corner | ≥ 1.8% (stretch) | 1.588 to 2.744% (3 points) | 1.588% at slow_cold | stretch, missed | schematic, core extracted |
+| `trim_step_min_at_trim` | smallest trim step at 27 °C | slow_cold, fast_hot, 27 °C | ≥ 0.08% | 0.1168 to 0.117% (2 points) | 0.1168% at slow_cold, 27 °C | met | schematic, core extracted |
+| `trim_step_max_at_trim` | largest trim step at 27 °C | slow_cold, fast_hot, 27 °C | ≤ 0.18% | 0.1426 to 0.1435% (2 points) | 0.1435% at fast_hot, 27 °C | met | schematic, core extracted |
+| `trim_span_down_at_trim` | code 0 against code 16 at 27 °C | slow_cold, fast_hot, 27 °C | ≤ -1.8% | -2.008 to -1.998% (2 points) | -1.998% at slow_cold, 27 °C | met | schematic, core extracted |
+| `trim_span_up_at_trim` | code 31 against code 16 at 27 °C | slow_cold, fast_hot, 27 °C | ≥ 1.8% | 2.056 to 2.07% (2 points) | 2.056% at slow_cold, 27 °C | met | schematic, core extracted |
+<!-- end of generated table -->
+<!-- generated by scripts/docs.py (blockrows) from the sign-off run of commit 652903a with local changes to 9 files: edit the script, not this table -->
+Rows on each block alone: the project's block benches, and the drawn leaves on their extraction.
 
-(3) The trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C. The trim is made at 27 °C, where the rows gate; at the corners' own temperatures they are printed as stretch rows.
+| row | parameter | condition | limit | result | worst at | status | source |
+|---|---|---|---|---|---|---|---|
+| `amp_gain` | amplifier DC gain | every corner, -40, 27, 125 °C | ≥ 80 dB | 140 to 144.1 dB (9 points) | 140 dB at fast_hot, 125 °C | met | schematic, vref_pair extracted |
+| `amp_supply` | amplifier input-referred change, 1.62 to 1.98 V | every corner, -40, 27, 125 °C | ≤ 29 µV | 0.06595 to 1.556 µV (9 points) | 1.556 µV at fast_hot, -40 °C | met | schematic, vref_pair extracted |
+| `pair_vsd` | input pair source-drain voltage, smaller side | every corner, -40, 27, 125 °C | ≥ 0.15 V | 0.239 to 1.048 V (9 points) | 0.239 V at fast_hot, 125 °C | met | schematic, vref_pair extracted |
+| `amp_idd` | amplifier supply current, 1 µA bias | every corner | ≤ 6 µA | 4.945 to 5.21 µA (3 points) | 5.21 µA at fast_hot | met | schematic, vref_pair extracted |
+| `mux_ron_ptat` | test mux on-resistance, PTAT switch | every corner, -40, 27, 125 °C | ≤ 20 kΩ | 0.898 to 3.09 kΩ (9 points) | 3.09 kΩ at slow_cold, 125 °C | met | schematic |
+| `mux_ron_vber` | test mux on-resistance, VBER switch | every corner, -40, 27, 125 °C | ≤ 20 kΩ | 0.7127 to 2.999 kΩ (9 points) | 2.999 kΩ at slow_cold, 125 °C | met | schematic |
+| `mux_ron_vref` | test mux on-resistance, VREF T-switch | every corner, -40, 27, 125 °C | ≤ 20 kΩ | 2.282 to 9.681 kΩ (9 points) | 9.681 kΩ at slow_cold, 125 °C | met | schematic |
+| `mux_leak` | leakage out of VREF through the open T-switch | every corner, -40, 27, 125 °C | ≤ 0.3 nA | 9.368e-7 to 0.06578 nA (9 points) | 0.06578 nA at fast_hot, 125 °C | met | schematic |
+| `mux_decode` | test modes decoded wrong | every corner | ≤ 0 | 0 (all 3 points) | 0 at tt | met | schematic |
+| `curv_idd` | curvature generator supply current | tt | ≤ 4 µA | 3.84 µA | 3.84 µA at tt | met | schematic |
+| `dvbe_err` | ΔVBE of the PNP array against VT·ln 8 | every corner, -40, 27, 125 °C | -2 to 4% | 1.096 to 1.484% (9 points) | 1.484% at slow_cold, 125 °C | met | extracted |
+| `replica` | replica VBE against Q1's | every corner, -40, 27, 125 °C | ±1 mV | -1.114e-10 to 3.622e-10 mV (9 points) | 3.622e-10 mV at tt, -40 °C | met | extracted |
+| `tap_match` | tap ratio, node A against node B | every corner, -40, 27, 125 °C | ±1% | -7.631e-11 to 1.429e-10% (9 points) | 1.429e-10% at tt, 125 °C | met | extracted |
+| `r3_r2` | R3 over R2 | every corner, -40, 27, 125 °C | 0.622 to 0.628 | 0.6263 (all 9 points) | 0.6263 at fast_hot, 27 °C | met | extracted |
+| `pair_balance` | input pair drain-current balance | every corner, -40, 27, 125 °C | ±1% | -3.965e-9 to 9.913e-9% (9 points) | 9.913e-9% at fast_hot, 125 °C | met | extracted |
+
+DRC passed: vref_bjt no violation; vref_pair no violation; vref_res no violation. LVS passed: vref_bjt 25 devices and 4 ports match; vref_pair 16 devices and 6 ports match; vref_pair/port_order as the configuration's ports; vref_res 76 devices and 7 ports match.
+<!-- end of generated table -->
+<!-- generated by scripts/docs.py (pending) from the sign-off run of commit 652903a with local changes to 9 files: edit the script, not this table -->
+Rows and parts not met or not built yet (`signoff/pending`, reasons shortened):
+
+| pending | reason |
+|---|---|
+| `vref:spec:model` | the Verilog-A model and its bench are not built yet |
+| `vref:spec:logic_bench` | vref_ctrl (the trim and test register) and its self-checking bench are not built yet |
+| `vref:spec:logic_reset` | vref_ctrl and its Icarus reset test are not built yet |
+| `vref:spec:slack_setup_slow` | vref_ctrl and its flow script are not built yet |
+| `vref:spec:slack_hold_slow` | vref_ctrl and its flow script are not built yet |
+| `vref:spec:slack_setup_fast` | vref_ctrl and its flow script are not built yet |
+| `vref:spec:slack_hold_fast` | vref_ctrl and its flow script are not built yet |
+| `vref:spec:route` | vref_ctrl and its flow script are not built yet |
+| `xhigh_tc_plain_decks` | tool: ngspice keeps the first .subckt of a name without a word, and signoff's header, which includes the … |
+| `vref_model` | the Verilog-A model (OpenVAF) with parameters from block simulations, its 1 mV agreement with the extracted … |
+| `vref_ctrl` | the SystemVerilog trim and test-mode register, its Icarus reset test and the stock OpenROAD flow at 50 MHz |
+| `vref_area` | the drawn leaves' areas are reported (vref_bjt, vref_res, vref_pair); the schematic leaves' estimates and the … |
+| `fault_model` | the planted circuit fault that moves a figure of the model comes with the model |
+| `fault_logic` | the planted logic fault comes with vref_ctrl |
+| `run_dr1_sensitivity_tc` | the sensitivity target's TC part (make sensitivity: the tc bench with mismatch in one group at a time, 210 … |
+| `rv2_ptat_cell` | the curvature lift at 125 degC has sigma 0.55 mV from the PTAT cell's mismatch (make review-curv, 30 seeds at … |
+| `ci_time` | the whole CI took 76.6 minutes on 8 cores on a clean clone (commit 6214308), against the 30 minutes it aims … |
+| `runs_on_current_circuit` | make dr3 and make tc-grid-check ran on circuits between commits a09ca7c and 35f6fdd while vref_amp and … |
+<!-- end of generated table -->
+
+
+
+The trim rows at the corners' own temperatures are stretch rows: the trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C. The trim is made at 27 °C, where the rows gate; at the corners' own temperatures they are printed as stretch rows.
 
 The unmet rows and every part not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Area
 
-| leaf | drawn | area |
-|---|---|---|
-| vref_bjt | yes | 1,054 µm² (32.5 µm square) |
-| vref_res | yes | 118,390 µm² |
-| vref_pair | yes | 16,521 µm² |
+<!-- generated by scripts/docs.py (area) from the sign-off run of commit 652903a with local changes to 9 files: edit the script, not this table -->
+Run build/docs_dev/vref: verdict FAIL. Run build/docs_dev/vref_layout: verdict PASS. **Stale:** the run read files that differ from the tree at commit 652903a with local changes to 9 files (vref: build/gds/vref_bjt.gds, build/gds/vref_pair.gds, build/gds/vref_res.gds, ip/vref_amp.spice, ip/vref_core.spice, ip/vref_curv.spice, ip/vref_mirror.spice, ip/vref_pair.spice, ip/vref_res.spice, ip/vref_tmux.spice, ip/vref_trim.spice; vref_layout: ip/vref_pair.spice, ip/vref_res.spice), so these figures are not today's circuit's.
 
-Each drawn area is `CELL.area_um2` from `signoff run signoff/vref_layout.toml`. The schematic leaves are not drawn yet, so no total is given.
+| leaf | drawn | area | from |
+|---|---|---|---|
+| vref_mirror | no | 74,216 µm² | estimate: 29,687 µm² of devices × 2.5 |
+| vref_bjt | yes | 1,054 µm² | `vref_bjt.area_um2` of the layout run |
+| vref_res | yes | 118,391 µm² | `vref_res.area_um2` of the layout run |
+| vref_trim | no | 2,266 µm² | estimate: 907 µm² of devices × 2.5 |
+| vref_aux | no | 37,504 µm² | estimate: 15,002 µm² of devices × 2.5 |
+| vref_pair | yes | 16,521 µm² | `vref_pair.area_um2` of the layout run |
+| vref_amp | no | 40,267 µm² | estimate: 16,107 µm² of devices × 2.5 |
+| vref_curv | no | 3,503 µm² | estimate: 1,401 µm² of devices × 2.5 |
+| vref_start | no | 1,119 µm² | estimate: 448 µm² of devices × 2.5 |
+| vref_tmux | no | 190 µm² | estimate: 76 µm² of devices × 2.5 |
+| total |  | 295,031 µm² | partly estimated |
 
-![vref_bjt](vref_bjt.png) ![vref_pair](vref_pair.png)
+A schematic leaf's estimate is the sum of its devices' areas (MOS w·l·nf·m plus ad and as, xhigh_po w·l plus 2.2 µm heads at each end, MIM w·l, the kit's fixed PNP cells) times 2.5 for routing and spacing.
+<!-- end of generated table -->
 
-![vref_res](vref_res.png)
+Each drawn area is `CELL.area_um2` from `signoff run signoff/vref_layout.toml`. The schematic leaves are not drawn yet, so their areas and the total are estimates. The register (`vref_ctrl`) is not counted: its area is the flow's die in `build/flow`.
+
+![vref_bjt](img/vref_bjt.png) ![vref_pair](img/vref_pair.png)
+
+![vref_res](img/vref_res.png)
 
 The drawn leaves, from their GDS by `scripts/layout_png.py`.
 
@@ -105,14 +178,32 @@ The production tester trims each die once at 27 °C:
 
 `vref/trimsearch.py` is this search. The `trim` bench runs it on the whole circuit at every corner and on each of the 30 samples.
 
+## Model
+
+`model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model). It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
+
+`make population` runs the production trim on the model over 1,000 dies whose parameters spread as the transistor mismatch runs measured (mirror legs, tap dividers, amplifier offset, R3 and the correction's slope, each with its σ from the sensitivity target and the review of the PTAT cell). The record, with its commit and its comparison with the 30-sample transistor runs, is `docs/population.md`.
+
+## Register
+
+`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. Loading a code moves VREF within about 35 µs; entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs.
+
 ## Curves
 
-![VREF against temperature after one trim at 27 °C](vref_temperature.png)
+![VREF against temperature after one trim at 27 °C](img/vref_temperature.png)
 
 VREF against temperature after one trim at 27 °C, at each corner (`tc` bench of the sign-off run of commit 6214308, drawn leaves extracted, restored resistor coefficient). The `tc` bench simulates a 15 °C grid and refines each extremum on the 5 °C grid, so the points are those it simulated.
 
-![VREF against the trim code](vref_trim.png)
+![VREF against the trim code](img/vref_trim.png)
 
 VREF against the trim code at tt, 1.8 V, 27 °C (`codes` bench of the same run).
 
-Both plots are drawn by `scripts/plots.py` (`make plots`) from the sign-off run's results.
+![the model against the transistors](img/vref_model.png)
+
+The model against the whole circuit after the same trim, at each corner (`model` bench of the sign-off run).
+
+![the trim population after trim](img/vref_population.png)
+
+VREF's error after trim and the TC over the model's population of 1,000 dies (`make population`).
+
+The plots are drawn by `scripts/plots.py` (`make plots`) from the sign-off run's results and the population's record; each names its run in its title.

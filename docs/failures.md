@@ -118,3 +118,21 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Step too coarse at the trim temperature. Symptom: at tt, 27 °C the steps were 0.149 to 0.185% and the span -2.53 to +2.66% against a designed 0.13% step. Cause: the LSB was 0.38% of R1, and VREF moves about 0.43 times R1's change at 27 °C, the PTAT term's share of VREF. Fix: every segment and shunt 0.785 times as long, R1's fixed part longer by the same resistance at code 16. The steps are now 0.117 to 0.143% at tt, 27 °C, and the span -2.01 to +2.07%.
 - Step and span away from 27 °C. Symptom: at slow_cold, -40 °C the span is -1.55 to +1.59%, and at fast_hot, 125 °C the largest step is 0.19%. Cause: the trim moves the PTAT term only, whose share of VREF grows from 0.35 at -40 °C to 0.60 at 125 °C (a hand calculation from node A's VBE and R3/R2), so one step in percent grows 1.7 times across the range, as the `codes` runs show. The rows allow 0.18/0.1125 = 1.6 between the largest step hot and the smallest mean step that gives 1.8% cold, before the codes' own spread of about 1.2. Not fixed: the trim is made at 27 °C, where the rows are met at every corner, and the rows at the corners' own temperatures stand in signoff/pending.
+
+## Model block settled on a collapsed mirror
+
+- Symptom: the first model fit put VREF 3.2 mV under the whole circuit at 125 °C (tt), the VREF leg's ratio to leg A falling by 0.4% above 65 °C.
+- Cause: the mirror block holds leg A at the core's current by a servo on GP. Unclamped, its operating point at 65, 95, 110 and 125 °C sat with GP far below VSS, where the cascode bias had collapsed and the replica leg's ratio jumped from 0.98 to 1.06.
+- Fix: the servo is clamped between 0.2 V and VDD − 0.2 V, and the bench stops when leg A misses its current or the ratio moves by 1%. The worst difference fell to 0.51 mV at tt, 0.56 mV at slow_cold and 0.52 mV at fast_hot (`signoff sim` of the model bench, schematic leaves and drawn leaves extracted).
+
+## Temperature sweeps give another answer than operating points
+
+- Symptom: a `dc temp` sweep of the PNP array gave VBE 4.5 mV higher at its first point (-40 °C) than the same sweep started at -45 °C, and ΔVBE that bent at the first point.
+- Cause: ngspice's temperature sweep does not give the same operating point as `option temp` with `op` for the kit's PNP at every point; op runs at one temperature were the same whatever the order.
+- Fix: the model's blocks and the population run `option temp` and `op` at each temperature, never `dc temp`.
+
+## Start-up kicks twice at every corner
+
+- Symptom: at 27 °C as well as at slow_cold, -40 °C, a power-up nearly settles, then VREF falls to 0.08 to 0.2 V near 30 to 45 µs and rises again; it stays within 0.1 mV only from about 90 µs (tt) and 105 µs (slow_cold). Seen in the register bench and in a power-up with the waveform kept.
+- Cause: the same as "Start-up kicks twice at slow_cold" above: the kick releases before the amplifier's tail has lifted the pair's common source.
+- Fix: none in the circuit yet; the settle row (≤ 100 µs) is met and the command benches power up for 200 µs. It costs CI time (signoff/pending, ci_time).

@@ -41,6 +41,17 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 | PR4 the kit's PNP cell fails DRC at its own pitch | medium | a pitch of 6.44 µm, where the collector rings merge; 6.71 µm is clean in Magic but fails KLayout's psdm.1 at 72 places; base and collector strapped on li1 and met1; the cell's own labels deleted after copying | DRC and LVS of vref_bjt (`signoff run signoff/vref_layout.toml`) | DRC clean in both decks, LVS matched | signoff run |
 | PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (7.07564, 8.89176, 6.55303 ppm/°C, 0 µV at every shared point) on the circuits between commits a09ca7c and 2e080b5, with a 200 µs power-up at slow_cold; to be run again on today's circuit. The fault bjt_missing_via fails lvs. CI on a clean clone took 76.6 minutes on 8 cores (commit 6214308), far above the 30 minutes aimed at: the extracted resistor array multiplies the behavioural resistor model's instances, and the command benches now power up for 200 µs (signoff/pending, ci_time) | this table, signoff run |
 
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the tree; the first lines of each patch say that it is a deliberate test bug.
+
+| fault | slip | row that catches it | result | recorded |
+|---|---|---|---|---|
+| startup_kick_cut (`signoff/vref.toml`) | both kick devices of vref_start drive dangling nets instead of GP and node A | settle (`startup`) | caught | signoff run |
+| bjt_missing_via (`signoff/vref_layout.toml`) | one Q2 emitter of the drawn PNP array without its via | lvs | caught | signoff run |
+| curv_r5_half (`signoff/vref.toml`) | the correction's resistor R5 drawn as one of its two series units | curv_lift_hot (`curvdelta`, 125 °C) | caught: the lift is 6.39 to 6.54 mV at the three corners against 2.5 to 5.0 mV (`signoff sim` on a patched copy, commit after 652903a). The model bench on the same copy (tt) fits the correction's slope ginl at 3.56e-7 A/V against 2.13e-7 A/V for the circuit as drawn | signoff run, this table |
+| ctrl_reset_code (`signoff/vref.toml`) | the register resets the trim code to 15 instead of 16 | logic_bench (`logic`) | caught: 51 failures (Icarus, patched copy) | signoff run |
+
 ## Mismatch sensitivity
 
 `make sensitivity-op` on commit 6214308 (the degeneration resistors then sat in the drawn array, which does not change a schematic run): the op bench (VREF at mid code, tt, 27 °C, 200 µs after the supply ramp) over the 30 locked seeds, with mismatch in one group of devices at a time and the schematics of every leaf. The groups are the matched mirror legs with their cascodes and degeneration resistors (legs), R2 of both nodes (taps), the input pair, the rest of the amplifier, the curvature generator, and every other device (rest). One sample of the legs group stopped on a too-small timestep 26.6 µs into the power-up and is left out, as the script reports.
