@@ -128,6 +128,12 @@ EXERCISED_BY = {
     "vref_tmux": ["tpin", "tpinvbe"],
 }
 LEVELS = ["vref_top", "vref_core"]
+# benches whose figures come from neither the model nor the leaves alone
+OWN_SOURCES = {
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist in OpenSTA",
+    "ctrl": "schematic, core extracted, register from the flow's netlist",
+}
 # parts that are not SPICE leaves: the register and the model
 EXTRA_PARTS = [
     ("vref_ctrl", "`rtl/vref_ctrl.sv`, `flow/`", "the trim and test-mode register in front of TRIM and TM: reset "
@@ -539,6 +545,8 @@ class Project:
             return "extracted"
         if bench == "model":
             return "model against schematic, core extracted" if row["figure"] == "model.model_err_mv" else "model"
+        if bench in OWN_SOURCES:
+            return OWN_SOURCES[bench]
         run = self.runs[config]
         if run.report is None:
             return "not run"

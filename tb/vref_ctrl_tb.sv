@@ -8,7 +8,7 @@ module vref_ctrl_tb;
   localparam real MID_TOL = 0.005;   // vref at mid code
   localparam real TRIM_TOL = 0.002;  // vref after trim
   localparam real SAME = 1e-12;
-  localparam int CASES = 5;        // nominal, r1_0 +-1%, r2 +-1%
+  localparam int CASES = 5;        // nominal, R1 +-1%, R2 +-1%
 
   logic clk = 1'b0;
   logic rst_n, ld;
@@ -47,8 +47,8 @@ module vref_ctrl_tb;
       0: return "nominal";
       1: return "R1 +1%";
       2: return "R1 -1%";
-      3: return "r2 +1%";
-      default: return "r2 -1%";
+      3: return "R2 +1%";
+      default: return "R2 -1%";
     endcase
   endfunction
 
@@ -292,8 +292,8 @@ module vref_ctrl_tb;
     // a lower vref needs a higher code
     check(found[1] > found[0], "R1 +1% did not move the code up");
     check(found[2] < found[0] && found[2] >= 0, "R1 -1% did not move the code down");
-    check(found[3] > found[0], "r2 +1% did not move the code up");
-    check(found[4] < found[0] && found[4] >= 0, "r2 -1% did not move the code down");
+    check(found[3] > found[0], "R2 +1% did not move the code up");
+    check(found[4] < found[0] && found[4] >= 0, "R2 -1% did not move the code down");
   endtask
 
   initial begin
