@@ -39,7 +39,7 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 | PR2 R2 needs far more area than planned | medium | R2 of each node is two parallel strings of sixteen 5.73 µm × 184 µm units, four times one string's area (about 67,000 µm² for both nodes) | sensitivity target, group taps | σ 0.11% of VREF from the taps (below) | this table |
 | PR3 the larger pair and R2 break the phase margin | medium | Miller 4 pF with a 400 kΩ nulling resistor (zero near 100 kHz); R2's and the degeneration's poly capacitance taken into the loop | `loop` at every corner and temperature on the extraction; a pair of twice the area (9,600 µm² a side with 29 pF tap capacitors) was tried on the schematic and not taken: PSRR fell to 42.6 dB at slow_cold, -40 °C and settling to 100.5 µs | met in the signoff run | signoff run, this table |
 | PR4 the kit's PNP cell fails DRC at its own pitch | medium | a pitch of 6.44 µm, where the collector rings merge; 6.71 µm is clean in Magic but fails KLayout's psdm.1 at 72 places; base and collector strapped on li1 and met1; the cell's own labels deleted after copying | DRC and LVS of vref_bjt (`signoff run signoff/vref_layout.toml`) | DRC clean in both decks, LVS matched | signoff run |
-| PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (7.07564, 8.89176, 6.55303 ppm/°C, 0 µV at every shared point) on the circuits between commits a09ca7c and 2e080b5, with a 200 µs power-up at slow_cold; to be run again on today's circuit. The fault bjt_missing_via fails lvs. CI on a clean clone took 76.6 minutes on 8 cores (commit 6214308), far above the 30 minutes aimed at: the extracted resistor array multiplies the behavioural resistor model's instances, and the command benches now power up for 200 µs (signoff/pending, ci_time) | this table, signoff run |
+| PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (7.07564, 8.89176, 6.55303 ppm/°C, 0 µV at every shared point) on the circuits between commits a09ca7c and 2e080b5, with a 200 µs power-up at slow_cold; to be run again on today's circuit. The fault bjt_missing_via fails lvs. CI on a clean clone took 71.7 minutes on 8 cores (commit 57a6c47, with the model, register and flow benches), far above the 30 minutes aimed at: the extracted resistor array multiplies the behavioural resistor model's instances, and the command benches power up for 200 µs (signoff/pending, ci_time) | this table, signoff run |
 
 ## Planted faults
 
