@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from vref import modelfit as fit  # noqa: E402
+from vref.modelfit import model_card  # noqa: E402
 from vref.tempsearch import grids  # noqa: E402
 from vref.topbench import TRIM_TEMP, TopBench, main, patch_header, production_trim, report  # noqa: E402
 from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, bits, search  # noqa: E402
@@ -285,18 +286,6 @@ def line_coefficient(params, dm3_dvdd, dvos_dvdd, dinl_dvdd):
     dvref_dvos = -params["r3"] * params["m3"] * (1 / r1 + 1 / params["r2"]) / params["ktap"]
     leg = VREF_LEVEL / params["r3"]
     return params["r3"] * leg * dm3_dvdd + dvref_dvos * dvos_dvdd + params["r3"] * dinl_dvdd
-
-
-MODEL_PARAMS = ["is0", "nf", "xti", "eg", "na", "nd", "ndtc", "ndtc2", "r1", "r1tc1", "r1tc2", "dr0", "dr1", "dr2", "dr3",
-                "dr4", "drtc1", "drtc2", "r2", "r2tc1", "r2tc2", "r3", "r3tc1", "r3tc2", "m3", "m3tc1", "m3tc2",
-                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom"]
-
-
-def model_card(params, name="vrefm"):
-    missing = [p for p in MODEL_PARAMS if p not in params]
-    if missing:
-        raise RuntimeError(f"model parameters not fitted: {missing}")
-    return f".model {name} vref_model " + " ".join(f"{p}={params[p]:.10g}" for p in MODEL_PARAMS)
 
 
 def model_deck(card, osdi, vdd, code, mode, temps, out):

@@ -120,13 +120,13 @@ def test_block_rows_read_and_reject(tmp_path):
 
 
 def test_model_card_holds_every_parameter():
-    params = {name: 1.0 for name in bench.MODEL_PARAMS}
-    card = bench.model_card(params)
+    params = {name: 1.0 for name in fit.MODEL_PARAMS}
+    card = fit.model_card(params)
     assert card.startswith(".model vrefm vref_model ")
-    assert all(f" {name}=1" in card for name in bench.MODEL_PARAMS)
+    assert all(f" {name}=1" in card for name in fit.MODEL_PARAMS)
     params.pop("ginl")
     with pytest.raises(RuntimeError, match="ginl"):
-        bench.model_card(params)
+        fit.model_card(params)
 
 
 def test_line_coefficient_signs():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.model import MODEL_PARAMS
+from vref.modelfit import MODEL_PARAMS
 from vref import population as pop
 from vref.trimsearch import TrimError, tpin_aim
 
@@ -87,8 +87,8 @@ def test_deck_has_one_card_and_source_set_a_die():
     assert text.count(".model vrefm") == 2
     assert "n1 vdd 0 vref1 tpin1 t0_1 t1_1 t2_1 t3_1 t4_1 m0_1 m1_1 vrefm1" in text
     cards = [line for line in text.splitlines() if line.startswith(".model ")]
-    assert cards[0].startswith(".model vrefm0 vref_model ") and cards[0].endswith(" etap=0")
-    assert cards[1].endswith(" etap=0.0002")
+    assert cards[0].startswith(".model vrefm0 vref_model ") and cards[0].count(" etap=") == 1
+    assert " etap=0.0002 " in cards[1]
     assert "vt4_0 t4_0 0 1.8" in text  # code 16
     assert "vt0_0 t0_0 0 0" in text
     assert "vm1_1 m1_1 0 0" in text

@@ -131,3 +131,15 @@ def worst_difference(reference, model):
     diff = np.abs(model - reference)
     where = int(np.argmax(diff))
     return float(diff[where]), where
+
+
+MODEL_PARAMS = ["is0", "nf", "xti", "eg", "na", "nd", "ndtc", "ndtc2", "r1", "r1tc1", "r1tc2", "dr0", "dr1", "dr2", "dr3",
+                "dr4", "drtc1", "drtc2", "r2", "r2tc1", "r2tc2", "r3", "r3tc1", "r3tc2", "m3", "m3tc1", "m3tc2",
+                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom"]
+
+
+def model_card(params, name="vrefm"):
+    missing = [p for p in MODEL_PARAMS if p not in params]
+    if missing:
+        raise RuntimeError(f"model parameters not fitted: {missing}")
+    return f".model {name} vref_model " + " ".join(f"{p}={params[p]:.10g}" for p in MODEL_PARAMS)

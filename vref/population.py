@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import MODEL_PARAMS, model_card
 from vref.boxmethod import box_tc
+from vref.modelfit import MODEL_PARAMS, model_card
 from vref.ngsession import NgspiceError
 from vref.tempsearch import grids
 from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, TrimError, bits, err_pct, search
@@ -75,7 +75,7 @@ def deck_text(dies, osdi, vdd, title="cavern-vref model population"):
     lines = [title, f"vdd vdd 0 {vdd:g}"]
     start = bits(MID_CODE)
     for i, p in enumerate(dies):
-        lines.append(model_card(p, f"vrefm{i}") + f" etap={p.get('etap', 0.0):.10g}")
+        lines.append(model_card(p, f"vrefm{i}"))
         pins = " ".join(f"t{b}_{i}" for b in range(5))
         lines.append(f"n{i} vdd 0 vref{i} tpin{i} {pins} m0_{i} m1_{i} vrefm{i}")
         lines.append(f"rtp{i} tpin{i} 0 {TESTER_LOAD:g}")

@@ -11,7 +11,7 @@ A current-mode (Banba) core sets one current in every leg of a cascoded PMOS mir
 
 VBE is node A, one pnp_05v5 at the mirror current. Node B carries R1 in series with eight such PNPs, so the difference of the two base-emitter voltages across R1 is VT · ln 8. R2 shunts each node, and the error amplifier holds the two R2 taps at 3/4 of the node voltages equal. Its input pair is large (8 + 8 lvt units, 4,800 µm² a side) because its offset reaches VREF multiplied by about 10. R3/R2 is 0.626, which brings VREF down to 0.750 V. R1, R2, R3 and the degeneration resistors are all 5.73 µm res_xhigh_po units in one interdigitated array, so VREF depends on their ratios only.
 
-The first-order curve falls at both ends. The curvature generator adds INL into VREF above a knee near 50 °C. A PTAT node from the generator's own PTAT cell drives an lvt NMOS against a matched replica, so the knee does not depend on the threshold. Another device starves the branch when cold. At 125 °C the correction lifts VREF by 4.1 to 4.2 mV, and at 27 °C by 0.02 mV at most.
+The first-order curve falls at both ends. The curvature generator adds INL into VREF above a knee near 50 °C. A PTAT node from the generator's own PTAT cell drives an lvt NMOS against a matched replica, so the knee does not depend on the threshold. Another device starves the branch when cold. The lift at 125 °C and at 27 °C is in the table (rows curv_lift_hot and curv_lift_trim).
 
 The start-up compares node A with its own PNP at about a tenth of Q1's current, and pulls the mirror's gate line down until node A has passed it. A second comparison releases the PTAT cell once its own emitter shows current. Because the degenerated legs cap the core's current while it starts, the start-up also drives a few µA into the amplifier's bias line until a long NMOS like the bias stack's sees it conduct. Once the circuit runs, the kick devices are off and the start-up draws only its own bias.
 
@@ -32,7 +32,7 @@ The start-up compares node A with its own PNP at about a tenth of Q1's current, 
 | 10 | VBER, a replica of node A on its own PNP and R2 copy | on |
 | 11 | VREF | off |
 
-Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which the start-up senses. Mode 11 turns the correction off, which moves VREF by 0.02 mV at most at 27 °C.
+Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which the start-up senses. Mode 11 turns the correction off, which moves VREF at 27 °C by no more than row curv_lift_trim allows (±0.1 mV).
 
 ## Electrical characteristics
 
@@ -176,7 +176,7 @@ The production tester trims each die once at 27 °C:
 
 ## Register
 
-`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. Loading a code moves VREF within about 35 µs; entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs.
+`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. Loading a code moves VREF within about 35 µs, and entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs (`ctrl` bench at the three corners, 27 °C, schematic leaves with the drawn leaves extracted, tree between commits 652903a and c01596a).
 
 ## Curves
 
