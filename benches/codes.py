@@ -11,6 +11,8 @@ from vref.trimsearch import MID_CODE, steps_pct  # noqa: E402
 def body():
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     bench = TopBench("cavern-vref trim code bench")
+    # the circuit starts: a power-up from zero at mid code before the operating points
+    bench.running_after_power_up(MID_CODE, "00", temp)
     volts = [bench.running(code, "00", temp)["vref"] for code in range(32)]
     print("VREF by code (V): " + ", ".join(f"{code}:{v:.6f}" for code, v in enumerate(volts)), flush=True)
     steps = steps_pct(volts)

@@ -147,3 +147,74 @@ def test_withheld_read_inside_the_search_is_reported_as_withheld(capsys):
     with pytest.raises(SystemExit):
         topbench.main(body)
     assert "no figures: the PTAT node" in capsys.readouterr().out
+
+
+class FakeSession:
+    """Answers 'op' with the given lines and node voltages, or raises the given error."""
+
+    def __init__(self, volts, lines=(), error=None):
+        self.volts, self.lines, self.error = volts, list(lines), error
+        self.commands, self.altered = [], []
+
+    def alter(self, **params):
+        self.altered.append(params)
+
+    def command(self, text):
+        self.commands.append(text)
+        if text == "op":
+            if self.error:
+                raise self.error
+            return self.lines
+        return []
+
+    def vector(self, name):
+        return [self.volts[name]]
+
+
+def fake_bench(session, powered_up=None):
+    bench = object.__new__(topbench.TopBench)
+    bench.session, bench.runs, bench.ops, bench.fallbacks = session, 0, 0, 0
+    bench.powered_up = []
+
+    def settle(code, mode, temp):
+        bench.powered_up.append((code, mode, temp))
+        bench.runs += 1
+        return dict(powered_up or {}, vref_moved=0.0, tpin_moved=0.0)
+    bench.settle = settle
+    return bench
+
+
+RUNNING = {"vref": 0.7511, "tpin": 0.7509, "xdut.ptat": 0.3439}
+POWERED = {"vref": 0.7512, "tpin": 0.7510, "ptat": 0.3440}
+
+
+def test_a_running_operating_point_is_taken_without_a_power_up():
+    session = FakeSession(RUNNING, lines=["stderr Note: Starting true gmin stepping"])
+    bench = fake_bench(session, POWERED)
+    point = bench.running(5, "11", 125.0, figure="tpin")
+    assert (point["vref"], point["tpin"], point["ptat"]) == (0.7511, 0.7509, 0.3439)
+    assert bench.powered_up == [] and (bench.ops, bench.fallbacks) == (1, 0)
+    assert session.altered == [{"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 0, "m0": 1, "m1": 1}]
+    assert session.commands[:2] == ["option temp=125", "op"]
+
+
+@pytest.mark.parametrize("volts, lines, error, said", [
+    (RUNNING, ["stderr Note: Transient op started", "stderr Note: Transient op finished successfully"], None,
+     "transient fallback"),
+    (dict(RUNNING, vref=0.06), [], None, "VREF 0.0600 V is outside"),        # the core's false window
+    (dict(RUNNING, **{"xdut.ptat": 92.66}), [], None, "above 0.6 V"),       # a false resistor solution
+    (RUNNING, [], topbench.NgspiceError("ngspice failed on 'op'\nmore"), "ngspice failed on 'op'"),
+])
+def test_an_operating_point_that_is_not_the_running_state_is_replaced_by_a_power_up(capsys, volts, lines, error, said):
+    bench = fake_bench(FakeSession(volts, lines, error), POWERED)
+    point = bench.running(16, "00", -40.0)
+    assert point["vref"] == 0.7512 and bench.powered_up == [(16, "00", -40.0)]
+    assert bench.fallbacks == 1
+    out = capsys.readouterr().out
+    assert "operating point not taken (code 16, mode 00, -40 degC)" in out and said in out
+
+
+def test_a_dead_power_up_after_a_rejected_operating_point_is_withheld():
+    bench = fake_bench(FakeSession(dict(RUNNING, vref=0.0)), {"vref": 0.0, "tpin": 0.0, "ptat": 0.0})
+    with pytest.raises(Withheld, match="VREF 0.0000 V"):
+        bench.running(16, "00", 27.0)

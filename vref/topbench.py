@@ -30,6 +30,8 @@ PATCHED_RESISTORS = "build/models/models_resistors_tc.spice"
 KIT_RESISTORS = re.compile(r"^\s*\.include\s+[\"']?\S*/continuous/models_resistors\.spice[\"']?\s*$",
                            re.IGNORECASE | re.MULTILINE)
 MODES = {"00": 0, "01": 1, "10": 2, "11": 3}
+# ngspice's last way to an operating point: a 10 us transient whose end need not be a DC solution
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 class Withheld(Exception):
@@ -159,6 +161,8 @@ class TopBench:
         self.deck.write_text(deck_text(title, header.resolve(), netlist, levels.resolve(),
                                         (self.root / FIXTURE).resolve()))
         self.runs = 0
+        self.ops = 0
+        self.fallbacks = 0
         self.started = time.monotonic()
         os.chdir(self.dir)  # ngspice writes files of its own (bsim4v5.out) into the working folder
         self.session = Session(log_path=self.dir / "ngspice.log")
@@ -182,9 +186,49 @@ class TopBench:
         point["tpin_moved"] = abs(point["tpin"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["tpin"])))
         return point
 
-    def running(self, code, mode, temp, figure="vref"):
+    def steady(self, code, mode, temp):
+        """VREF, TPIN and PTAT as the DC operating point at this code, mode and temperature.
+
+        Raises NgspiceError where ngspice found no DC solution or reached it only by its transient fallback.
+        """
+        levels = bits(code)
+        levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
+        self.session.alter(**levels)
+        self.session.command(f"option temp={temp:g}")
+        said = self.session.command("op")
+        if any(TRANSIENT_OP.search(line) for line in said):
+            self.session.command("destroy all")
+            raise NgspiceError("the operating point came from ngspice's transient fallback, not a DC solution")
+        point = {name: float(self.session.vector(key)[0]) for name, key in (("vref", "vref"), ("tpin", "tpin"),
+                                                                              ("ptat", "xdut.ptat"))}
+        self.session.command("destroy all")
+        self.ops += 1
+        # a DC solution does not move
+        point["vref_moved"] = point["tpin_moved"] = 0.0
+        return point
+
+    def running_after_power_up(self, code, mode, temp, figure="vref"):
         """settle(), withheld unless the circuit runs and the figure's node has settled."""
         return self.check(self.settle(code, mode, temp), code, mode, temp, figure)
+
+    def running(self, code, mode, temp, figure="vref"):
+        """The circuit's running state at this code, mode and temperature; withheld unless it runs and has settled.
+
+        The DC operating point is taken where it is the running state; where ngspice finds none, or finds a
+        dead or false state (the core's zero-current state, a false resistor solution), the circuit is
+        powered up from zero instead, as the first reading of every sample is.
+        """
+        try:
+            point = self.steady(code, mode, temp)
+            reason = operating(point["vref"], point["ptat"])
+        except NgspiceError as err:
+            reason = str(err).splitlines()[0]
+        if reason is None:
+            return point
+        self.fallbacks += 1
+        print(f"operating point not taken (code {code}, mode {mode}, {temp:g} degC): {reason}; powered up instead",
+              flush=True)
+        return self.running_after_power_up(code, mode, temp, figure)
 
     @staticmethod
     def check(point, code, mode, temp, figure="vref"):
@@ -198,7 +242,8 @@ class TopBench:
         return point
 
     def summary(self):
-        return f"{self.runs} transients in {time.monotonic() - self.started:.1f} s"
+        return (f"{self.ops} operating points and {self.runs} power-up transients ({self.fallbacks} where the "
+                f"operating point was not taken) in {time.monotonic() - self.started:.1f} s")
 
 
 def production_trim(bench, temp=TRIM_TEMP):

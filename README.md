@@ -127,7 +127,7 @@ Rows on each block alone and the areas are in `docs/datasheet.md`. Pending:
 | `runs_on_current_circuit` | make dr3 and make tc-grid-check ran on circuits between commits a09ca7c and 35f6fdd while vref_amp and … |
 <!-- end of generated table -->
 
-The supply current is taken from a transient after start-up. The TC rows come from the command bench that loads the resistor model with its temperature coefficient restored (see Simulation models). The datasheet (`docs/datasheet.md`) has the rows on each block alone, the area, the curves and the trim procedure.
+The supply current is taken from a transient after start-up. The TC rows come from the command bench that loads the resistor model with its temperature coefficient restored (see Simulation models). In the command benches (`trim`, `tc`, `codes`, `model`) each circuit is first powered up from zero at mid code and 27 °C, which shows that it starts; every later reading (each trim read on TPIN, each temperature, each code) is the DC operating point. A reading is taken only where ngspice found a DC solution without its transient fallback and the circuit is in its running state (VREF 0.6 to 0.9 V, the PTAT node 0.1 to 0.6 V); anywhere else the circuit is powered up from zero instead, and the bench says so. The operating point and the settled power-up agreed within 0.8 µV at 39 points (tt, slow_cold and fast_hot, -40 to 125 °C in 15 °C steps, code 16, schematics), and the trim's TPIN readings within 1 µV (tt, core extracted). The datasheet (`docs/datasheet.md`) has the rows on each block alone, the area, the curves and the trim procedure.
 
 ## Register
 

@@ -60,7 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Measurement
 
-- False PTAT state in the temperature sweep. Symptom: 64 ppm/°C at tt, with the PTAT node at 93 V at -35 °C. Cause: the transient's starting operating point landed on a false res_xhigh_po solution. Fix: every point is powered up from zero (uic), and the guard rejects PTAT above 1 V.
+- False PTAT state in the temperature sweep. Symptom: 64 ppm/°C at tt, with the PTAT node at 93 V at -35 °C. Cause: the transient's starting operating point landed on a false res_xhigh_po solution. Fix: every point is powered up from zero (uic), and the guard rejects PTAT above 1 V. Later, once the command benches loaded the resistor model whose voltage coefficient is held above 5 V (the false branch's cause, see below), each sample's first reading stays a power-up from zero and the later ones are operating points, each taken only inside the running window and without ngspice's transient fallback, with a power-up in its place otherwise (README, Results).
 - Unsettled mode-11 reads. Symptom: TPIN still moved 0.73 mV in the last 20 µs of a 150 µs read, about ¾ of a code, and still 0.11 mV in a 200 µs read at slow_cold, 27 °C. Cause: R3 charging TPIN's 60 pF, with a 19 µs time constant, after a start-up of up to 50 µs. Fix: 300 µs reads in mode 11, and a settling check on every reading.
 - Guard too tight at the trim's ends. Symptom: the `codes` bench withheld its figures at fast_hot, 125 °C, with VREF at 0.7242 V at code 0. A first fix, which centred the 3% window on the code's designed VREF, then withheld a live mismatch sample of `tc` reading 0.7390 V at code 31, -40 °C, where the step is smaller. Cause: the guard held every code within 3% of 0.750 V, but code 0 is designed 2.1% low and the untrimmed curve sits 1.4% low there. Fix: VREF must lie within 3% of the band from 0.750 V to the code's designed VREF (0.13% a step). A dead circuit still fails it.
 - False resistor state in a power-up transient. Symptom: the `codes` bench at tt read VREF = 0 V at code 31, and one mismatch sample of `tc` read 4 mV at code 13, 125 °C, with VDD pushed to 1.84 V through the supply's 1 Ω. A node of R1 sat at -4e8 V. Cause: the kit's res_xhigh_po voltage coefficient, 1 - bp2 + bp2·sqrt(1 + (bq2·|V|·Efac)²) with bp2 < 0, turns a segment's resistance negative above about 50 V, and a Newton excursion early in the transient settled on that branch, which then feeds power. Fix: the patched model that the command benches load holds the coefficient at its 5 V value above 5 V, which changes no state a 1.98 V chip can reach. Both failing points then start and settle. The plain decks keep the kit's model (see the README, Simulation models).
