@@ -18,6 +18,42 @@ xnbpe PREF4 IB PREF5 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd
 xnbpf PREF5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xpbp BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pmos reference
 
+* wake-up: x stays off the folded stage until the pair conducts, else the sinks pull x
+* down through rz while g and s still settle, and xpo drives gp high
+* pair replica, one unit on each input so the taps load alike
+xwr1 WD INP S S sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 50 to 90 na, 4% of the tail
+xwr2 WD INN S S sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwd WD WD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* common-source servo: 30 times the load copy less twice the pair copy into s
+xwm RP WD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrq Q RP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the pair
+xgla WG1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; load copy, 1/7 of a stack
+xglb WG G WG1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwg WG WG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqm Q WG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqd Q Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries the difference
+xsc S Q VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 1 to 4 ua, off once the tail runs
+* hold: f high from the tail's arrival until the pair and the loads both conduct
+xfua FU BP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; tail copy, 30 to 50 na
+xfub F BP FU VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfm F WD FM VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pair at a quarter of its share
+xfn FM WG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; and the loads: g has come down
+xfin FB F VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfip FB F VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfjn FD FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfjp FD FB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xftn XF FB X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; x to the folded stage
+xftp XF FD X VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfg XF FB G VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; held: output side as a second diode
+* bp precharge: most of bp's fall as soon as ib is up, not over 15 us
+xbr BQ BP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=4.58 ps=4.58 ; 0.3 of xpbp
+xbna BQ IB BQ1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/5 of the bp stack's density:
+xbnb BQ1 IB BQ2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; releases near 0.7 of the tail
+xbnc BQ2 IB BQ3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbnd BQ3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp BP BQ VSS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stops near a threshold: no tail overshoot
+
 * nmos cascode bias
 xpcn CN BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.2 ua
 xncn CN CN CNLOW VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; replica of the nmos cascodes
@@ -53,7 +89,7 @@ xns2e SINKB4 IB SINKB5 VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=
 xns2f SINKB5 IB VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=20 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * nmos cascodes, 0.2 ua, weak inversion
-xnc1 X CN D1 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
+xnc1 XF CN D1 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
 xnc2 G CN D2 VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode side of the mirror
 
 * cascoded pmos mirror, long stacks for matching
@@ -69,7 +105,7 @@ xpl2b LOADB1 G LOADB2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 p
 xpl2c LOADB2 G LOADB3 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpl2d LOADB3 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * pmos cascodes
-xpc1 X CP Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
+xpc1 XF CP Y1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; output side
 xpc2 G CP Y2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode side
 
 * second stage

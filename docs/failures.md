@@ -106,7 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: with the resistors' temperature coefficient restored (command benches), a power-up at slow_cold, -40 °C drops back once near 40 µs and stays within 0.1 mV only from about 106 µs, so the command benches' 120 µs power-up withheld their figures there.
 - Cause: the amplifier's tail gate BP waits for the bias line, and the input pair's common source follows the taps until the tail lifts it over the pair's 50 pF. While the pair is off the folded stage drives GP high, and the core falls back until the kick returns. A precharge of BP through the start-up removed the drop, but at slow_cold, 125 °C the circuit then settled at 0.626 V, a false state, so it was not taken.
-- Fix: none in the circuit yet. The command benches power up for 200 µs, and the settle row, on the plain decks, is met at all nine points in the sign-off run (README, Results).
+- Fix: in vref_amp, X is switched off the output side of the folded stage until a replica of the input pair on S carries about a quarter of its share and a copy of the loads shows that G has come down (the two in series against a copy of the tail); meanwhile that side joins G as a second diode, so G comes down from VDD on both sinks and X and GP hold. A servo into S, 30 times a copy of the loads less twice the pair replica, lifts the common source once the loads conduct, and a precharge pulls BP most of its way down as soon as IB is up. The settle row now reads 22.9 to 41.7 µs at the nine points, 41.7 µs at slow_cold, -40 °C (`signoff sim` of startup, schematic, drawn leaves extracted), against 40.6 to 73.6 µs before.
 
 ## Supply coupled into the taps through the resistor array
 
@@ -135,4 +135,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: at 27 °C as well as at slow_cold, -40 °C, a power-up nearly settles, then VREF falls to 0.08 to 0.2 V near 30 to 45 µs and rises again; it stays within 0.1 mV only from about 90 µs (tt) and 105 µs (slow_cold). Seen in the register bench and in a power-up with the waveform kept.
 - Cause: the same as "Start-up kicks twice at slow_cold" above: the kick releases before the amplifier's tail has lifted the pair's common source.
-- Fix: none in the circuit yet; the settle row (≤ 100 µs) is met and the command benches power up for 200 µs. It costs CI time (signoff/pending, ci_time).
+- Cause, in full: the sinks run from IB long before the tail has lifted S, and G starts at VDD. When the cascodes connect, the sinks pull X down through the 400 kΩ nulling resistor faster than G can follow, and XPO drives GP high.
+- Fix: the one above. On the command benches' header (resistor coefficient restored, code 16, mode 00, schematic leaves, power-up waveforms kept), the kick acts once, VREF never falls back below 0.43 V after 15 µs, and it stays within 0.1 mV from 49 to 56 µs at fast_hot, 60 to 62 µs at tt and 70 to 80 µs at slow_cold, against 66 to 98 µs before at the same nine points. The rest is a slow tail of the closed loop, a time constant of 8 to 16 µs over the last millivolt, seen before the change as well; the 50 µs the plan aims at is met at fast_hot only.
