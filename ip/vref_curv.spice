@@ -2,8 +2,12 @@
 .subckt vref_curv VDD VSS VREF PTAT EN SU PSNS
 * ptat cell: su is the mirror gate line, psns the unit emitter
 * (a zero-current state: the start-up sinks from su until psns reads a vbe)
-xp1 PSNS SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt for headroom at 1.62 V cold, long for matching
-xp2 nb SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, same as p1
+* mirror unit on su: two lvt w=1 l=20 in series, strong inversion, error ~ 1/l;
+* the copy follows p2 at 1.5 times its error; lvt for headroom at 1.62 V cold
+xp1a PSNS SU p11 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1b p11 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2a nb SU p21 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2b p21 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1 VSS VSS PSNS sky130_fd_pr__pnp_05v5_W0p68L0p68 ; unit emitter
 * eight units, 1 : 8
 xq8_0 VSS VSS nq sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -14,63 +18,99 @@ xq8_4 VSS VSS nq sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq8_5 VSS VSS nq sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq8_6 VSS VSS nq sky130_fd_pr__pnp_05v5_W0p68L0p68
 xq8_7 VSS VSS nq sky130_fd_pr__pnp_05v5_W0p68L0p68
-* r1, ten 50k units, 0.1 uA at 27 C
-xr1_0 nb nr1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_1 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_2 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_3 nr3 nr4 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_4 nr4 nr5 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_5 nr5 nr6 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_6 nr6 nr7 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_7 nr7 nr8 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_8 nr8 nr9 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
-xr1_9 nr9 nq VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9
+* r1, ten 50k units, 0.1 uA at 27 C; 48 um2 units, as r4's, for the ratio r4 / r1
+xr1_0 nb nr1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_1 nr1 nr2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_2 nr2 nr3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_3 nr3 nr4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_4 nr4 nr5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_5 nr5 nr6 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_6 nr6 nr7 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_7 nr7 nr8 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_8 nr8 nr9 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
+xr1_9 nr9 nq VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92
 * forcing amplifier: psns and nb equal, drives su
-xpb bias SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit copy for the tails
-* two units: tails get half a unit
+xpba bias SU pb1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit copy for the tails
+xpbb pb1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two units: each tail unit gets half a unit
 xmb0 bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb1 bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; amplifier tail, 50 nA
-xmia lg nb tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair: 64 um2, offset << vt ln8
-xmib SU PSNS tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; pair, matched to mia
-* load, two units
-xpla lg lg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplb SU lg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt0 tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; amplifier tail, 100 nA: gm for su's load
+xmt1 tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmia lg nb tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pair: 256 um2, 0.34 mV, long against dibl
+xmib SU PSNS tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pair, matched to mia
+* loads: a mirror unit a side at half its current, so lg sits near su;
+* together twice the tail when overdriven, so su climbs back from the kick
+xplaa lg lg pla1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplab pla1 lg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplba SU lg plb1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xplbb plb1 lg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ptat copy into r4, 31 units, 3.4 uA: ptat = 31 x 2/10 x vt ln8
-xpc0 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc1 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc2 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc3 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc4 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc5 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc6 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc7 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc8 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc9 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc10 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc11 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc12 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc13 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc14 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc15 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc16 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc17 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc18 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc19 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc20 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc21 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc22 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc23 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc24 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc25 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc26 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc27 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc28 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc29 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc30 ptop SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr4a ptop PTAT VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9 ; knee drive = 1.5 x ptat
-xr4b0 PTAT r4m VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9 ; 100k source impedance
-xr4b1 r4m VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=15.9 ; second unit of r4b
+xpc0_a ptop SU pc0_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc0_b pc0_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc1_a ptop SU pc1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc1_b pc1_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc2_a ptop SU pc2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc2_b pc2_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc3_a ptop SU pc3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc3_b pc3_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc4_a ptop SU pc4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc4_b pc4_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc5_a ptop SU pc5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc5_b pc5_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc6_a ptop SU pc6_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc6_b pc6_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc7_a ptop SU pc7_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc7_b pc7_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc8_a ptop SU pc8_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc8_b pc8_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc9_a ptop SU pc9_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc9_b pc9_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc10_a ptop SU pc10_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc10_b pc10_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc11_a ptop SU pc11_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc11_b pc11_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc12_a ptop SU pc12_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc12_b pc12_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc13_a ptop SU pc13_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc13_b pc13_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc14_a ptop SU pc14_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc14_b pc14_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc15_a ptop SU pc15_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc15_b pc15_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc16_a ptop SU pc16_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc16_b pc16_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc17_a ptop SU pc17_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc17_b pc17_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc18_a ptop SU pc18_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc18_b pc18_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc19_a ptop SU pc19_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc19_b pc19_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc20_a ptop SU pc20_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc20_b pc20_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc21_a ptop SU pc21_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc21_b pc21_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc22_a ptop SU pc22_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc22_b pc22_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc23_a ptop SU pc23_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc23_b pc23_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc24_a ptop SU pc24_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc24_b pc24_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc25_a ptop SU pc25_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc25_b pc25_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc26_a ptop SU pc26_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc26_b pc26_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc27_a ptop SU pc27_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc27_b pc27_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc28_a ptop SU pc28_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc28_b pc28_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc29_a ptop SU pc29_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc29_b pc29_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc30_a ptop SU pc30_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc30_b pc30_1 SU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4a ptop PTAT VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92 ; knee drive = 1.5 x ptat
+xr4b0 PTAT r4m VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92 ; 100k source impedance
+xr4b1 r4m VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=33.92 ; second unit of r4b
 * knee: 1.5 ptat against the cell's vbe through a matched pair
 xmnl dnl ptop x VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to mr: threshold cancels
 xmr VDD PSNS s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; replica on the vbe
@@ -81,11 +121,11 @@ xmc t PTAT tk VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * tail, two units: one cell current
 xmtk0 tk bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtk1 tk bias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* inl into vref, 4 : 1: four diode units divide by 4
-xpd0 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd1 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd2 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd3 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo VREF dnl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, plain vt: 13 pA off at ff 125 C
+* inl into vref, 4 : 1: four diode units divide by 4; long for matching
+xpd0 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd1 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd2 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd3 dnl dnl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo VREF dnl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, plain vt, long: little leakage off at ff 125 C
 xpoff dnl EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; en low: mirror gate to vdd
 .ends vref_curv

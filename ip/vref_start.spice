@@ -34,7 +34,7 @@ xm3 kick2 PSNS tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 xm4 ld2 vs tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml3 ld2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml4 kick2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long channel: at most about 1 uA out of SU
+* long channel, yet about 17 uA out of SU at full drive (tt)
 xmk2 SU kick2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier bias precharge: the degenerated legs cap the core's current while it starts,

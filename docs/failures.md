@@ -136,3 +136,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: at 27 °C as well as at slow_cold, -40 °C, a power-up nearly settles, then VREF falls to 0.08 to 0.2 V near 30 to 45 µs and rises again; it stays within 0.1 mV only from about 90 µs (tt) and 105 µs (slow_cold). Seen in the register bench and in a power-up with the waveform kept.
 - Cause: the same as "Start-up kicks twice at slow_cold" above: the kick releases before the amplifier's tail has lifted the pair's common source.
 - Fix: none in the circuit yet; the settle row (≤ 100 µs) is met and the command benches power up for 200 µs. It costs CI time (signoff/pending, ci_time).
+
+## PTAT cell held below its amplifier's tail
+
+- Symptom: with the cell resized for matching (40 µm² mirror units, 256 µm² pair) and the forcing amplifier's tail at four units with loads equal to a mirror unit, the PTAT node took 51 to 116 µs after the ramp to come within 0.5 mV of its final value, against about 30 µs before; with eight units it stayed at 0.96 to 1.23 V at -40 and 27 °C at every corner. Figures from the `startup` deck at the nine points with PTAT's settling added, a copy outside the project.
+- Cause: the start-up's kick sinks about 17 µA at full drive and pulls SU below the amplifier's tail node before PSNS, slowed by the larger pair, reads a VBE. Both input devices then sit in triode, SU, the load's gate line and the tail move as one node, and only the loads pull it up, against a tail that copies the overdriven cell. Loads weaker than the tail's share hold it there.
+- Fix: a tail of two units (100 nA) and loads equal to a mirror unit, which together carry twice the tail when overdriven. The node now settles within 100 to 123 µs at the nine points, well inside the 195 µs at which `tpin` reads it.
