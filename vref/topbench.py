@@ -10,8 +10,8 @@ import numpy as np
 from vref.ngsession import NgspiceError, Session
 from vref.trimsearch import MID_CODE, TrimError, bits, err_pct, search
 
-STOP = 200e-6  # at slow_cold, -40 degC, with the resistors' temperature coefficient restored, the start-up
-# kicks twice and VREF stays within 0.1 mV only from about 106 us
+STOP = 200e-6  # with the resistors' temperature coefficient restored, VREF stays within 0.1 mV from 48 to
+# 79 us at the nine points and the PTAT node settles from 100 to 123 us
 TPIN_STOP = 300e-6  # R3 into TPIN's 60 pF is 19 us: 10 time constants after a start-up of up to 110 us
 STEP = 0.5e-6
 # longer internal steps lose the power-up ramp at some codes (timestep too small)
