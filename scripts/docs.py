@@ -109,7 +109,8 @@ BLOCKS = {
     "vref_aux": "the tap capacitors across R2A and the test-pin replica's R2 copy",
     "vref_pair": "the error amplifier's pfet_01v8_lvt input pair, 4,800 µm² a side, common-centroid",
     "vref_amp": "the rest of the two-stage Miller amplifier: folded first stage with VDD-referenced loads, "
-                "PMOS common-source second stage driving GP, 4 pF with a 400 kΩ nulling resistor",
+                "PMOS common-source second stage driving GP, 4 pF with a 400 kΩ nulling resistor; a wake-up "
+                "that holds X off the folded stage until the pair and the loads conduct",
     "vref_curv": "its own self-biased PTAT cell, the PTAT node, and the piecewise correction current INL into "
                  "VREF above a knee near 50 °C",
     "vref_start": "self-biased start-up: kicks the core until node A exceeds its own PNP's VBE, and the PTAT "

@@ -5,16 +5,16 @@ ngspice circuit of the model (build/model/vref.osdi), trims each as production d
 TPIN in mode 11 at 27 degC), and takes VREF in mode 00 at its code from -40 to 125 degC for the box TC
 (vref/boxmethod.py). Writes OUT/population.csv, OUT/draws.csv and the record docs/population.md.
 
-Mismatch groups of make sensitivity-op (30 seeds, schematics: sigma of the untrimmed VREF error) onto the
+Mismatch groups of make sensitivity-op (commit e572d42, 30 seeds, schematics: sigma of the untrimmed VREF error) onto the
 model's parameters, each by the model's own equations:
 
 | group | transistors | model parameter | a die's draw |
 |---|---|---|---|
 | legs | 0.153% | na, m3 | na (1 + e_ab), e_ab of sigma sqrt(2) s_leg, leg B over leg A; m3 (1 + e_3), e_3 of sigma sqrt(1.5) s_leg, VREF leg over the mean of A and B |
-| taps | 0.112% | etap | etap + e: the taps' ratio error, a node offset of etap VBE |
-| pair and rest of the amplifier | sqrt(0.318^2 + 0.110^2) = 0.337% | vos | vos + e volts, tap-referred |
-| rest | 0.138% | r3 | r3 (1 + e) |
-| curvature | 0.006% at 27 degC; lift at 125 degC sigma 0.55 mV of 4.1 mV | ginl | ginl (1 + e), sigma 13% |
+| taps | 0.144% | etap | etap + e: the taps' ratio error, a node offset of etap VBE |
+| pair and rest of the amplifier | sqrt(0.319^2 + 0.116^2) = 0.339% | vos | vos + e volts, tap-referred |
+| rest | 0.096% | r3 | r3 (1 + e) |
+| curvature | lift at 125 degC sigma 0.148 mV of 4.13 mV (make review-curv) | ginl | ginl (1 + e), sigma 3.6% |
 
 s_leg and the sigmas of etap, vos and r3 are calibrated with the model: a run of --cal-dies dies with that
 group alone at a trial sigma gives the untrimmed sigma, which scales the trial sigma linearly to the target;
@@ -45,18 +45,19 @@ from vref.trimsearch import R3, TrimError  # noqa: E402
 
 OSDI = "build/model/vref.osdi"
 PARAMS = "build/population/model/spec/model/tt/vref_model.json"
-TARGETS = {"legs": 0.153, "taps": 0.112, "amp": math.hypot(0.318, 0.110), "rest": 0.138}
+TARGETS = {"legs": 0.153, "taps": 0.144, "amp": math.hypot(0.319, 0.116), "rest": 0.096}
 TRIALS = {"legs": 1e-3, "taps": 1e-3, "amp": 0.5e-3, "rest": 1e-3}
 UNITS = {"legs": "s_leg, relative", "taps": "etap", "amp": "vos, V", "rest": "r3, relative", "curv": "ginl, relative"}
-CURV_SIGMA = 0.13
+CURV_SIGMA = 0.036
 LIFT_TEMP = 125.0
-LIFT_SIGMA_MV = 0.55  # make review-curv, 30 seeds
+LIFT_SIGMA_MV = 0.148  # make review-curv, 30 seeds, commit f73f943
 SPEC_PCT = 0.2
 TC_HIGH = 30.0
 # the transistor runs the record compares with: trim and tc benches, 30 locked seeds at tt (README, docs/review.md)
-CIRCUIT = {"sigma": 0.41, "tc_mean3": 49.8, "tc_low": 6.0, "tc_high": 59.2, "tc_median": 11.6, "tc_above": 3,
-           "samples": 30, "tc_corners": (10.41, 10.63), "tc_mean": 15.49, "tc_sigma": 11.44}
-# tc_mean and tc_sigma: from the tc_mismatch row's mean -+ 3 sigma, -18.84 to 49.82 ppm/degC
+# CI run of commit e572d42 (clean clone, drawn leaves extracted)
+CIRCUIT = {"sigma": 0.32, "tc_mean3": 27.7, "tc_low": 6.5, "tc_high": 22.5, "tc_median": 11.1, "tc_above": 0,
+           "samples": 30, "tc_corners": (10.68, 10.83), "tc_mean": 12.78, "tc_sigma": 4.98}
+# tc_mean and tc_sigma: from the tc_mismatch row's mean -+ 3 sigma, -2.17 to 27.73 ppm/degC
 FIT_TC_GAP = 3.0  # ppm/degC between the nominal die and the circuit beyond which the fit decides the TC
 COLUMNS = ["die", "untrimmed_err_pct", "code", "trimmed_err_pct", "tc_ppm"]
 
@@ -201,13 +202,13 @@ def record(path, args, cal, lift, res, fig, count, clock, commit, changed, param
         "|---|---|---|---|---|---|---|",
     ]
     for g, row in cal.items():
-        target = f"{row['target_pct']:.3f}%" if row["target_pct"] is not None else "13% of ginl"
+        target = f"{row['target_pct']:.3f}%" if row["target_pct"] is not None else f"{CURV_SIGMA:.1%} of ginl"
         lines.append(f"| {g} | {UNITS[g]} | {row['trial']:.4g} | {row['trial_pct']:.4f}% | {row['sigma']:.4g} | "
                      f"{row['check_pct']:.4f}% | {target} |")
     lines += [
         "",
         f"The model's curvature lift at {LIFT_TEMP:g} degC (mode 00 against the same die with ginl = 0) is "
-        f"{lift['lift_mv']:.3f} mV; ginl's 13% gives it sigma {lift['lift_sigma_mv']:.3f} mV over the calibration "
+        f"{lift['lift_mv']:.3f} mV; ginl's {CURV_SIGMA:.1%} gives it sigma {lift['lift_sigma_mv']:.3f} mV over the calibration "
         f"dies (transistors: {LIFT_SIGMA_MV} mV).",
         "",
         "## Results",
@@ -294,10 +295,21 @@ def comparison(fig, nominal):
         "the slope), and the group 'rest' (the PNPs, R1, R3, the trim segments, the mirror's other legs, start-up "
         "and mux) only as a scale of VREF that the trim takes out, where the PNPs' errors follow VBE. Those errors "
         "add TC with little untrimmed error, so on a model whose nominal curve matched the circuit's the TC spread "
-        "would be a lower bound. The transistor figures are 30 samples: a 30-sample sigma has about 13% standard "
-        "error, and its mean + 3 sigma and its count above 30 ppm/degC move by as much as the 30-die bands show.",
+        "would be a lower bound. " + spread_note(c["sigma"]) + "The transistor figures are 30 samples: a 30-sample "
+        "sigma has about 13% standard error, and its mean + 3 sigma and its count above 30 ppm/degC move by as much "
+        "as the 30-die bands show.",
     ]
     return out
+
+
+def spread_note(circuit_sigma):
+    """A sentence where the transistor run's untrimmed sigma falls short of the groups' sum the model is set to."""
+    total = math.sqrt(sum(t * t for t in TARGETS.values()))
+    if circuit_sigma >= 0.9 * total:
+        return ""
+    return (f"Against that, the transistor run's own untrimmed sigma, {circuit_sigma}%, is under the groups' "
+            f"quadrature sum, {total:.3f}%, to which the model is set, and a constant error turns into TC after "
+            "trim in proportion to its size, so here the model's TC spread is the wider. ")
 
 
 def main(argv=None):

@@ -198,3 +198,15 @@ def test_end_to_end_fails_on_a_garbled_params_file(tmp_path):
     assert done.returncode != 0
     assert "not JSON" in done.stderr
     assert not (tmp_path / "population.csv").exists()
+
+
+def test_spread_note_only_where_the_circuit_falls_short_of_the_groups_sum():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("population_script", ROOT / "scripts" / "population.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    total = math.sqrt(sum(t * t for t in script.TARGETS.values()))
+    assert script.spread_note(total) == ""
+    assert script.spread_note(round(0.95 * total, 3)) == ""
+    note = script.spread_note(0.2)
+    assert "0.2%" in note and f"{total:.3f}%" in note and "model's TC spread is the wider" in note

@@ -8,10 +8,10 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 |---|---|---|---|---|---|
 | DR1 input-pair offset budget 3x too small | high | pair of 8 + 8 pfet_01v8_lvt units, 4,800 µm² a side; the mirror legs that dominated the first circuit's spread are now degenerated (see RV5) and R2 has four times its area | `trim` over 30 fixed-seed samples (rows spread_untrimmed, spread_trimmed); `make sensitivity-op`, the untrimmed error with mismatch in one group of devices at a time | met: mean ± 3σ -1.33 to +1.15% (σ 0.41%) untrimmed and every sample within -0.050 to +0.077% after trim (see the README's Results). The sensitivity run is tabled below (Mismatch sensitivity) | signoff run, this table |
 | DR2 unfolded first stage breaks line, PSRR and hot operation | high | folded first stage with VDD-referenced cascoded PMOS loads, PMOS common-source second stage | `amp` deck at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C (rows amp_gain, amp_supply, pair_vsd); `line` and `psrr` rows at the same nine points | met at all nine points: gain 140.0 dB or more, supply sensitivity 1.56 µV at most, pair VSD 0.239 V or more (signoff run of 6214308); line 0.239 mV at most and PSRR 49.0 dB or more (signoff sim on commit 61cb898, see the README) | signoff run |
-| DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shortest shunt resistor is about 23x the gate's on-resistance at slow_cold, -40 °C, 1.62 V (a hand calculation), which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (stretch rows trim_step_max, trim_span_down, trim_span_up, gating row trim_step_min) and at 27 °C at slow_cold and fast_hot (the _at_trim rows); `make dr3`: `tc` at codes 0, 15, 16 and 31 with no trim, and all codes at slow_cold at 27 and 125 °C | monotonic everywhere; every gating row met in the signoff run. `make dr3` on the circuits between commits 2e080b5 and 35f6fdd (the runs overlapped edits of vref_amp and vref_start that were reverted, so these figures are indicative and are to be run again; patched R): box TC at tt 70.5, 10.5, 8.7 and 64.8 ppm/°C at codes 0, 15, 16 and 31 (a far code leaves a straight slope, as expected); codes at slow_cold, 27 °C: steps 0.117 to 0.143%, span -2.00 / +2.06%; at 125 °C: steps 0.154 to 0.188% (the stretch row trim_step_max, 0.18%, is exceeded where no trim is made), span -2.65 / +2.73%. The fixed-code `tc` at slow_cold needed a 200 µs power-up, which the command benches now use (see the design failures) | this table, signoff run |
-| DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at about 1/10 of Q1's current and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP; a bias precharge brings the amplifier up while the degenerated legs start | `startup` from the dead state at all nine points (rows settle, start_ptat, start_ptat_max, kick_off); planted fault startup_kick_cut; `make review-startup`: 30 fixed seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot (schematics) | met at all nine points in the signoff run; the fault fails settle. `make review-startup` on the circuit of commit 35f6fdd, which commit 6214308 keeps (schematics): settle 33.8 to 72.4 µs over the 90 samples, none over 100 µs | signoff run, this table |
+| DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shortest shunt resistor is about 23x the gate's on-resistance at slow_cold, -40 °C, 1.62 V (a hand calculation), which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (stretch rows trim_step_max, trim_span_down, trim_span_up, gating row trim_step_min) and at 27 °C at slow_cold and fast_hot (the _at_trim rows); `make dr3`: `tc` at codes 0, 15, 16 and 31 with no trim, and all codes at slow_cold at 27 and 125 °C | monotonic everywhere; every gating row met in the signoff run. `make dr3` on commit e572d42 (drawn leaves extracted, patched R, every reading after the first an operating point): box TC without a trim at codes 0, 15, 16 and 31: 70.9, 10.7, 8.95 and 64.4 ppm/°C at tt, 69.6, 10.8, 9.09 and 65.8 at slow_cold, 72.1, 10.7, 8.89 and 63.6 at fast_hot (a far code leaves a straight slope, as expected); codes at slow_cold, 27 °C: steps 0.117 to 0.143%, span -2.00 / +2.06%; at 125 °C: steps 0.154 to 0.188%, span -2.65 / +2.72% (at 125 °C, where no trim is made, the steps exceed the stretch row trim_step_max's 0.18%, and `signoff sim` ends non-zero on it, so `make dr3` does too) | this table, signoff run |
+| DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at about 1/10 of Q1's current and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP; a bias precharge brings the amplifier up while the degenerated legs start, and the amplifier's wake-up holds X off the folded stage until its input pair and loads conduct, so the core is not pushed back once the kick has released | `startup` from the dead state at all nine points (rows settle, start_ptat, start_ptat_max, kick_off); planted fault startup_compare_swapped; `make review-startup`: 30 fixed seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot (schematics) | settle 23.5 to 41.8 µs at the nine points (`signoff sim` of startup, commit e572d42, drawn leaves extracted), against 40.6 to 73.6 µs before the wake-up; the fault leaves the kick on in the running state and every run outside its window, so settle is not measured. With both kicks cut the core now starts through the wake-up hold at all nine points, so the earlier fault of that name was replaced. `make review-startup` on commit e572d42 (schematics): settle 24.2 to 43.5 µs over the 90 samples (25.6 to 26.8 at ff, 1.98 V, -40 °C; 39.0 to 43.5 at slow_cold; 24.2 to 27.1 at fast_hot), none over 60 µs; on the circuit of commit 35f6fdd, before the wake-up, 33.8 to 72.4 µs | signoff run, this table |
 | DR5 mode 10 can knock the core into its false state | high | TPIN reads VBER, a replica leg with its own PNP and R2 copy; node A goes only to the start-up | `tpinvbe` bench: 00 to 10 to 00 with TPIN starting at 0 V, at all nine points (rows tpin_vbe, mode10_recover) | met at all nine points: VREF never leaves its 0.5% band when TPIN returns from mode 10 to 00 from 0 V | signoff run |
-| DR6 benches would pass on a dead circuit | high | every whole-circuit bench prints VREF and PTAT and withholds its figure unless VREF lies between 0.6 and 0.9 V and PTAT between 0.1 and 0.6 V: a dead core sits near 0 V, the Banba false window near 0.06 V, the kit resistor's false solutions at 1.3 to 1.6 V, and a live die at any code and sample well inside | planted fault startup_kick_cut (fails spec:settle); tests/test_topbench.py holds the command benches' band on both sides of each edge | met: the fault is caught | signoff run |
+| DR6 benches would pass on a dead circuit | high | every whole-circuit bench prints VREF and PTAT and withholds its figure unless VREF lies between 0.6 and 0.9 V and PTAT between 0.1 and 0.6 V: a dead core sits near 0 V, the Banba false window near 0.06 V, the kit resistor's false solutions at 1.3 to 1.6 V, and a live die at any code and sample well inside | planted fault startup_compare_swapped (fails spec:settle: VREF 0.94 to 1.09 V with the kick left on, outside the window); tests/test_topbench.py holds the command benches' band on both sides of each edge, and the operating points that the command benches take are held to the same band, with a power-up in place of any outside it | met: the fault is caught | signoff run |
 | DR7 the trim row measured a VREF production can't trim | high | the `trim` bench trims as production does: TPIN in mode 11 into 100 MΩ ∥ 50 pF, aim 0.750 V × (1 − R3/100 MΩ), then scores VREF in mode 00 | `trim` at every corner (row function) and over 30 samples (spread_trimmed) | met at every corner, -0.048 to +0.083% after trim (signoff run of 6214308); spread_trimmed met, -0.050 to +0.077% over the 30 samples (signoff sim on commit 61cb898) | signoff run |
 | DR8 the phase-margin rule could not reach 55° | medium | capacitor across each R2A (compensated taps, 14.5 pF MIM), cascoded mirror, Miller compensation of 4 pF with a 400 kΩ nulling resistor | `loop` (Tian's probe at the amplifier's output) at all nine points (row phase_margin) | met: 64.7° or more at the nine points (see the README and PR3) | signoff run |
 | DR9 the TC split was optimistic | medium | knee set by 1.5 V_PTAT against a matched replica device whose gate is the PTAT cell's own VBE, so the threshold cancels; MC starves the branch when cold | `tc` at every corner (row tc); `curvdelta` at 125 °C and 27 °C at every corner (rows curv_lift_hot, curv_lift_trim); `make review-curv`: MNL's threshold moved by ±3σ (±4.09 mV) in a copy of the netlist | met in the signoff run. `make review-curv` on the circuit of commit 6214308 (schematics, patched R for tc), MNL at +3σ / nominal / -3σ: lift at 125 °C 4.084 / 4.143 / 4.202 mV, at 27 °C 0.012 / 0.013 / 0.015 mV; tc at ±3σ 10.79 / 10.19 ppm/°C (10.50 nominal in the signoff run) | signoff run, this table |
@@ -30,8 +30,8 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
-| RV1 the start-up comparator may stay on when fast and cold | high | none needed so far: the comparator's margin was kept | `make review-startup`: `startup` over the 30 locked seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot, printing the kick into node A 300 µs after the ramp (kick_na, device current of xmka); row kick_off (≤ 1 nA) at all nine points in CI | the kick is off in all 90 samples: 2.7e-13 to 5.4e-13 nA at ff, 1.98 V, -40 °C, 3.6e-5 nA at most anywhere (circuit of commit 35f6fdd, schematics) | this table, signoff run |
-| RV2 the knee's spread comes from the PTAT cell | medium | not fixed: see signoff/pending (rv2_ptat_cell) | `make review-curv`: `curvdelta` with mismatch in vref_curv only over the 30 locked seeds at tt (schematics) | on the circuit of commit 6214308 the lift at 125 °C has σ 0.55 mV (2.94 to 5.59 mV, nominal 4.14 mV; 2 of 30 samples above 5.0 mV, which the run's own rows flag, so `make review-curv` ends with a failure), about 4 ppm/°C of TC, above the 2 ppm/°C at which the finding asks for a resize. MNL at ±3σ moves the lift by ±0.06 mV only, which confirms the finding | this table, signoff/pending |
+| RV1 the start-up comparator may stay on when fast and cold | high | none needed so far: the comparator's margin was kept | `make review-startup`: `startup` over the 30 locked seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot, printing the kick into node A 300 µs after the ramp (kick_na, device current of xmka); row kick_off (≤ 1 nA) at all nine points in CI | the kick is off in all 90 samples: 1.8e-13 to 5.3e-13 nA at ff, 1.98 V, -40 °C, 3.5e-5 nA at most anywhere (commit e572d42, schematics; 3.6e-5 nA at most on the circuit of commit 35f6fdd) | this table, signoff run |
+| RV2 the knee's spread comes from the PTAT cell | medium | the cell resized (vref_curv): mirror units on SU of two lvt w = 1, l = 20 in series (40 µm², was 16), the forcing amplifier's pair 256 µm² a side (was 64), its loads one mirror unit each, its tail two units (100 nA), R1 and R4 of 4.4 times the unit area at the same resistance; SU carries 2.5 times the gate area (1,360 µm²) | `make review-curv`: `curvdelta` with mismatch in vref_curv only over the 30 locked seeds at tt (schematics), and MNL's threshold at ±3σ | on the resized cell (commit f73f943, schematics): the lift at 125 °C has σ 0.148 mV (3.79 to 4.38 mV, nominal 4.13 mV, none outside the rows' band), about 1.1 ppm/°C of TC, under the 2 ppm/°C at which the finding asks for a resize; before it, on the circuit of commit 6214308, σ 0.55 mV (2.94 to 5.59 mV). MNL at +3σ / -3σ: lift 4.068 / 4.186 mV, tc 11.05 / 10.45 ppm/°C. The price is the PTAT node's settling after power-up, 100 to 123 µs against about 30 µs (a copy of the `startup` deck that follows PTAT; the rows read it at 195 µs or later, see the design failures) | this table |
 | RV3 plain decks accept a false-high PTAT node | high | every deck and the command benches withhold their figure unless PTAT lies between 0.1 and 0.6 V | the guard in every deck; row start_ptat_max (startup.ptat_v ≤ 0.6 V) at all nine points | met in the signoff run (0.451 V at most). Note that a deck's `meas` lines print ptat_v before its guard, so start_ptat gets a value from a withheld run too; it still fails that row when the cell is dead or false-high | signoff run |
 | RV4 the records do not match the netlist | medium | the design failures now say what the netlist held (R3/R2 was 0.625 by drawn length until the array was drawn, 0.6263 since); the mismatch split is the project's own sensitivity target on the locked seeds | `make sensitivity-op` (below) | recorded below, commit 6214308 | this table, docs/failures.md |
 | RV5 a single PTAT trim turns every other error into slope | high | mirror legs of 800 µm² over about 0.3 V of xhigh_po degeneration, so a leg's error follows a resistor ratio; R2 and the degeneration resistors at four times one string's area | stretch row tc_mismatch (30 samples after each sample's trim) | see the README's Results (tc_mismatch); the TC part of the sensitivity target has not been run (signoff/pending) | signoff run, signoff/pending |
@@ -39,7 +39,7 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 | PR2 R2 needs far more area than planned | medium | R2 of each node is two parallel strings of sixteen 5.73 µm × 184 µm units, four times one string's area (about 67,000 µm² for both nodes) | sensitivity target, group taps | σ 0.11% of VREF from the taps (below) | this table |
 | PR3 the larger pair and R2 break the phase margin | medium | Miller 4 pF with a 400 kΩ nulling resistor (zero near 100 kHz); R2's and the degeneration's poly capacitance taken into the loop | `loop` at every corner and temperature on the extraction; a pair of twice the area (9,600 µm² a side with 29 pF tap capacitors) was tried on the schematic and not taken: PSRR fell to 42.6 dB at slow_cold, -40 °C and settling to 100.5 µs | met in the signoff run | signoff run, this table |
 | PR4 the kit's PNP cell fails DRC at its own pitch | medium | a pitch of 6.44 µm, where the collector rings merge; 6.71 µm is clean in Magic but fails KLayout's psdm.1 at 72 places; base and collector strapped on li1 and met1; the cell's own labels deleted after copying | DRC and LVS of vref_bjt (`signoff run signoff/vref_layout.toml`) | DRC clean in both decks, LVS matched | signoff run |
-| PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (7.07564, 8.89176, 6.55303 ppm/°C, 0 µV at every shared point) on the circuits between commits a09ca7c and 2e080b5, with a 200 µs power-up at slow_cold; to be run again on today's circuit. The fault bjt_missing_via fails lvs. CI on a clean clone took 71.7 minutes on 8 cores (commit 57a6c47, with the model, register and flow benches), far above the 30 minutes aimed at: the extracted resistor array multiplies the behavioural resistor model's instances, and the command benches power up for 200 µs (signoff/pending, ci_time) | this table, signoff run |
+| PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the command benches read every point after a sample's first power-up as an operating point (README, Results); the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (10.726, 10.827, 10.684 ppm/°C, 0 µV at every shared point; commit e572d42, drawn leaves extracted; tt and slow_cold ran past their 30-minute time-out beside other runs and were run again alone at those corners). The fault bjt_missing_via fails lvs. CI on a clean clone took 38.4 minutes on 8 cores (commit e572d42), against 71.7 minutes on commit 57a6c47 with every reading a power-up; still above the 30 minutes aimed at (signoff/pending, ci_time) | this table, signoff run |
 
 ## Planted faults
 
@@ -47,27 +47,29 @@ Each is a patch that signoff applies to a copy of the tree; the first lines of e
 
 | fault | slip | row that catches it | result | recorded |
 |---|---|---|---|---|
-| startup_kick_cut (`signoff/vref.toml`) | both kick devices of vref_start drive dangling nets instead of GP and node A | settle (`startup`) | caught | signoff run |
+| startup_compare_swapped (`signoff/vref.toml`) | the start-up comparator's inputs swapped, so it kicks while the core runs | settle (`startup`) | caught: VREF 0.94 to 1.09 V and 3 to 10 µA of kick at the nine points, no settle figure (`signoff sim` on a patched copy, commit e572d42) | signoff run |
 | bjt_missing_via (`signoff/vref_layout.toml`) | one Q2 emitter of the drawn PNP array without its via | lvs | caught | signoff run |
 | curv_r5_half (`signoff/vref.toml`) | the correction's resistor R5 drawn as one of its two series units | curv_lift_hot (`curvdelta`, 125 °C) | caught: the lift is 6.39 to 6.54 mV at the three corners against 2.5 to 5.0 mV (`signoff sim` on a patched copy, commit after 652903a). The model bench on the same copy (tt) fits the correction's slope ginl at 3.56e-7 A/V against 2.13e-7 A/V for the circuit as drawn | signoff run, this table |
 | ctrl_reset_code (`signoff/vref.toml`) | the register resets the trim code to 15 instead of 16 | logic_bench (`logic`) | caught: 51 failures (Icarus, patched copy) | signoff run |
 
 ## Mismatch sensitivity
 
-`make sensitivity-op` on commit 6214308 (the degeneration resistors then sat in the drawn array, which does not change a schematic run): the op bench (VREF at mid code, tt, 27 °C, 200 µs after the supply ramp) over the 30 locked seeds, with mismatch in one group of devices at a time and the schematics of every leaf. The groups are the matched mirror legs with their cascodes and degeneration resistors (legs), R2 of both nodes (taps), the input pair, the rest of the amplifier, the curvature generator, and every other device (rest). One sample of the legs group stopped on a too-small timestep 26.6 µs into the power-up and is left out, as the script reports.
+`make sensitivity-op` on commit e572d42: the op bench (VREF at mid code, tt, 27 °C, 200 µs after the supply ramp) over the 30 locked seeds, with mismatch in one group of devices at a time and the schematics of every leaf. The groups are the matched mirror legs with their cascodes and degeneration resistors (legs), R2 of both nodes (taps), the input pair, the rest of the amplifier (now with its wake-up), the curvature generator, and every other device (rest). Every sample gave its figure.
 
 | group | devices with mismatch | samples | mean | σ of VREF's error | lowest | highest |
 |---|---|---|---|---|---|---|
-| legs | 30 | 29 | +0.121% | 0.153% | -0.250% | +0.435% |
-| taps | 64 | 30 | +0.172% | 0.112% | -0.064% | +0.420% |
-| pair | 16 | 30 | +0.132% | 0.318% | -0.563% | +0.871% |
-| rest of the amplifier | 50 | 30 | +0.159% | 0.110% | -0.061% | +0.405% |
-| curvature generator | 77 | 30 | +0.138% | 0.006% | +0.133% | +0.157% |
-| rest | 128 | 30 | +0.149% | 0.138% | -0.146% | +0.354% |
-| all | all | 30 | +0.135% | 0.351% | -0.794% | +0.794% |
+| legs | 30 | 30 | +0.130% | 0.153% | -0.176% | +0.393% |
+| taps | 64 | 30 | +0.164% | 0.144% | -0.061% | +0.539% |
+| pair | 16 | 30 | +0.132% | 0.319% | -0.563% | +0.872% |
+| rest of the amplifier | 79 | 30 | +0.117% | 0.116% | -0.131% | +0.337% |
+| curvature generator | 114 | 30 | +0.135% | 0.0005% | +0.135% | +0.137% |
+| rest | 128 | 30 | +0.158% | 0.096% | -0.010% | +0.289% |
+| all | all | 30 | +0.190% | 0.254% | -0.303% | +0.802% |
 
-The draws of a seed depend on the order of the devices in the netlist, so a group's σ moves between runs by about the 13% standard error of a 30-sample σ and more: the same target on an intermediate circuit between commits a09ca7c and 2e080b5, whose devices were ordered differently, gave the pair 0.209% and the taps 0.136%. The circuit before the mirror was degenerated (the circuit of commit bc79568) gave legs 1.08%, taps 0.29%, pair 0.22%, rest of the amplifier 0.13%, rest 0.12%, all 1.20%.
+The draws of a seed depend on the order of the devices in the netlist, so a group's σ moves between runs by about the 13% standard error of a 30-sample σ and more: on commit 6214308, before the amplifier's wake-up and the PTAT cell's resize, the same target gave legs 0.153%, taps 0.112%, pair 0.318%, rest of the amplifier 0.110%, curvature 0.006%, rest 0.138%; an intermediate circuit between commits a09ca7c and 2e080b5 gave the pair 0.209% and the taps 0.136%. The circuit before the mirror was degenerated (the circuit of commit bc79568) gave legs 1.08%, taps 0.29%, pair 0.22%, rest of the amplifier 0.13%, rest 0.12%, all 1.20%. With every group at once the 30 seeds give 0.254%, under the groups' quadrature sum of 0.411%; each run draws its own values (see above), and the gap is wider than a 30-sample σ's error alone explains. The trim population (docs/population.md) is calibrated to the groups above.
+
+The TC part, `make sensitivity` (the tc bench for each group, 210 runs), was started on commit e572d42 beside the release run and stopped after 8 of its runs, to leave the machine to the release; it has not been run to the end (signoff/pending).
 
 ## Crossings
 
-`make review-crossings` on the circuit of commit 35f6fdd (schematics): amp, curv, mux, startup, op and loop at ss with 1.98 V and at ff with 1.62 V, each at -40 and 125 °C, with the resistors and capacitors at the corner opposite to the transistors'. Every row that holds at every corner is met there, and no run was voided: settle 54.7 µs at most (ff, 1.62 V, -40 °C), PTAT 0.268 to 0.451 V, kick 2.7e-5 nA at most, phase margin 64.4° at least (ss, 1.98 V, 125 °C), amplifier gain 138.7 dB and supply sensitivity 1.56 µV, pair VSD 0.242 V at least, amplifier current 5.19 µA at most, mux on-resistance 8.42 kΩ at most, VREF leakage 0.066 nA at most, no decode error. Two rows that hold at tt only were not judged there: the untrimmed error at mid code reached -0.65% (ss, 1.98 V, 125 °C), which the trim takes up, and the curvature generator drew 6.06 µA at ss, 1.98 V, 125 °C against its 4 µA share of the budget at tt.
+`make review-crossings` on commit e572d42 (schematics): amp, curv, mux, startup, op and loop at ss with 1.98 V and at ff with 1.62 V, each at -40 and 125 °C, with the resistors and capacitors at the corner opposite to the transistors'. Every row that holds at every corner is met there, and no run was voided: settle 41.3 µs at most (ff, 1.62 V, -40 °C), PTAT 0.265 to 0.451 V, kick 2.8e-5 nA at most, phase margin 64.0° at least (ss, 1.98 V, 125 °C), amplifier gain 138.1 dB and supply sensitivity 1.78 µV, pair VSD 0.246 V at least, amplifier current 5.44 µA at most, mux on-resistance 8.42 kΩ at most, VREF leakage 0.066 nA at most, no decode error. Two rows that hold at tt only were not judged there: the untrimmed error at mid code reached -0.46% (ss, 1.98 V, 125 °C) and +0.44% (ff, 1.62 V, -40 °C), which the trim takes up, and the curvature generator drew 6.14 µA at ss, 1.98 V, 125 °C against its 4 µA share of the budget at tt. On the circuit of commit 35f6fdd, before the amplifier's wake-up and the PTAT cell's resize, settle was 54.7 µs at most and phase margin 64.4° at least.
