@@ -31,6 +31,8 @@ KIT_RESISTORS = re.compile(r"^\s*\.include\s+[\"']?\S*/continuous/models_resisto
                            re.IGNORECASE | re.MULTILINE)
 MODES = {"00": 0, "01": 1, "10": 2, "11": 3}
 # ngspice's last way to an operating point: a 10 us transient whose end need not be a DC solution
+# figure name: ngspice vector
+NODES = {"vref": "vref", "tpin": "tpin", "ptat": "xdut.ptat"}
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
@@ -168,20 +170,23 @@ class TopBench:
         self.session = Session(log_path=self.dir / "ngspice.log")
         self.session.load(str(self.deck))
 
-    def settle(self, code, mode, temp):
-        """Final VREF, TPIN and PTAT of a start-up transient at this code, mode ('00'..'11') and temperature."""
+    def set(self, code, mode, temp):
+        """Trim code, mode ('00'..'11') and temperature for the next analysis."""
         levels = bits(code)
         levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
         self.session.alter(**levels)
         self.session.command(f"option temp={temp:g}")
+
+    def settle(self, code, mode, temp):
+        """Final VREF, TPIN and PTAT of a start-up transient at this code, mode ('00'..'11') and temperature."""
+        self.set(code, mode, temp)
         # power up from the all-zero state: the unpowered operating point can hold an xhigh_po
         # resistor at a false solution (the PTAT node at 93 V was seen)
-        waves = self.session.tran(STEP, TPIN_STOP if mode == "11" else STOP, ["vref", "tpin", "xdut.ptat"],
+        waves = self.session.tran(STEP, TPIN_STOP if mode == "11" else STOP, list(NODES.values()),
                                   uic=True, max_step=MAX_STEP)
         self.runs += 1
         t = waves["time"]
-        point = {name: float(waves[key][-1]) for name, key in (("vref", "vref"), ("tpin", "tpin"),
-                                                                 ("ptat", "xdut.ptat"))}
+        point = {name: float(waves[key][-1]) for name, key in NODES.items()}
         point["vref_moved"] = abs(point["vref"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["vref"])))
         point["tpin_moved"] = abs(point["tpin"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["tpin"])))
         return point
@@ -191,16 +196,12 @@ class TopBench:
 
         Raises NgspiceError where ngspice found no DC solution or reached it only by its transient fallback.
         """
-        levels = bits(code)
-        levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
-        self.session.alter(**levels)
-        self.session.command(f"option temp={temp:g}")
+        self.set(code, mode, temp)
         said = self.session.command("op")
         if any(TRANSIENT_OP.search(line) for line in said):
             self.session.command("destroy all")
             raise NgspiceError("the operating point came from ngspice's transient fallback, not a DC solution")
-        point = {name: float(self.session.vector(key)[0]) for name, key in (("vref", "vref"), ("tpin", "tpin"),
-                                                                              ("ptat", "xdut.ptat"))}
+        point = {name: float(self.session.vector(key)[0]) for name, key in NODES.items()}
         self.session.command("destroy all")
         self.ops += 1
         # a DC solution does not move

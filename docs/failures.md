@@ -106,7 +106,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: with the resistors' temperature coefficient restored (command benches), a power-up at slow_cold, -40 °C drops back once near 40 µs and stays within 0.1 mV only from about 106 µs, so the command benches' 120 µs power-up withheld their figures there.
 - Cause: the amplifier's tail gate BP waits for the bias line, and the input pair's common source follows the taps until the tail lifts it over the pair's 50 pF. While the pair is off the folded stage drives GP high, and the core falls back until the kick returns. A precharge of BP through the start-up removed the drop, but at slow_cold, 125 °C the circuit then settled at 0.626 V, a false state, so it was not taken.
-- Fix: in vref_amp, X is switched off the output side of the folded stage until a replica of the input pair on S carries about a quarter of its share and a copy of the loads shows that G has come down (the two in series against a copy of the tail); meanwhile that side joins G as a second diode, so G comes down from VDD on both sinks and X and GP hold. A servo into S, 30 times a copy of the loads less twice the pair replica, lifts the common source once the loads conduct, and a precharge pulls BP most of its way down as soon as IB is up. The settle row now reads 22.9 to 41.7 µs at the nine points, 41.7 µs at slow_cold, -40 °C (`signoff sim` of startup, schematic, drawn leaves extracted), against 40.6 to 73.6 µs before.
+- Fix: in vref_amp, X is switched off the output side of the folded stage until a replica of the input pair on S carries about a quarter of its share and a copy of the loads shows that G has come down (the two in series against a copy of the tail); meanwhile that side joins G as a second diode, so G comes down from VDD on both sinks and X and GP hold. A servo into S, 30 times a copy of the loads less twice the pair replica, lifts the common source once the loads conduct, and a precharge pulls BP most of its way down as soon as IB is up. The settle row now reads 22.9 to 41.7 µs at the nine points, 41.7 µs at slow_cold, -40 °C (`signoff sim` of startup on commit e572d42, schematic, drawn leaves extracted), against 40.6 to 73.6 µs before.
 
 ## Supply coupled into the taps through the resistor array
 
@@ -136,10 +136,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: at 27 °C as well as at slow_cold, -40 °C, a power-up nearly settles, then VREF falls to 0.08 to 0.2 V near 30 to 45 µs and rises again; it stays within 0.1 mV only from about 90 µs (tt) and 105 µs (slow_cold). Seen in the register bench and in a power-up with the waveform kept.
 - Cause: the same as "Start-up kicks twice at slow_cold" above: the kick releases before the amplifier's tail has lifted the pair's common source.
 - Cause, in full: the sinks run from IB long before the tail has lifted S, and G starts at VDD. When the cascodes connect, the sinks pull X down through the 400 kΩ nulling resistor faster than G can follow, and XPO drives GP high.
-- Fix: the one above. On the command benches' header (resistor coefficient restored, code 16, mode 00, schematic leaves, power-up waveforms kept), the kick acts once, VREF never falls back below 0.43 V after 15 µs, and it stays within 0.1 mV from 49 to 56 µs at fast_hot, 60 to 62 µs at tt and 70 to 80 µs at slow_cold, against 66 to 98 µs before at the same nine points. The rest is a slow tail of the closed loop, a time constant of 8 to 16 µs over the last millivolt, seen before the change as well; the architecture's 60 µs for settling into the 0.5% band (row settle) is met at every point.
+- Fix: the one above. On the command benches' header (resistor coefficient restored, code 16, mode 00, schematic leaves, power-up waveforms kept by a development bench outside the project, circuit of commit e572d42), the kick acts once, VREF never falls back below 0.43 V after 15 µs, and it stays within 0.1 mV from 49 to 56 µs at fast_hot, 60 to 62 µs at tt and 70 to 80 µs at slow_cold, against 66 to 98 µs before at the same nine points. The rest is a slow tail of the closed loop, a time constant of 8 to 16 µs over the last millivolt, seen before the change as well; the architecture's 60 µs for settling into the 0.5% band (row settle) is met at every point.
 
 ## PTAT cell held below its amplifier's tail
 
-- Symptom: with the cell resized for matching (40 µm² mirror units, 256 µm² pair) and the forcing amplifier's tail at four units with loads equal to a mirror unit, the PTAT node took 51 to 116 µs after the ramp to come within 0.5 mV of its final value, against about 30 µs before; with eight units it stayed at 0.96 to 1.23 V at -40 and 27 °C at every corner. Figures from the `startup` deck at the nine points with PTAT's settling added, a copy outside the project.
+- Symptom: with the cell resized for matching (40 µm² mirror units, 256 µm² pair) and the forcing amplifier's tail at four units with loads equal to a mirror unit, the PTAT node took 51 to 116 µs after the ramp to come within 0.5 mV of its final value, against about 30 µs before; with eight units it stayed at 0.96 to 1.23 V at -40 and 27 °C at every corner. Figures from a copy of the `startup` deck, outside the project, that also times PTAT's settling, at the nine points (schematics, circuit of commit f73f943 and the trials before it).
 - Cause: the start-up's kick sinks about 17 µA at full drive and pulls SU below the amplifier's tail node before PSNS, slowed by the larger pair, reads a VBE. Both input devices then sit in triode, SU, the load's gate line and the tail move as one node, and only the loads pull it up, against a tail that copies the overdriven cell. Loads weaker than the tail's share hold it there.
 - Fix: a tail of two units (100 nA) and loads equal to a mirror unit, which together carry twice the tail when overdriven. The node now settles within 100 to 123 µs at the nine points, well inside the 195 µs at which `tpin` reads it.
+
+## First amplifier wake-up stuck half on
+
+- Symptom: with a first wake-up that compared a small copy of one input-pair side on S with a copy of IB's stack and drove BP's pull-down through an inverter from VDD, the reference settled at 0.663 V at tt, 125 °C and 0.821 V at fast_hot, 125 °C, with TA - TB at 10 mV, and settling elsewhere was no better (development power-ups with internal nodes kept, schematics, circuit of commit 1810c27 with the trial edit).
+- Cause: the copy's drain cannot rise above S, 0.6 to 1.2 V, so the inverter's input sat near its threshold when hot and BP's pull-down stayed half on. A second trial compared the pair's copy with a copy of the tail on BP, a ratio that swings rail to rail, but it engaged only once BP had left VDD, then overshot S to 1.45 V and drove GP to VDD (settling 73 to 111 µs).
+- Fix: the wake-up now in vref_amp (see "Start-up kicks twice at slow_cold"): X itself is held off the folded stage, and every detector's levels were checked at the nine points after settling.
