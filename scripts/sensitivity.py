@@ -70,6 +70,7 @@ def main():
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--figures", default="untrimmed_err_pct,tc_ppm")
     parser.add_argument("--groups", default=",".join(list(GROUPS) + ["rest", "all"]))
+    parser.add_argument("-j", "--jobs", type=int, help="cores for each group's run (default: signoff's)")
     args = parser.parse_args()
     wanted = args.figures.split(",")
     rows = []
@@ -78,6 +79,8 @@ def main():
         kept = prepare(group, out)
         command = ["signoff", "sim", "signoff/vref.toml", args.bench, "--corner", "tt", "--schematic",
                    "--samples", str(args.samples)]
+        if args.jobs:
+            command += ["-j", str(args.jobs)]
         done = subprocess.run(command, cwd=out, capture_output=True, text=True)
         (out / "sim.log").write_text(done.stdout + done.stderr)
         figures, failed = samples(out, args.bench, args.samples)
