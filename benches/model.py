@@ -367,7 +367,9 @@ def body():
     code = production_trim(bench).code
     report("model_code_less_circuit", own.code - code)
     temps = grids()[1]
-    circuit = {t: bench.running(code, "00", t)["vref"] for t in temps}
+    coarse = grids(extra=())[1]
+    points = bench.over_temperature(code, "00", coarse, extra=temps)
+    circuit = {t: points[t]["vref"] for t in temps}
     model = run_model(bench.dir, card, osdi, vdd, code, "00", temps)
     with open(bench.dir / "model.csv", "w") as f:
         f.write("temp_c,vref_circuit_v,vref_model_v\n")

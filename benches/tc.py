@@ -1,11 +1,11 @@
-"""Command bench: trim at 27 degC, then VREF in mode 00 from -40 to 125 degC; box-method TC."""
+"""Command bench: trim at 27 degC, then VREF in mode 00 from -40 to 125 degC every 5 degC; box-method TC."""
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from vref.boxmethod import box_tc, write_curve  # noqa: E402
-from vref.tempsearch import extremes  # noqa: E402
+from vref.tempsearch import full_grid, grids  # noqa: E402
 from vref.topbench import TRIM_TEMP, TopBench, main, production_trim, report  # noqa: E402
 
 
@@ -26,9 +26,20 @@ def figures(bench, code, sweep, prefix=""):
     return curve, box
 
 
+def swept(bench, code):
+    """A sweep for figures(): the whole fine grid from one temperature sweep, the extra points one by one."""
+    def sweep(evaluate, extra):
+        fine, _ = grids(extra=())
+        table = bench.temperature_sweep(code, "00", fine)
+        return full_grid(lambda temp: table[temp]["vref"] if temp in table else evaluate(temp), extra=extra)
+    return sweep
+
+
 def body():
     bench = TopBench("cavern-vref temperature bench")
-    figures(bench, production_trim(bench).code, extremes)
+    # the trim bench powers every sample up from zero; here the first reading is the running state
+    code = production_trim(bench, power_up=False).code
+    figures(bench, code, swept(bench, code))
     print(bench.summary(), flush=True)
 
 

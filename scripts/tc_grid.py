@@ -1,6 +1,7 @@
-"""Command bench: the tc bench's search and the whole 5 degC grid in one session, on one circuit.
+"""Command bench: the tc bench's temperature sweep against operating points on the whole 5 degC grid.
 
-Fails when the two box figures differ, or a temperature that both simulated reads differently.
+Both run in one session, on one circuit, at the tc bench's trim code. Fails when the two box figures
+differ, or a temperature reads differently in the two.
 """
 import importlib.util
 import os
@@ -10,7 +11,7 @@ import time
 
 sys.path.insert(0, os.getcwd())
 
-from vref.tempsearch import extremes, full_grid  # noqa: E402
+from vref.tempsearch import full_grid  # noqa: E402
 from vref.topbench import TopBench, main, production_trim, report  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "tc.py"
@@ -29,20 +30,20 @@ def timed(what, run):
 
 
 def body():
-    bench = TopBench("cavern-vref temperature bench, search and whole grid")
-    code = timed("trim", lambda: production_trim(bench).code)
-    search, search_box = timed("search", lambda: tc_bench.figures(bench, code, extremes))
+    bench = TopBench("cavern-vref temperature bench, sweep and operating points")
+    code = timed("trim", lambda: production_trim(bench, power_up=False).code)
+    swept, swept_box = timed("sweep", lambda: tc_bench.figures(bench, code, tc_bench.swept(bench, code)))
     grid, grid_box = timed("grid", lambda: tc_bench.figures(bench, code, full_grid, prefix="grid_"))
-    report("tc_diff_ppm", search_box.tc_ppm - grid_box.tc_ppm)
+    report("tc_diff_ppm", swept_box.tc_ppm - grid_box.tc_ppm)
     volts = dict(zip(grid.temps, grid.volts))
-    moved = max(abs(v - volts[t]) for t, v in zip(search.temps, search.volts)) * 1e6
+    moved = max(abs(v - volts[t]) for t, v in zip(swept.temps, swept.volts)) * 1e6
     report("point_diff_uv", moved)
     print(bench.summary(), flush=True)
     if moved > SAME_UV:
         print(f"the two sweeps read one temperature {moved:.3f} uV apart", flush=True)
         sys.exit(1)
-    if abs(search_box.tc_ppm - grid_box.tc_ppm) > 1e-3:
-        print(f"the search's box {search_box.tc_ppm:.6g} is not the grid's {grid_box.tc_ppm:.6g} ppm/degC",
+    if abs(swept_box.tc_ppm - grid_box.tc_ppm) > 1e-3:
+        print(f"the sweep's box {swept_box.tc_ppm:.6g} is not the grid's {grid_box.tc_ppm:.6g} ppm/degC",
               flush=True)
         sys.exit(1)
 

@@ -218,3 +218,93 @@ def test_a_dead_power_up_after_a_rejected_operating_point_is_withheld():
     bench = fake_bench(FakeSession(dict(RUNNING, vref=0.0)), {"vref": 0.0, "tpin": 0.0, "ptat": 0.0})
     with pytest.raises(Withheld, match="VREF 0.0000 V"):
         bench.running(16, "00", 27.0)
+
+
+class SweepSession(FakeSession):
+    """FakeSession that also answers 'dc temp' with the given vectors (or lines, or an error)."""
+
+    def __init__(self, volts, swept, sweep_lines=(), sweep_error=None):
+        super().__init__(volts)
+        self.swept, self.sweep_lines, self.sweep_error = swept, list(sweep_lines), sweep_error
+        self.in_sweep = False
+
+    def command(self, text):
+        if text.startswith("dc temp"):
+            self.commands.append(text)
+            if self.sweep_error:
+                raise self.sweep_error
+            self.in_sweep = True
+            return self.sweep_lines
+        if text == "destroy all":
+            self.in_sweep = False
+        return super().command(text)
+
+    def vector(self, name):
+        if self.in_sweep:
+            return self.swept[name]
+        return super().vector(name)
+
+
+GRID = [-40.0, -35.0, -30.0, -25.0]
+
+
+def swept_vectors(vref=(0.7515, 0.7516, 0.7517, 0.7518)):
+    return {"temp-sweep": list(GRID), "vref": list(vref), "tpin": [0.0] * 4, "xdut.ptat": [0.27, 0.28, 0.29, 0.30]}
+
+
+def test_a_temperature_sweep_gives_every_point_without_operating_points():
+    session = SweepSession(RUNNING, swept_vectors())
+    bench = fake_bench(session, POWERED)
+    bench.sweeps = bench.swept = 0
+    points = bench.temperature_sweep(15, "00", GRID)
+    assert [points[t]["vref"] for t in GRID] == [0.7515, 0.7516, 0.7517, 0.7518]
+    assert points[-30.0]["ptat"] == 0.29
+    assert (bench.ops, bench.sweeps, bench.swept, bench.powered_up) == (0, 1, 4, [])
+    assert session.altered == [{"b0": 1, "b1": 1, "b2": 1, "b3": 1, "b4": 0, "m0": 0, "m1": 0}]
+    sweep = session.commands.index("dc temp -40 -25 5")
+    assert session.commands[sweep - 1] == "option reltol=0.0001"
+    assert session.commands[-1] == "option reltol=0.001" and "op" not in session.commands
+
+
+def test_a_swept_point_outside_the_running_window_is_taken_as_an_operating_point(capsys):
+    session = SweepSession(RUNNING, swept_vectors(vref=(0.7515, 0.7516, 0.0, 0.7518)))
+    bench = fake_bench(session, POWERED)
+    bench.sweeps = bench.swept = 0
+    points = bench.temperature_sweep(16, "00", GRID)
+    assert points[-30.0]["vref"] == 0.7511 and points[-35.0]["vref"] == 0.7516
+    assert (bench.ops, bench.swept) == (1, 3)
+    assert "swept point not taken (code 16, mode 00, -30 degC): VREF 0.0000 V" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("vectors, lines, error, said", [
+    (swept_vectors(), ["stderr Note: Transient op started"], None, "transient fallback"),
+    (swept_vectors(), [], topbench.NgspiceError("ngspice failed on 'dc temp'"), "ngspice failed"),
+    (dict(swept_vectors(), **{"temp-sweep": [-40.0, -35.0, -30.0]}), [], None, "ran 3 temperatures, not the 4"),
+    (dict(swept_vectors(), **{"temp-sweep": [-40.0, -30.0, -20.0, -10.0]}), [], None, "not the 4"),
+])
+def test_a_failed_sweep_is_taken_point_by_point(capsys, vectors, lines, error, said):
+    session = SweepSession(RUNNING, vectors, lines, error)
+    bench = fake_bench(session, POWERED)
+    bench.sweeps = bench.swept = 0
+    points = bench.temperature_sweep(16, "00", GRID)
+    assert [points[t]["vref"] for t in GRID] == [0.7511] * 4
+    assert (bench.ops, bench.sweeps, bench.swept) == (4, 0, 0)
+    assert session.commands[-1].startswith("option temp") or "option reltol=0.001" in session.commands
+    out = capsys.readouterr().out
+    assert "temperature sweep not taken (code 16, mode 00)" in out and said in out
+
+
+@pytest.mark.parametrize("temps", [[-40.0], [-40.0, -35.0, -25.0], [-25.0, -30.0, -35.0], [27.0, 27.0]])
+def test_a_sweep_of_uneven_or_unsorted_temperatures_fails(temps):
+    bench = fake_bench(SweepSession(RUNNING, swept_vectors()), POWERED)
+    with pytest.raises(ValueError):
+        bench.temperature_sweep(16, "00", temps)
+
+
+def test_extra_temperatures_are_taken_one_by_one():
+    session = SweepSession(RUNNING, swept_vectors())
+    bench = fake_bench(session, POWERED)
+    bench.sweeps = bench.swept = 0
+    points = bench.over_temperature(16, "00", GRID, extra=(27.0, -35.0))
+    assert points[27.0]["vref"] == 0.7511 and points[-35.0]["vref"] == 0.7516
+    assert (bench.ops, bench.swept) == (1, 4)

@@ -34,6 +34,12 @@ MODES = {"00": 0, "01": 1, "10": 2, "11": 3}
 # figure name: ngspice vector
 NODES = {"vref": "vref", "tpin": "tpin", "ptat": "xdut.ptat"}
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+# each point of a DC sweep starts from its neighbour's solution and stops once it moves less than
+# reltol: at ngspice's 1e-3 VREF stopped up to 41 uV short of the operating point, at 1e-4 within 0.1 uV
+SWEEP_RELTOL = 1e-4
+DEFAULT_RELTOL = 1e-3
+# ngspice's vector for the swept temperature
+TEMP_SWEEP = "temp-sweep"
 
 
 class Withheld(Exception):
@@ -164,6 +170,8 @@ class TopBench:
                                         (self.root / FIXTURE).resolve()))
         self.runs = 0
         self.ops = 0
+        self.sweeps = 0
+        self.swept = 0
         self.fallbacks = 0
         self.started = time.monotonic()
         os.chdir(self.dir)  # ngspice writes files of its own (bsim4v5.out) into the working folder
@@ -208,6 +216,57 @@ class TopBench:
         point["vref_moved"] = point["tpin_moved"] = 0.0
         return point
 
+    def temperature_sweep(self, code, mode, temps):
+        """{temp: point} of the running state at this code and mode, from one DC sweep of temperature.
+
+        temps must be evenly spaced and sorted. The sweep's first point is solved from zero, every later
+        one from its neighbour. A point outside the running window, or a sweep that ngspice failed or
+        reached only by its transient fallback, is taken point by point as running() does.
+        """
+        temps = [float(t) for t in temps]
+        step = _even_step(temps)
+        self.set(code, mode, temps[0])
+        points = {}
+        try:
+            self.session.command(f"option reltol={SWEEP_RELTOL:g}")
+            said = self.session.command(f"dc temp {temps[0]:g} {temps[-1]:g} {step:g}")
+            if any(TRANSIENT_OP.search(line) for line in said):
+                raise NgspiceError("the sweep's first point came from ngspice's transient fallback")
+            swept = self.session.vector(TEMP_SWEEP)
+            vectors = {name: self.session.vector(key) for name, key in NODES.items()}
+            if len(swept) != len(temps) or any(abs(a - b) > 1e-6 for a, b in zip(swept, temps)):
+                raise NgspiceError(f"the sweep ran {len(swept)} temperatures, not the {len(temps)} asked for")
+            for i, temp in enumerate(temps):
+                point = {name: float(vector[i]) for name, vector in vectors.items()}
+                point["vref_moved"] = point["tpin_moved"] = 0.0
+                points[temp] = point
+            self.sweeps += 1
+        except NgspiceError as err:
+            print(f"temperature sweep not taken (code {code}, mode {mode}): {str(err).splitlines()[0]}; "
+                  "point by point instead", flush=True)
+        finally:
+            self.session.command("destroy all")
+            self.session.command(f"option reltol={DEFAULT_RELTOL:g}")
+        for temp in temps:
+            point = points.get(temp)
+            if point is not None and operating(point["vref"], point["ptat"]) is None:
+                self.swept += 1
+                continue
+            if point is not None:
+                print(f"swept point not taken (code {code}, mode {mode}, {temp:g} degC): "
+                      f"{operating(point['vref'], point['ptat'])}", flush=True)
+            points[temp] = self.running(code, mode, temp)
+        return points
+
+    def over_temperature(self, code, mode, grid, extra=()):
+        """{temp: point}: the evenly spaced grid from one temperature sweep, the extra temperatures one by one."""
+        points = self.temperature_sweep(code, mode, grid)
+        for temp in extra:
+            temp = float(temp)
+            if temp not in points:
+                points[temp] = self.running(code, mode, temp)
+        return points
+
     def running_after_power_up(self, code, mode, temp, figure="vref"):
         """settle(), withheld unless the circuit runs and the figure's node has settled."""
         return self.check(self.settle(code, mode, temp), code, mode, temp, figure)
@@ -243,13 +302,27 @@ class TopBench:
         return point
 
     def summary(self):
-        return (f"{self.ops} operating points and {self.runs} power-up transients ({self.fallbacks} where the "
-                f"operating point was not taken) in {time.monotonic() - self.started:.1f} s")
+        return (f"{self.ops} operating points, {self.swept} points of {self.sweeps} temperature sweeps and "
+                f"{self.runs} power-up transients ({self.fallbacks} where the operating point was not taken) "
+                f"in {time.monotonic() - self.started:.1f} s")
 
 
-def production_trim(bench, temp=TRIM_TEMP):
-    """Print the operating values and the untrimmed error, then trim as production does; returns the TrimResult."""
-    start = bench.settle(MID_CODE, "00", temp)
+def _even_step(temps):
+    """The step of a sorted, evenly spaced list of two or more temperatures."""
+    if len(temps) < 2:
+        raise ValueError(f"a sweep needs two or more temperatures, not {len(temps)}")
+    step = temps[1] - temps[0]
+    if not step > 0 or any(abs((b - a) - step) > 1e-9 for a, b in zip(temps, temps[1:])):
+        raise ValueError(f"temperatures {temps} are not sorted and evenly spaced")
+    return step
+
+
+def production_trim(bench, temp=TRIM_TEMP, power_up=True):
+    """Print the operating values and the untrimmed error, then trim as production does; returns the TrimResult.
+
+    power_up: the first reading is a power-up from zero (else the running state as running() takes it).
+    """
+    start = bench.settle(MID_CODE, "00", temp) if power_up else bench.running(MID_CODE, "00", temp)
     report("vref_op_v", start["vref"])
     report("ptat_v", start["ptat"])
     bench.check(start, MID_CODE, "00", temp)
