@@ -19,7 +19,10 @@ spec = importlib.util.spec_from_file_location("tc_bench", BENCH)
 tc_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tc_bench)
 
-SAME_UV = 1.0  # one circuit, one temperature: only the solver's noise
+# one circuit, one temperature, two ways to its DC solution: each stops within its own convergence
+# tolerance (a swept point at reltol 1e-4 from its neighbour, an operating point from ngspice's guess)
+SAME_UV = 2.0
+SAME_PPM = 0.01
 
 
 def timed(what, run):
@@ -42,7 +45,7 @@ def body():
     if moved > SAME_UV:
         print(f"the two sweeps read one temperature {moved:.3f} uV apart", flush=True)
         sys.exit(1)
-    if abs(swept_box.tc_ppm - grid_box.tc_ppm) > 1e-3:
+    if abs(swept_box.tc_ppm - grid_box.tc_ppm) > SAME_PPM:
         print(f"the sweep's box {swept_box.tc_ppm:.6g} is not the grid's {grid_box.tc_ppm:.6g} ppm/degC",
               flush=True)
         sys.exit(1)

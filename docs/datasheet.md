@@ -9,7 +9,7 @@ A current-mode (Banba) core sets one current in every leg of a cascoded PMOS mir
     I = VBE / R2 + VT · ln 8 / R1
     VREF = R3 · I + R3 · INL
 
-VBE is node A, one pnp_05v5 at the mirror current. Node B carries R1 in series with eight such PNPs, so the difference of the two base-emitter voltages across R1 is VT · ln 8. R2 shunts each node, and the error amplifier holds the two R2 taps at 3/4 of the node voltages equal. Its input pair is large (8 + 8 lvt units, 4,800 µm² a side) because its offset reaches VREF multiplied by about 10. R3/R2 is 0.626, which brings VREF down to 0.750 V. R1, R2, R3 and the degeneration resistors are all 5.73 µm res_xhigh_po units in one interdigitated array, so VREF depends on their ratios only.
+VBE is node A, one pnp_05v5 at the mirror current. Node B carries R1 in series with eight such PNPs, so the difference of the two base-emitter voltages across R1 is VT · ln 8. R2 shunts each node, and the error amplifier holds the two R2 taps at 3/4 of the node voltages equal. Its input pair is large (8 + 8 lvt units, 4,800 µm² a side) because its offset reaches VREF multiplied by about 10. R3/R2 is 0.626, which brings VREF down to 0.750 V. R1, R2 and R3 are 5.73 µm res_xhigh_po units in one interdigitated array (vref_res), so VREF depends on their ratios only. The legs' degeneration resistors are in vref_mirror, a schematic leaf, beside the devices they degenerate: drawn in the array they coupled the supply into the taps (see Design failures).
 
 The first-order curve falls at both ends. The curvature generator adds INL into VREF above a knee near 50 °C. A PTAT node from the generator's own PTAT cell drives an lvt NMOS against a matched replica, so the knee does not depend on the threshold. Another device starves the branch when cold. The lift at 125 °C and at 27 °C is in the table (rows curv_lift_hot and curv_lift_trim).
 
