@@ -1,4 +1,4 @@
-"""Command bench: vref_ctrl as the stock flow routed it, timed with OpenSTA one corner at a time, and its violations."""
+"""Command bench: vref_ctrl as the stock flow routed it, timed with OpenSTA one Liberty view at a time, and its violations."""
 import os
 import re
 import subprocess
@@ -15,7 +15,11 @@ RESULTS = FLOW / "results/sky130hd" / DESIGN / "base"
 REPORTS = FLOW / "reports/sky130hd" / DESIGN / "base"
 LOGS = FLOW / "logs/sky130hd" / DESIGN / "base"
 SDC = Path("flow/constraint.sdc")
-CORNERS = ("slow", "fast")
+# the flow's corners, one Liberty view each; slow is the worse of ss cold and ss hot
+VIEWS = {"slow_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+         "slow_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+         "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+GROUPS = {"slow": ("slow_cold", "slow_hot"), "fast": ("fast",)}
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 STA_SECONDS = 300
@@ -79,13 +83,17 @@ def unrouted_count(report):
 
 
 def flow_libraries(log):
-    """{corner: [Liberty files]} as the flow read them for routing."""
+    """{view: [Liberty files]} as the flow read them for routing; each view must be its own kit file."""
     libs = {}
     for corner, path in re.findall(r"^read_liberty -corner (\S+) (\S+)\s*$", log, re.MULTILINE):
         libs.setdefault(corner, []).append(path)
-    missing = [c for c in CORNERS if c not in libs]
+    missing = [view for view in VIEWS if view not in libs]
     if missing:
-        raise FlowError(f"the flow read no Liberty for corner {', '.join(missing)}: CORNERS = slow fast")
+        raise FlowError(f"the flow read no Liberty for corner {', '.join(missing)}: "
+                        f"CORNERS = {' '.join(VIEWS)}")
+    for view, name in VIEWS.items():
+        if [Path(p).name for p in libs[view]] != [name]:
+            raise FlowError(f"corner {view} read {', '.join(Path(p).name for p in libs[view])}, not {name}")
     return libs
 
 
@@ -176,6 +184,23 @@ def timing(output, open_pins=()):
     return setup, hold
 
 
+def figures(outputs, open_pins=()):
+    """{name: ns}: setup and hold at each view, then each group's worst, from OpenSTA's output at each view."""
+    missing = [view for view in VIEWS if view not in outputs]
+    if missing:
+        raise FlowError(f"no OpenSTA output at {', '.join(missing)}")
+    found = {}
+    for view in VIEWS:
+        try:
+            found[f"setup_{view}_ns"], found[f"hold_{view}_ns"] = timing(outputs[view], open_pins)
+        except FlowError as err:
+            raise FlowError(f"{view}: {err}") from None
+    for group, views in GROUPS.items():
+        for side in ("setup", "hold"):
+            found[f"{side}_{group}_ns"] = worst([found[f"{side}_{view}_ns"] for view in views])
+    return found
+
+
 class OpenPins:
     """instance/PIN holds if the netlist connects that pin to no net (the tree's dummy loads)."""
 
@@ -213,12 +238,14 @@ def body():
     work = Path(os.environ.get("SIGNOFF_DIR") or FLOW / "sta")
     work.mkdir(parents=True, exist_ok=True)
     open_pins = OpenPins(read(RESULTS / "6_final.v"))
-    for corner in CORNERS:
-        print(f"{corner}: {', '.join(Path(p).name for p in libs[corner])}, SPEF from the flow, "
+    outputs = {}
+    for view in VIEWS:
+        print(f"{view}: {', '.join(Path(p).name for p in libs[view])}, SPEF from the flow, "
               f"derate {DERATE_EARLY}/{DERATE_LATE}", flush=True)
-        setup, hold = timing(run_sta(corner, libs[corner], work), open_pins)
-        print(f"setup_{corner}_ns = {setup:.4f}", flush=True)
-        print(f"hold_{corner}_ns = {hold:.4f}", flush=True)
+        outputs[view] = run_sta(view, libs[view], work)
+    found = figures(outputs, open_pins)
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}", flush=True)
     drc = drc_count(read(REPORTS / "5_route_drc.rpt"), route_log)
     antenna = antenna_count(route_log)
     read(REPORTS / "drt_antennas.log")

@@ -11,10 +11,12 @@ export SDC_FILE = $(VREF_FLOW)/constraint.sdc
 # the sdc again after the tree; SDC_FILE is unset by then
 export VREF_CTRL_SDC = $(SDC_FILE)
 
-# repair at both ends, not at typical only
+# repair at both ends, not at typical only; the part runs to 125 degC,
+# so slow is timed cold and at the kit's hottest slow view
 VREF_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(VREF_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export CORNERS = slow_cold slow_hot fast
+export SLOW_COLD_LIB_FILES = $(VREF_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(VREF_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(VREF_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.2

@@ -19,7 +19,8 @@ flow = load("flow")
 ctrl = load("ctrl")
 FlowError = flow.FlowError
 
-ROUTE_LOG = """read_liberty -corner slow /kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+ROUTE_LOG = """read_liberty -corner slow_cold /kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+read_liberty -corner slow_hot /kit/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 read_liberty -corner fast /kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 [INFO DRT-0195] Start 0th optimization iteration.
     Completing 100% with 7 violations.
@@ -97,12 +98,25 @@ def test_unrouted_count_fails_on_a_garbled_report(report, message):
         flow.unrouted_count(report)
 
 
-def test_libraries_are_the_flows_and_both_corners_are_needed():
+def test_libraries_are_the_flows_and_every_view_is_needed():
     libs = flow.flow_libraries(ROUTE_LOG)
-    assert libs == {"slow": ["/kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"],
+    assert libs == {"slow_cold": ["/kit/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib"],
+                    "slow_hot": ["/kit/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"],
                     "fast": ["/kit/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib"]}
     with pytest.raises(FlowError, match="corner fast"):
         flow.flow_libraries(ROUTE_LOG.replace("-corner fast", "-corner typ"))
+
+
+@pytest.mark.parametrize("log, message", [
+    (ROUTE_LOG.replace("read_liberty -corner slow_hot", "# read_liberty -corner slow_hot"), "corner slow_hot:"),
+    (ROUTE_LOG.replace("-corner slow_hot", "-corner slow"), "corner slow_hot:"),
+    (ROUTE_LOG.replace("ss_100C_1v60", "ss_n40C_1v60"), "slow_hot read sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+    (ROUTE_LOG.replace("ss_100C_1v60.lib\n", "ss_100C_1v60.lib\nread_liberty -corner slow_hot /kit/x.lib\n"),
+     "slow_hot read .*, x.lib"),
+])
+def test_the_hot_slow_view_must_be_the_kits_own(log, message):
+    with pytest.raises(FlowError, match=message):
+        flow.flow_libraries(log)
 
 
 def sta_output(setup_rows, hold_rows, worst_max, worst_min, unannotated=(), partial=(), setup_check=""):
@@ -167,6 +181,54 @@ def test_an_open_output_may_lack_parasitics_and_nothing_else():
 def test_timing_fails_on_what_it_cant_read(text, message):
     with pytest.raises(FlowError, match=message):
         flow.timing(text)
+
+
+# each view's own OpenSTA output: (setup rows, hold rows, worst max, worst min)
+COLD = (SETUP, HOLD, 13.2431, 0.26)
+HOT = ([("trim[4] (output)", 15.8, 2.25)], [("tm[0]$_DFFE_PN0P_/D (sky130_fd_sc_hd__dfrtp_1)", 0.47, 0.62)], 13.55, 0.15)
+FAST = ([("trim[4] (output)", 15.8, 0.75)], [("tm[0]$_DFFE_PN0P_/D (sky130_fd_sc_hd__dfrtp_1)", 0.2, 0.5)], 15.05, 0.3)
+
+
+def outputs(cold=COLD, hot=HOT, fast=FAST):
+    return {"slow_cold": sta_output(*cold), "slow_hot": sta_output(*hot), "fast": sta_output(*fast)}
+
+
+def test_figures_give_each_view_and_the_worse_slow_view():
+    found = flow.figures(outputs())
+    assert found == pytest.approx({"setup_slow_cold_ns": 13.2431, "hold_slow_cold_ns": 0.26,
+                                   "setup_slow_hot_ns": 13.55, "hold_slow_hot_ns": 0.15,
+                                   "setup_fast_ns": 15.05, "hold_fast_ns": 0.3,
+                                   "setup_slow_ns": 13.2431, "hold_slow_ns": 0.15})
+    assert list(found).count("setup_fast_ns") == 1
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_slow_rows_take_the_worse_view_in_either_order(swap):
+    cold, hot = (HOT, COLD) if swap else (COLD, HOT)
+    found = flow.figures(outputs(cold, hot))
+    assert found["setup_slow_ns"] == pytest.approx(13.2431)
+    assert found["hold_slow_ns"] == pytest.approx(0.15)
+    assert found["setup_slow_cold_ns"] == pytest.approx(13.55 if swap else 13.2431)
+    assert found["hold_slow_hot_ns"] == pytest.approx(0.26 if swap else 0.15)
+
+
+def test_a_hot_violation_is_the_slow_rows_figure():
+    hot = ([("trim[4] (output)", 15.8, 16.3)], HOT[1], -0.5, 0.15)
+    found = flow.figures(outputs(hot=hot))
+    assert found["setup_slow_ns"] == pytest.approx(-0.5) and found["setup_slow_cold_ns"] == pytest.approx(13.2431)
+
+
+@pytest.mark.parametrize("views, message", [
+    ({k: v for k, v in outputs().items() if k != "slow_hot"}, "no OpenSTA output at slow_hot"),
+    (dict(outputs(), slow_hot=""), "slow_hot: OpenSTA's output lacks"),
+    (dict(outputs(), slow_hot=sta_output(*HOT).replace("worst slack max", "worst max")), "slow_hot: .*not read"),
+    (dict(outputs(), slow_hot=sta_output(*HOT).replace("13.5500 (MET)", "13.5500 (VIOLATED)")),
+     "slow_hot: slack 13.55 marked VIOLATED"),
+    (dict(outputs(), slow_hot=sta_output(HOT[0], HOT[1], 13.55, 0.25)), "slow_hot: worst hold endpoint 0.15"),
+])
+def test_a_missing_or_garbled_hot_report_gives_no_figure(views, message):
+    with pytest.raises(FlowError, match=message):
+        flow.figures(views)
 
 
 def test_worst_of_nothing_fails():

@@ -139,7 +139,7 @@ The supply current is taken from a transient after start-up. The TC rows come fr
 | trim_in[4:0], tm_in[1:0] | input | the code and mode to load |
 | trim[4:0], tm[1:0] | output | to TRIM4..TRIM0 and TM1, TM0 |
 
-`flow/run.sh` (`make flow`) takes it through the kit's stock OpenROAD flow on sky130hd at 50 MHz into `build/flow`, with the slow (ss, 1.60 V, -40 °C) and fast (ff, 1.95 V, -40 °C) Liberty views as its two corners. Three benches hold it: `logic` runs a self-checking Icarus bench around a behavioural model of the reference (`tb/`), which loads every code in every mode and runs the production trim search through the register, and a reset test that counts unknown outputs; `flow` times the routed netlist with OpenSTA at each corner alone with a 5% derate and counts routing, antenna and unrouted-net violations; `ctrl` simulates the whole reference with the flow's netlist as the kit's transistors driving its pins, and loads a code and a mode through the register at each corner's process and supply, at 27 °C.
+`flow/run.sh` (`make flow`) takes it through the kit's stock OpenROAD flow on sky130hd at 50 MHz into `build/flow`, with three Liberty views as its corners: ss at 1.60 V and -40 °C, ss at 1.60 V and 100 °C (the kit's hottest slow view), and ff at 1.95 V and -40 °C. Three benches hold it: `logic` runs a self-checking Icarus bench around a behavioural model of the reference (`tb/`), which loads every code in every mode and runs the production trim search through the register, and a reset test that counts unknown outputs; `flow` times the routed netlist with OpenSTA at each view alone with a 5% derate, prints each view's slacks and holds the slow rows to the worse of the two ss views, and counts routing, antenna and unrouted-net violations; `ctrl` simulates the whole reference with the flow's netlist as the kit's transistors driving its pins, and loads a code and a mode through the register at each corner's process and supply, at 27 °C.
 
 ## Model
 
