@@ -149,3 +149,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: with a first wake-up that compared a small copy of one input-pair side on S with a copy of IB's stack and drove BP's pull-down through an inverter from VDD, the reference settled at 0.663 V at tt, 125 °C and 0.821 V at fast_hot, 125 °C, with TA - TB at 10 mV, and settling elsewhere was no better (development power-ups with internal nodes kept, schematics, circuit of commit 1810c27 with the trial edit).
 - Cause: the copy's drain cannot rise above S, 0.6 to 1.2 V, so the inverter's input sat near its threshold when hot and BP's pull-down stayed half on. A second trial compared the pair's copy with a copy of the tail on BP, a ratio that swings rail to rail, but it engaged only once BP had left VDD, then overshot S to 1.45 V and drove GP to VDD (settling 73 to 111 µs).
 - Fix: the wake-up now in vref_amp (see "Start-up kicks twice at slow_cold"): X itself is held off the folded stage, and every detector's levels were checked at the nine points after settling.
+
+## Input pair's offset over its share of the spread
+
+- Symptom: row pair_offset, the input offset's σ over 30 samples, read 0.215 mV at tt, -40, 27 and 125 °C on the extracted pair (`signoff sim signoff/vref_layout.toml pair --corner tt --samples 30`), against 0.18 mV, the pair's 0.22% of VREF in the mismatch budget.
+- Cause: 4,800 µm² a side gives σ 0.22 mV by the kit's 10.89 mV·µm, as the plan's own estimate says; the budget's share needs about 7,300 µm² a side.
+- Fix: none in the circuit yet. A pair of 9,600 µm² a side lost PSRR and settling on the schematic (design review PR3), so a larger pair waits on the loop; the row stands in signoff/pending.
