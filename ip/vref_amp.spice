@@ -1,4 +1,4 @@
-* vref_amp: the error amplifier around vref_pair, folded first stage, pmos second stage, miller compensation
+* vref_amp: the rest of the two-stage Miller amplifier: folded first stage with VDD-referenced loads, PMOS common-source second stage driving GP, 4 pF with a 400 kohm nulling resistor; a wake-up that holds X off the folded stage until the pair and the loads conduct
 .subckt vref_amp VDD VSS INP INN OUT IB D1 D2 S
 
 * bias reference, a six-high stack like the sinks: 1 ua, 30/18 of a sink

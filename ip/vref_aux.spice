@@ -1,4 +1,4 @@
-* vref_aux: tap capacitors and the test-pin replica's resistor chain
+* vref_aux: the tap capacitors across R2A and the test-pin replica's R2 copy
 .subckt vref_aux VA TA VB TB VBER VSS
 
 * compensated taps: C across R2A near 3x the pair's gate capacitance at the tap, 14.5 pF

@@ -1,4 +1,4 @@
-* vref_bjt: Q1 at the centre of a 3x3 with the eight Q2 units around it, a ring of dummies
+* vref_bjt: Q1 at the centre of a 3x3 with the eight Q2 units around it, the replica's PNP and fifteen dummies in the ring
 .subckt vref_bjt EA EB ER VSS
 
 * node A, centre of the array

@@ -1,4 +1,4 @@
-* vref_curv: curvature correction, its own self-biased ptat cell, the ptat node and the knee current inl into vref
+* vref_curv: its own self-biased PTAT cell, the PTAT node, and the piecewise correction current INL into VREF above a knee near 50 degC
 .subckt vref_curv VDD VSS VREF PTAT EN SU PSNS
 * ptat cell: su is the mirror gate line, psns the unit emitter
 * (a zero-current state: the start-up sinks from su until psns reads a vbe)

@@ -1,4 +1,4 @@
-* vref_mirror: the core's cascoded PMOS mirror on GP and the cascode bias
+* vref_mirror: cascoded lvt PMOS mirror on GP: legs A, B and VREF of 800 um^2 each over about 0.3 V of degeneration, the replica and amplifier-bias legs, and the cascode bias
 .subckt vref_mirror VDD VSS GP VA VB VREF VBER IBA
 
 * mirror legs on GP, lvt for headroom at 1.62 V and -40 C; their sources sit about 0.3 V

@@ -1,4 +1,4 @@
-* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre, typed out by scripts/vref_res_netlist.py
+* vref_res: R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, all 5.73 um xhigh_po units interdigitated about one centre, dummies at the row ends; typed out by scripts/vref_res_netlist.py
 .subckt vref_res VA TA VB TB R1E VREF VSS
 
 * R1 fixed part, node B to the trim chain

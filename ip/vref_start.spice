@@ -1,4 +1,4 @@
-* vref_start: start-up of the core and of the curvature generator's ptat cell
+* vref_start: self-biased start-up: kicks the core until node A exceeds its own PNP's VBE, and the PTAT cell until its emitter does; precharges the amplifier's bias line IB
 .subckt vref_start VDD VSS GP VBE SU PSNS IB
 
 * bias, always on: about 120 nA at tt, 40 nA at ss, -40 C, 1.62 V

@@ -1,4 +1,4 @@
-* vref_tmux: the test-mode decode and the three switches onto tpin
+* vref_tmux: 2-to-4 decode in transistor gates, three switches onto TPIN, EN for the correction
 .subckt vref_tmux VDD VSS TM0 TM1 PTAT VBER VREF TPIN EN
 * input inverters, static cmos, no static current; nfets long for low leakage
 xi0p tm0b TM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

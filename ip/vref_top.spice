@@ -1,4 +1,4 @@
-* vref_top: the whole reference, instances only
+* vref_top: the whole reference, instances only, with estimated wire loads on the nets that no drawn leaf reaches
 .subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1
 xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
 xpair d1 d2 s tb ta s vref_pair

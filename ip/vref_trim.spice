@@ -1,4 +1,4 @@
-* vref_trim: R1's five trim segments, each shunted through a resistor and a switch
+* vref_trim: R1's five trim segments, each shunted through an xhigh_po resistor and an lvt transmission gate
 .subckt vref_trim R1E EB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 
 * segments and their shunts, each shunt about 23x its switch's on-resistance:

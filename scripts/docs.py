@@ -4,7 +4,8 @@
     python3 scripts/docs.py [--run build/signoff] [--allow-stale]
 
 Reads RUN/vref and RUN/vref_layout (report.json, spec/values.csv, netlists/, spec/BENCH/*/cells.spice),
-the locked limits and the project's rows in signoff/, and signoff/pending. Only the text between
+the locked limits and the project's rows in signoff/ (each row's label is its about line's first clause),
+signoff/pending, and each block's title line (ip/CELL.spice, rtl/vref_ctrl.sv, model/vref.va). Only the text between
 a start marker and the end marker is rewritten. Limits and verdicts are read, never judged here.
 Exits non-zero when a run's file is missing or its inputs differ from the tree (unless --allow-stale).
 """
@@ -39,84 +40,12 @@ MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$")
 UNITS = {"degC": "°C", "ppm/degC": "ppm/°C", "uA": "µA", "us": "µs", "uV": "µV", "kohm": "kΩ",
          "Mohm": "MΩ", "deg": "°", "%": "%", "": ""}
 
-# short names of the rows; a row not listed here shows its 'about' up to the first colon
-LABELS = {
-    "function_tt": "VREF at mid code against 0.750 V",
-    "function": "VREF after one trim at 27 °C",
-    "tc": "temperature coefficient after trim, box method, -40 to 125 °C",
-    "tc_mismatch": "temperature coefficient after trim under mismatch",
-    "spread_untrimmed": "untrimmed error under mismatch",
-    "spread_trimmed": "error after trim, every sample",
-    "psrr": "PSRR at 10 kHz",
-    "psrr_stretch": "PSRR at 10 kHz",
-    "line": "VREF change, supply 1.62 to 1.98 V",
-    "idd": "supply current after start-up",
-    "phase_margin": "phase margin of the loop",
-    "settle": "start-up, end of a 10 µs ramp to within 0.5%",
-    "start_ptat": "PTAT node after start-up, least",
-    "start_ptat_max": "PTAT node after start-up, most",
-    "kick_off": "start-up kick into node A after settling",
-    "test_pin": "TPIN against the PTAT node, mode 01, 1 ms",
-    "tpin_vbe": "TPIN against the base-emitter replica, mode 10, 1 ms",
-    "mode10_recover": "VREF back in its 0.5% band after mode 10",
-    "model": "Verilog-A model against the transistors",
-    "logic_bench": "trim and test register, self-checking bench",
-    "logic_reset": "register outputs unknown after reset",
-    "slack_setup_slow": "setup slack, slow corner",
-    "slack_hold_slow": "hold slack, slow corner",
-    "slack_setup_fast": "setup slack, fast corner",
-    "slack_hold_fast": "hold slack, fast corner",
-    "route": "routing DRC, antenna and unrouted nets",
-    "curv_lift_hot": "curvature lift at 125 °C, mode 00 less mode 11",
-    "curv_lift_trim": "curvature lift at 27 °C",
-    "trim_step_min": "smallest trim step, corner's own temperature",
-    "trim_step_max": "largest trim step, corner's own temperature",
-    "trim_span_down": "code 0 against code 16, corner's own temperature",
-    "trim_span_up": "code 31 against code 16, corner's own temperature",
-    "trim_step_min_at_trim": "smallest trim step at 27 °C",
-    "trim_step_max_at_trim": "largest trim step at 27 °C",
-    "trim_span_down_at_trim": "code 0 against code 16 at 27 °C",
-    "trim_span_up_at_trim": "code 31 against code 16 at 27 °C",
-    "amp_gain": "amplifier DC gain",
-    "amp_supply": "amplifier input-referred change, 1.62 to 1.98 V",
-    "pair_vsd": "input pair source-drain voltage, smaller side",
-    "amp_idd": "amplifier supply current, 1 µA bias",
-    "mux_ron_ptat": "test mux on-resistance, PTAT switch",
-    "mux_ron_vber": "test mux on-resistance, VBER switch",
-    "mux_ron_vref": "test mux on-resistance, VREF T-switch",
-    "mux_leak": "leakage out of VREF through the open T-switch",
-    "mux_decode": "test modes decoded wrong",
-    "curv_idd": "curvature generator supply current",
-    "dvbe_err": "ΔVBE of the PNP array against VT·ln 8",
-    "replica": "replica VBE against Q1's",
-    "tap_match": "tap ratio, node A against node B",
-    "r3_r2": "R3 over R2",
-    "pair_balance": "input pair drain-current balance",
-}
-
-# what each block does; benches and rows come from the configurations
-BLOCKS = {
-    "vref_top": "instances only, with estimated wire loads on the nets that no drawn leaf reaches",
-    "vref_core": "current-mode (Banba) core, instances only: the leaves below",
-    "vref_mirror": "cascoded lvt PMOS mirror on GP: legs A, B and VREF of 800 µm² each over about 0.3 V of "
-                   "degeneration, the replica and amplifier-bias legs, and the cascode bias",
-    "vref_bjt": "Q1 at the centre of a 3×3 with the eight Q2 units around it, the replica's PNP and fifteen "
-                "dummies in the ring",
-    "vref_res": "R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, all 5.73 µm "
-                "xhigh_po units interdigitated about one centre, dummies at the row ends; typed out by "
-                "`scripts/vref_res_netlist.py`",
-    "vref_trim": "R1's five trim segments, each shunted through an xhigh_po resistor and an lvt transmission gate",
-    "vref_aux": "the tap capacitors across R2A and the test-pin replica's R2 copy",
-    "vref_pair": "the error amplifier's pfet_01v8_lvt input pair, 4,800 µm² a side, common-centroid",
-    "vref_amp": "the rest of the two-stage Miller amplifier: folded first stage with VDD-referenced loads, "
-                "PMOS common-source second stage driving GP, 4 pF with a 400 kΩ nulling resistor; a wake-up "
-                "that holds X off the folded stage until the pair and the loads conduct",
-    "vref_curv": "its own self-biased PTAT cell, the PTAT node, and the piecewise correction current INL into "
-                 "VREF above a knee near 50 °C",
-    "vref_start": "self-biased start-up: kicks the core until node A exceeds its own PNP's VBE, and the PTAT "
-                  "cell until its emitter does; precharges the amplifier's bias line IB",
-    "vref_tmux": "2-to-4 decode in transistor gates, three switches onto TPIN, EN for the correction",
-}
+# a row's label is the first clause of its about line in the configuration, a block's words the
+# title line of its netlist (first line: "* CELL: what it does"); ASCII there, typeset here
+TYPESET = [(r"\bum\^2\b", "µm²"), (r"(?<=\d) ?um\b", " µm"), (r"\bdegC\b", "°C"), (r"(?<=\d)x(?=\d)", "×"),
+           (r"(?<=\d) ?(u|n)(A|V|s)\b", lambda m: " " + {"u": "µ", "n": "n"}[m.group(1)] + m.group(2)),
+           (r"\bMohm\b", "MΩ"), (r"\bkohm\b", "kΩ"), (r"\bohm\b", "Ω"), (r" \|\| ", " ∥ "), (r"\+-", "±"),
+           (r"\bsigma\b", "σ"), (r"\bDelta ", "Δ")]
 # whole-circuit benches that bear most on a leaf without a bench of its own
 EXERCISED_BY = {
     "vref_core": ["op", "trim", "tc", "codes"],
@@ -135,13 +64,10 @@ OWN_SOURCES = {
     "flow": "routed netlist in OpenSTA",
     "ctrl": "schematic, core extracted, register from the flow's netlist",
 }
-# parts that are not SPICE leaves: the register and the model
+# parts that are not SPICE leaves: the register and the model, their words from their first line
 EXTRA_PARTS = [
-    ("vref_ctrl", "`rtl/vref_ctrl.sv`, `flow/`", "the trim and test-mode register in front of TRIM and TM: reset "
-     "to code 16 and mode 00, all bits loaded on one clock edge; through the stock flow on sky130hd at 50 MHz",
-     ["logic", "flow", "ctrl"]),
-    ("model", "`model/vref.va`", "Verilog-A model of VREF and TPIN against temperature, supply, trim code and "
-     "test mode, its parameters fitted to the leaves by the model bench", ["model"]),
+    ("vref_ctrl", "rtl/vref_ctrl.sv", "`rtl/vref_ctrl.sv`, `flow/`", ["logic", "flow", "ctrl"]),
+    ("model", "model/vref.va", "`model/vref.va`", ["model"]),
 ]
 
 
@@ -152,13 +78,15 @@ def read_toml(path):
         return tomllib.load(handle)
 
 
-def spec_rows(config, limits):
-    """Every [[spec]] row of a configuration: the locked limits' first, then the project's."""
+def spec_rows(config, limits, where="the configuration"):
+    """Every [[spec]] row of a configuration: the locked limits' first, then the project's; each needs its about."""
     rows = []
     for locked, data in ((True, limits), (False, config)):
         for row in data.get("spec", []):
             if "name" not in row or "figure" not in row:
                 raise ValueError(f"a [[spec]] row without name or figure: {row}")
+            if not str(row.get("about", "")).strip():
+                raise ValueError(f"row {row['name']} of {where} has no about line: its label is read there")
             rows.append(dict(row, locked=locked))
     names = [row["name"] for row in rows]
     if len(set(names)) != len(names):
@@ -196,6 +124,44 @@ def read_report(path):
     if "spec" not in report["checks"]:
         raise ValueError(f"{path} has no spec check")
     return report
+
+
+def unknown_rows(values, rows, where):
+    """Fails on a row of a run's values that the configuration does not hold: its label and limits live there."""
+    names = {row["name"] for row in rows}
+    extra = sorted(name for name in values or {} if name not in names)
+    if extra:
+        raise ValueError(f"the run has figures for {', '.join(extra)}, which {where} does not hold")
+
+
+def first_line(path, marker, name=None):
+    """A file's title: its first line after the comment marker, less 'name: ' where a name is given."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: a block's words are its title line")
+    lines = path.read_text().splitlines()
+    head = lines[0] if lines else ""
+    if not head.startswith(marker):
+        raise ValueError(f"{path}: the first line is not a '{marker}' title line: {head[:60]!r}")
+    text = head[len(marker):].strip()
+    if name is not None:
+        if not text.startswith(name + ":"):
+            raise ValueError(f"{path}: the title line does not start with '{marker} {name}:'")
+        text = text[len(name) + 1:].strip()
+    if not text:
+        raise ValueError(f"{path}: the title line says nothing")
+    return typeset(text)
+
+
+def block_words(root, block):
+    """What a leaf does: the title line of ip/BLOCK.spice."""
+    return first_line(Path(root) / "ip" / f"{block}.spice", "*", block)
+
+
+def part_words(root, path):
+    """What the register or the model does: the first comment line of its source, less a 'cavern-vref: '."""
+    text = first_line(Path(root) / path, "//")
+    return text.split(":", 1)[1].strip() if text.startswith("cavern-vref:") else text
 
 
 def read_pending(path):
@@ -420,12 +386,34 @@ def limit_text(row):
         side = "±" if lo is not None and hi is not None else "+" if hi is not None else "−"
         text = f"mean {side} 3σ: {text}"
     elif statistic:
-        text = f"{statistic}: {text}"
+        text = f"{typeset(statistic)}: {text}"
     return text
 
 
+def typeset(text):
+    for pattern, replacement in TYPESET:
+        text = re.sub(pattern, replacement, text)
+    return text
+
+
+def first_clause(text):
+    """The text up to its first ':' or ';' outside brackets, less a bracketed remark at its end."""
+    depth, end = 0, len(text)
+    for index, char in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(char, 0)
+        if char in ":;" and depth == 0:
+            end = index
+            break
+    clause = text[:end].strip()
+    return re.sub(r"\s*\([^()]*\)$", "", clause) if not clause.startswith("(") else clause
+
+
 def label(row):
-    return LABELS.get(row["name"]) or re.split(r"[:;(]", row.get("about", row["name"]))[0].strip()
+    """A row's label: the first clause of its about line."""
+    about = str(row.get("about", "")).strip()
+    if not about:
+        raise ValueError(f"row {row.get('name')} has no about line")
+    return typeset(first_clause(about))
 
 
 def condition(row, corners):
@@ -500,13 +488,14 @@ class Project:
         for name, (config_path, limits_path) in CONFIGS.items():
             config, limits = read_toml(self.root / config_path), read_toml(self.root / limits_path)
             self.configs[name] = config
-            self.rows[name] = spec_rows(config, limits)
+            self.rows[name] = spec_rows(config, limits, f"{config_path} or {limits_path}")
             self.corners[name] = [corner["name"] for corner in limits.get("corner", [])]
             self.library[name] = config.get("library", {}).get("cells", [])
             layout_all = bool(config.get("library", {}).get("layout"))
             self.drawn[name] = [c["name"] for c in config.get("cell", []) if c.get("layout")] + \
                 (self.library[name] if layout_all else [])
             self.runs[name] = Run(Path(run_root) / name)
+            unknown_rows(self.runs[name].values, self.rows[name], f"{config_path} or {limits_path}")
         self.benches = {name: {b["name"]: b for b in config.get("bench", [])} for name, config in self.configs.items()}
         self.pending = read_pending(self.root / "signoff" / "pending")
 
@@ -710,8 +699,6 @@ def blocks_table(project):
     lines = []
     whole = [b for b in project.benches["vref"] if project.whole("vref", b)]
     for block in LEVELS + project.library["vref"]:
-        if block not in BLOCKS:
-            raise ValueError(f"{block} has no words in scripts/docs.py BLOCKS")
         drawn = block in project.drawn["vref"]
         files = f"`ip/{block}.spice`" + (f", `layout/{block}.py`" if drawn else "")
         if block == "vref_top":
@@ -721,12 +708,10 @@ def blocks_table(project):
                    if not project.whole(c, b) and block in (project.bench_leaves(c, b) or [])]
             own += [("vref", b) for b in EXERCISED_BY.get(block, []) if ("vref", b) not in own]
             benches = ", ".join(bench_words(c, b) for c, b in own) or "none"
-        lines.append([block + (" (drawn)" if drawn else ""), files, BLOCKS[block], benches])
-    for name, files, words, benches in EXTRA_PARTS:
-        lines.append([name, files, words, ", ".join(bench_words("vref", b) for b in benches)])
-    unknown = set(BLOCKS) - set(LEVELS) - set(project.library["vref"])
-    if unknown:
-        raise ValueError(f"scripts/docs.py BLOCKS names cells that the configuration does not: {sorted(unknown)}")
+        lines.append([block + (" (drawn)" if drawn else ""), files, block_words(project.root, block), benches])
+    for name, source, files, benches in EXTRA_PARTS:
+        lines.append([name, files, part_words(project.root, source),
+                      ", ".join(bench_words("vref", b) for b in benches)])
     return table(["block", "file", "what it does", "benches and rows"], lines)
 
 

@@ -44,7 +44,8 @@ def r2(node, tap, suffix):
 def main():
     upper_a, lower_a = r2("VA", "TA", "a")
     upper_b, lower_b = r2("VB", "TB", "b")
-    print("* vref_res: the core's matched resistors, equal-width xhigh_po units about one centre, "
+    print("* vref_res: R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, "
+          f"all {WIDTH:g} um xhigh_po units interdigitated about one centre, dummies at the row ends; "
           "typed out by scripts/vref_res_netlist.py")
     print(".subckt vref_res VA TA VB TB R1E VREF VSS")
     sections = [

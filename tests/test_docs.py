@@ -116,6 +116,78 @@ def test_worst_is_where_the_report_says(text, worst):
     assert docs.worst_text({}, text, 0.083, "%") == worst
 
 
+TITLES = CASES / "docs_titles"
+
+
+def test_block_words_are_the_netlists_title_line():
+    assert docs.block_words(TITLES, "vref_leaf") == \
+        "a 3×3 array of 5.73 µm units, 4,800 µm² a side, 400 kΩ, knee near 50 °C"
+
+
+@pytest.mark.parametrize("cell, said", [
+    ("vref_untitled", "not a '\\*' title line"),
+    ("vref_misnamed", "does not start with '\\* vref_misnamed:'"),
+    ("vref_blank", "says nothing"),
+    ("vref_none", "vref_none.spice is missing"),
+])
+def test_a_netlist_without_its_title_line_fails(cell, said):
+    with pytest.raises(ValueError, match=said):
+        docs.block_words(TITLES, cell)
+
+
+def test_the_register_and_the_model_say_what_they_do_in_their_first_line():
+    assert docs.part_words(TITLES, "model.va") == "VREF against temperature and trim code"
+    assert docs.part_words(TITLES, "ctrl.sv") == "the register in front of the trim pins"
+    with pytest.raises(ValueError, match="not a '//' title line"):
+        docs.part_words(TITLES, "ctrl_untitled.sv")
+
+
+def test_every_block_of_the_project_has_its_title_line():
+    config = docs.read_toml(ROOT / "signoff" / "vref.toml")
+    for block in docs.LEVELS + config["library"]["cells"]:
+        words = docs.block_words(ROOT, block)
+        assert words and not words.startswith(block) and "um^2" not in words and "degC" not in words
+    for _, source, _, _ in docs.EXTRA_PARTS:
+        assert docs.part_words(ROOT, source)
+
+
+def rows_of(name):
+    return {row["name"]: row for row in docs.spec_rows(docs.read_toml(TITLES / name), {}, name)}
+
+
+@pytest.mark.parametrize("name, text", [
+    ("plain", "VREF at mid code against 0.750 V"),
+    ("colon", "TPIN in base-emitter mode (10), 1 ms after selection, 100 MΩ ∥ 50 pF"),
+    ("remark", "R3 over R2 from the currents, 0.75 V on R3"),
+    ("bracket", "the kick 300 µs after the ramp"),
+    ("statistic", "σ of the tap ratio under mismatch"),
+])
+def test_a_rows_label_is_the_first_clause_of_its_about_line(name, text):
+    assert docs.label(rows_of("rows.toml")[name]) == text
+
+
+def test_a_sigma_rows_limit_says_so():
+    assert docs.limit_text(rows_of("rows.toml")["statistic"]) == "σ: ≤ 0.041%"
+
+
+def test_a_row_without_its_about_line_fails():
+    with pytest.raises(ValueError, match="row function of rows_unlabelled.toml has no about line"):
+        rows_of("rows_unlabelled.toml")
+    with pytest.raises(ValueError, match="row function has no about line"):
+        docs.label({"name": "function", "figure": "trim.err_pct"})
+
+
+def test_figures_of_a_row_the_configuration_lacks_fail():
+    values = docs.read_values(CASES / "docs_values.csv")
+    rows = list(rows_of("rows.toml").values())
+    with pytest.raises(ValueError, match="figures for function, tc, which rows.toml does not hold"):
+        docs.unknown_rows(values, rows, "rows.toml")
+    with pytest.raises(ValueError, match="figures for tc,"):
+        docs.unknown_rows(values, rows + [{"name": "function"}], "rows.toml")
+    docs.unknown_rows(values, rows + [{"name": "function"}, {"name": "tc"}], "rows.toml")
+    docs.unknown_rows(None, rows, "rows.toml")
+
+
 def make_run(folder, items, notes=(), values="docs_values.csv", netlists=("vref_amp.schematic.spice", "vref_pair.spice")):
     folder.mkdir(parents=True)
     report = {"verdict": "FAIL", "figures": {}, "inputs": {},

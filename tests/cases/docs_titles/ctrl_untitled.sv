@@ -1,0 +1,2 @@
+module vref_ctrl;
+endmodule

@@ -1,0 +1,3 @@
+* vref_blank:
+.subckt vref_blank A B
+.ends vref_blank

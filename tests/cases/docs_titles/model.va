@@ -1,0 +1,2 @@
+// cavern-vref: VREF against temperature and trim code
+module x;
