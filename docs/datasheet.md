@@ -174,7 +174,7 @@ The production tester trims each die once at 27 °C:
 
 ## Register
 
-`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. Loading a code moves VREF within about 35 µs, and entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs (`ctrl` bench at the three corners, 27 °C, schematic leaves with the drawn leaves extracted, tree between commits 652903a and c01596a).
+`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. The slow rows hold at both ss views at 1.60 V, -40 °C and 100 °C (the kit's hottest slow view): setup slack 13.24 ns cold and 13.56 ns hot, hold slack 0.954 ns cold and 0.947 ns hot (`flow` bench on the routed netlist in OpenSTA, commit 33b1bd9). Loading a code moves VREF within about 35 µs, and entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs (`ctrl` bench at the three corners, 27 °C, schematic leaves with the drawn leaves extracted, tree between commits 652903a and c01596a).
 
 ## Curves
 
