@@ -40,7 +40,7 @@ set vnull = "$&vnull"
 alter vin = $vnull
 op
 let resid = abs(i(vm1) - i(vm2))/($itot/2)
-let vos_mv = 1000*$vnull
+let vos_mv = -1000*$vnull
 if abs($itot) < 0.5e-6
   echo "no figure: tail current not flowing"
 else
