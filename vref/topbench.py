@@ -247,6 +247,8 @@ class TopBench:
         finally:
             self.session.command("destroy all")
             self.session.command(f"option reltol={DEFAULT_RELTOL:g}")
+        # ngspice 45 once gave VREF alone as 0 V at one swept point (tt, -30 degC) with every other node on
+        # its curve: a point outside the running window is taken again as an operating point
         for temp in temps:
             point = points.get(temp)
             if point is not None and operating(point["vref"], point["ptat"]) is None:
