@@ -1,17 +1,44 @@
 error amplifier open loop: gain, gbw, supply sensitivity, pair headroom, current
+.include ../ip/vref_core.spice
 .include ../ip/vref_pair.spice
 .include ../ip/vref_amp.spice
+.include ../ip/vref_curv.spice
+.include ../ip/vref_start.spice
+.include ../ip/vref_tmux.spice
+.include fixture.spice
+* the whole reference runs beside the amplifier under test and sets its output level and bias
+.param vstart={vdd}
 
-* supply and bias
-vsup vdd 0 {vdd}
-iib vdd ib 1u
+* vref_top with an ammeter in IBA; otherwise as in ip/vref_top.spice
+.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1
+xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
+xpair d1 d2 s tb ta s vref_pair
+xamp VDD VSS tb ta gp ibaa d1 d2 s vref_amp
+xcurv VDD VSS VREF ptat en su psns vref_curv
+xstart VDD VSS gp vbe su psns iba vref_start
+xmux VDD VSS TM0 TM1 ptat vber VREF TPIN en vref_tmux
+viba iba ibaa dc 0
+cwgp gp VSS 40f
+cwiba iba VSS 20f
+cwptat ptat VSS 20f
+cwen en VSS 20f
+cwsu su VSS 10f
+cwpsns psns VSS 10f
+.ends vref_top
+
+* amplifier under test: its own supply (vdda; VDD is the circuit's), and a copy of
+* the current that the circuit's IBA leg gives its amplifier
+vamp vdda 0 {vdd}
+fib vdda ib v.xdut.viba 1
 
 * input common mode, 0.75 x vbe
 bcm cm 0 v=0.50-0.00145*(temper-27)
 
-* dc servo: holds out at vdd - 0.8 through a 1e15 s time constant
+* dc servo: holds out as far under vdda as the circuit's GP sits under its VDD,
+* through a 1e15 s time constant
 * nd carries the input difference in mV, so its tolerance is nanovolts at the input
-berr nerr 0 v=1000*(v(vdd)-0.8-v(out))
+bgpset gpset 0 v=v(vdda)-(v(VDD)-v(xdut.gp))
+berr nerr 0 v=1000*(v(gpset)-v(out))
 rservo nerr nd 1e12
 cservo nd 0 1000
 bdiff inpd 0 v=v(cm)+1e-3*v(nd)
@@ -19,40 +46,55 @@ vacp inp inpd dc 0 ac 0.5
 vacn inn cm dc 0 ac 0.5 180
 
 * amplifier
-xpair d1 d2 s inp inn s vref_pair
-xamp vdd 0 inp inn out ib d1 d2 s vref_amp
+xpair_t d1 d2 s inp inn s vref_pair
+xamp_t vdda 0 inp inn out ib d1 d2 s vref_amp
 
 * gp load, mirror gate capacitance to vdd
-cload out vdd 8p
+cload out vdda 8p
 
 .control
 set num_threads=1
-save out nd s d1 d2 vdd cm vsup#branch
+save out nd s d1 d2 vdda cm gpset vamp#branch VREF VDD xdut.ptat xdut.gp v.xdut.viba#branch
+* a plain solve first, then a ramped transient; the guards below reject a false state
+optran 1 1 1 200n 300u 10u
+alter @vsup[acmag] = 0
 op
-let vout_err = v(out)-(v(vdd)-0.8)
+let vref_v = v(VREF)
+let ptat_v = v(xdut.ptat)
+* running at any code and sample; dead 0 V, false window 0.06 V, false resistor 1.3 to 1.6 V
+let alive_top = vref_v ge 0.6 and vref_v le 0.9 and ptat_v ge 0.1 and ptat_v le 0.6
+let gp_drop = v(VDD)-v(xdut.gp)
+let iba_ua = 1e6*v.xdut.viba#branch
+let vout_err = v(out)-v(gpset)
 let vsd1 = v(s)-v(d1)
 let vsd2 = v(s)-v(d2)
 let pair_vsd = vsd1
 if vsd2 < vsd1
   let pair_vsd = vsd2
 end
-let idd = -1e6*i(vsup)
+let idd = -1e6*i(vamp)
 let vos_nom = 1e3*v(nd)
 set alive = 0
-if abs(vout_err) < 1e-3
-  if pair_vsd > 0
-    set alive = 1
+if alive_top
+  if abs(vout_err) < 1e-3
+    if pair_vsd > 0
+      set alive = 1
+    end
   end
 end
 echo "out_v = $&v(out)"
 echo "cm_v = $&v(cm)"
+echo "gp_drop_v = $&gp_drop"
+echo "iba_ua = $&iba_ua"
 if $alive = 1
   echo "pair_vsd_v = $&pair_vsd"
   echo "amp_idd_ua = $&idd"
   echo "amp_vos_uv = $&vos_nom"
+else
+  echo "no figure: the reference is not running or the output is not held (VREF $&vref_v V, PTAT $&ptat_v V, output off by $&vout_err V)"
 end
 
-ac dec 20 1e-6 1e8
+ac dec 10 1e-6 1e8
 let gain_db = -1000
 let gbw_hz = -1
 let ph_deg = 1000
@@ -73,20 +115,32 @@ if $alive = 1
   end
 end
 
-* supply sensitivity, out held at vdd - 0.8
+* supply sensitivity: the circuit and the amplifier move together, so the output
+* follows GP and the bias follows IBA
 set held = 1
 alter vsup dc=1.62
+alter vamp dc=1.62
 op
-if abs(v(out)-v(vdd)+0.8) > 1e-3
+if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
+  set held = 0
+end
+if abs(v(out)-v(gpset)) > 1e-3
   set held = 0
 end
 set vos_low = $&v(nd)
+set gp_lo = $&v(gpset)
 alter vsup dc=1.98
+alter vamp dc=1.98
 op
-if abs(v(out)-v(vdd)+0.8) > 1e-3
+if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
+  set held = 0
+end
+if abs(v(out)-v(gpset)) > 1e-3
   set held = 0
 end
 let dvos = 1e3*abs(v(nd)-$vos_low)
+echo "gp_lo_v = $gp_lo"
+echo "gp_hi_v = $&v(gpset)"
 if $alive = 1
   if $held = 1
     echo "amp_dvos_uv = $&dvos"

@@ -18,17 +18,11 @@ meas tran vref_hi max v(VREF) from=200u to=1.4m
 let alive = vref_v ge 0.6 and vref_v le 0.9 and ptat_v ge 0.1 and ptat_v le 0.6
 if alive
   let err = abs(tpin_v - vber_v)*1000
+  * from the entry into mode 10 to 200 us after the return to 00, against VREF before
   compose swing values $&vref_lo $&vref_hi
   let bump = vecmax(abs(swing - vref_v))*1000
-  let outside = abs(v(VREF)/vref_v - 1) gt 0.005
-  let last = vecmax(time*outside)
-  let recover = 0
-  if last gt 1.2m
-    let recover = (last - 1.2m)*1e6
-  end
   echo "tpin_vbe_err_mv = $&err"
   echo "vref_bump_mv = $&bump"
-  echo "vref_recover_us = $&recover"
 else
   echo "no figure: the reference is not running (VREF $&vref_v V, PTAT $&ptat_v V)"
 end

@@ -149,3 +149,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: with a first wake-up that compared a small copy of one input-pair side on S with a copy of IB's stack and drove BP's pull-down through an inverter from VDD, the reference settled at 0.663 V at tt, 125 °C and 0.821 V at fast_hot, 125 °C, with TA - TB at 10 mV, and settling elsewhere was no better (development power-ups with internal nodes kept, schematics, circuit of commit 1810c27 with the trial edit).
 - Cause: the copy's drain cannot rise above S, 0.6 to 1.2 V, so the inverter's input sat near its threshold when hot and BP's pull-down stayed half on. A second trial compared the pair's copy with a copy of the tail on BP, a ratio that swings rail to rail, but it engaged only once BP had left VDD, then overshot S to 1.45 V and drove GP to VDD (settling 73 to 111 µs).
 - Fix: the wake-up now in vref_amp (see "Start-up kicks twice at slow_cold"): X itself is held off the folded stage, and every detector's levels were checked at the nine points after settling.
+
+## Amplifier bench fed its own supply into the reference
+
+- Symptom: with the whole reference added to the `amp` bench to set the amplifier's output level and bias, its supply step read GP at the supply itself (1.62 and 1.98 V), and the amplifier's operating point fell to ngspice's transient fallback, which left its output 88 mV off the level it was to hold.
+- Cause: the amplifier's own supply node `vdd` and the reference's `VDD` are one node, since ngspice ignores the case of node names; the amplifier's source then drove the reference's supply behind the fixture's 1 Ω. Separately, values kept with `let` vanish when the next `op` makes a new plot.
+- Fix: the amplifier's supply is `vdda`, and the output level and the bias follow the reference inside the one solve (a behavioural source on the reference's VDD and GP, a current-controlled copy of the current in IBA), so no value has to cross an analysis.
+
+## Amplifier over its current share with the bias it really gets
+
+- Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench, the three corners at -40, 27 and 125 °C, schematics with the drawn leaves extracted).
+- Cause: IBA is half a mirror leg, about 1.13 µA at tt, and follows the core's current, which rises about 18% at fast_hot with the resistors; the amplifier's currents are all copies of its bias, and it was sized for 1 µA.
+- Fix: not made yet (signoff/pending, amp_idd). A smaller IBA leg in vref_mirror, about 0.8 of today's, brings the bias to about 1.06 µA at fast_hot; it moves the loop, PSRR, start-up and offset, so every whole-circuit row must be run again with it.
