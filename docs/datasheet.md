@@ -34,6 +34,8 @@ The start-up compares node A with its own PNP at about a tenth of Q1's current, 
 
 Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which the start-up senses. Mode 11 turns the correction off, which moves VREF at 27 °C by no more than row curv_lift_trim allows (±0.1 mV).
 
+Entering mode 10 with TPIN at 0 V moves VREF by 0.0098 to 0.0124 mV up to 200 µs after the return to mode 00 (row mode10_bump, ≤ 1 mV; `tpinvbe` bench at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C, commit 45d7bba, schematic leaves with the drawn leaves extracted). Entering mode 11 with TPIN at 0 V shares VREF's 10 pF with the tester's 50 pF, so VREF falls to 0.10 to 0.13 V and R3 then charges both. TPIN comes within 0.01% of its final value 150 to 206 µs after the mode's edge, and VREF 150 to 205 µs after it (`mode11` bench, the same nine points, commit and netlists; slowest at slow_cold, 125 °C). The tester waits 300 µs after selecting mode 11 before it reads TPIN (row mode11_settle). The `trim` bench reads TPIN in mode 11 as a DC operating point, which is a fully settled reading, so its results hold for a tester only after this wait.
+
 ## Electrical characteristics
 
 Conditions: tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C, and each at -40, 27 and 125 °C where the row asks, VREF into 10 pF. Samples are 30 fixed-seed mismatch draws at tt. The TC rows come from the command bench `tc`, which loads res_xhigh_po with its body temperature coefficient restored; ngspice drops that coefficient from the kit's model, and silicon keeps it.
@@ -158,7 +160,7 @@ The drawn leaves, from their GDS by `scripts/layout_png.py`.
 
 The production tester trims each die once at 27 °C:
 
-1. Select mode 11, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF.
+1. Select mode 11, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF, and wait 300 µs (see Pins and test modes).
 2. Aim at 0.750 V × (1 - R3 / 100 MΩ) = 0.74764 V, since R3 and the tester's input divide VREF.
 3. Set the bits from TRIM4 down, keeping a bit where TPIN then reads below the aim, and finally keep the nearer of the found code and the next one up.
 4. Read each code after 300 µs from power-up. R3 charges TPIN's 60 pF with a 19 µs time constant, after a start-up that brings VREF within 0.1 mV in up to about 80 µs (slow_cold; power-ups with the resistors' temperature coefficient restored, schematics).

@@ -154,7 +154,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: with the whole reference added to the `amp` bench to set the amplifier's output level and bias, its supply step read GP at the supply itself (1.62 and 1.98 V), and the amplifier's operating point fell to ngspice's transient fallback, which left its output 88 mV off the level it was to hold.
 - Cause: the amplifier's own supply node `vdd` and the reference's `VDD` are one node, since ngspice ignores the case of node names; the amplifier's source then drove the reference's supply behind the fixture's 1 Ω. Separately, values kept with `let` vanish when the next `op` makes a new plot.
-- Fix: the amplifier's supply is `vdda`, and the output level and the bias follow the reference inside the one solve (a behavioural source on the reference's VDD and GP, a current-controlled copy of the current in IBA), so no value has to cross an analysis.
+- Fix: the amplifier's supply is `vdda`, and the output level and the bias follow the reference inside the one solve (a behavioural source on the reference's VDD and GP, a current-controlled copy of the current in IBA), so no value has to cross an analysis. Moving the reference's supply with the amplifier's made ngspice solve the whole reference afresh at 1.62 V, which at fast_hot, 27 °C ended in an overflow in the kit resistor's expression during gmin stepping and voided the run; a DC sweep from the running state took 10 minutes a run. Only the amplifier's supply moves now: the reference's GP keeps its drop under VDD within 1.3 mV from 1.62 to 1.98 V.
 
 ## Amplifier over its current share with the bias it really gets
 
