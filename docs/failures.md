@@ -158,6 +158,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Amplifier over its current share with the bias it really gets
 
-- Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench, the three corners at -40, 27 and 125 °C, schematics with the drawn leaves extracted).
+- Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with an ideal 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench at the three corners, each at -40, 27 and 125 °C, commit 0e30c17, schematics with the drawn leaves extracted). A trial IBA leg of 0.8 of today's (xmpi and xmci w = 8, xrdi l = 220, outside the tree) gave 0.78 to 1.10 µA and 4.06 to 6.02 µA: still over at fast_hot, 125 °C.
 - Cause: IBA is half a mirror leg, about 1.13 µA at tt, and follows the core's current, which rises about 18% at fast_hot with the resistors; the amplifier's currents are all copies of its bias, and it was sized for 1 µA.
-- Fix: not made yet (signoff/pending, amp_idd). A smaller IBA leg in vref_mirror, about 0.8 of today's, brings the bias to about 1.06 µA at fast_hot; it moves the loop, PSRR, start-up and offset, so every whole-circuit row must be run again with it.
+- Fix: not made yet (signoff/pending, amp_idd). An IBA leg in vref_mirror of about 0.75 of today's, or an amplifier sized for its real bias, would bring it under 6 µA at fast_hot; either moves the loop, PSRR, start-up (which precharges IB) and offset, so every whole-circuit row must be run again with it.
