@@ -155,3 +155,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: row pair_offset, the input offset's σ over 30 samples, read 0.215 mV at tt, -40, 27 and 125 °C on the extracted pair (`signoff sim signoff/vref_layout.toml pair --corner tt --samples 30`), against 0.18 mV, the pair's 0.22% of VREF in the mismatch budget.
 - Cause: 4,800 µm² a side gives σ 0.22 mV by the kit's 10.89 mV·µm, as the plan's own estimate says; the budget's share needs about 7,300 µm² a side.
 - Fix: none in the circuit yet. A pair of 9,600 µm² a side lost PSRR and settling on the schematic (design review PR3), so a larger pair waits on the loop; the row stands in signoff/pending.
+
+## Amplifier bench fed its own supply into the reference
+
+- Symptom: with the whole reference added to the `amp` bench to set the amplifier's output level and bias, its supply step read GP at the supply itself (1.62 and 1.98 V), and the amplifier's operating point fell to ngspice's transient fallback, which left its output 88 mV off the level it was to hold.
+- Cause: the amplifier's own supply node `vdd` and the reference's `VDD` are one node, since ngspice ignores the case of node names; the amplifier's source then drove the reference's supply behind the fixture's 1 Ω. Separately, values kept with `let` vanish when the next `op` makes a new plot.
+- Fix: the amplifier's supply is `vdda`, and the output level and the bias follow the reference inside the one solve (a behavioural source on the reference's VDD and GP, a current-controlled copy of the current in IBA), so no value has to cross an analysis. Moving the reference's supply with the amplifier's made ngspice solve the whole reference afresh at 1.62 V, which at fast_hot, 27 °C ended in an overflow in the kit resistor's expression during gmin stepping and voided the run; a DC sweep from the running state took 10 minutes a run. Only the amplifier's supply moves now: the reference's GP keeps its drop under VDD within 1.3 mV from 1.62 to 1.98 V.
+
+## Amplifier over its current share with the bias it really gets
+
+- Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with an ideal 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench at the three corners, each at -40, 27 and 125 °C, commit 0e30c17, schematics with the drawn leaves extracted). A trial IBA leg of 0.8 of today's (xmpi and xmci w = 8, xrdi l = 220, outside the tree) gave 0.78 to 1.10 µA and 4.06 to 6.02 µA: still over at fast_hot, 125 °C.
+- Cause: IBA is half a mirror leg, about 1.13 µA at tt, and follows the core's current, which rises about 18% at fast_hot with the resistors; the amplifier's currents are all copies of its bias, and it was sized for 1 µA.
+- Fix: not made yet (signoff/pending, amp_idd). An IBA leg in vref_mirror of about 0.75 of today's, or an amplifier sized for its real bias, would bring it under 6 µA at fast_hot; either moves the loop, PSRR, start-up (which precharges IB) and offset, so every whole-circuit row must be run again with it.
