@@ -181,7 +181,7 @@ On a fresh machine with the kit in `$PDK_ROOT`, the stock flow in `$FLOW_HOME`, 
     make test    # what CI runs: pytest, both sign-off runs, then signoff/pending
     make docs    # the generated tables of this file and the datasheet, from the last sign-off runs
 
-`make sim B=psrr C=slow_cold` runs one bench at one corner while designing, and `make plots` draws the datasheet's curves from the last sign-off run (it installs matplotlib, which nothing else needs). Runs too long for CI are make targets whose results are recorded in the review table with their commit:
+`make sim B=psrr C=slow_cold` runs one bench at one corner while designing, and `make plots` draws the datasheet's curves from the last sign-off run. `make setup` installs every Python module that the code imports (`requirements.txt`, matplotlib and Pillow included, because the tests load the plot script). Runs too long for CI are make targets whose results are recorded in the review table with their commit:
 
 | target | what it runs |
 |---|---|
@@ -191,7 +191,7 @@ On a fresh machine with the kit in `$PDK_ROOT`, the stock flow in `$FLOW_HOME`, 
 | `make review-curv` | the curvature lift with mismatch in vref_curv only, and with MNL's threshold at ±3σ |
 | `make review-crossings` | each block's shortest bench at slow process with 1.98 V and fast process with 1.62 V, at -40 and 125 °C, with the passives' corner opposite |
 | `make dr3` | `tc` at trim codes 0, 15, 16 and 31 without a trim, and all codes at slow_cold at 27 and 125 °C |
-| `make tc-grid-check` | the `tc` bench's coarse-to-fine search against the whole 5 °C grid on one circuit |
+| `make tc-grid-check` | the `tc` bench's temperature sweep against operating points from ngspice's own guess on the whole 5 °C grid, one circuit in one session |
 | `make population` | the model bench at tt, then the production trim on the model over 1,000 dies with mismatch (`docs/population.md`) |
 
 ## Layout of the repository
