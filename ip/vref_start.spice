@@ -1,41 +1,64 @@
 * vref_start: start-up of the core and of the curvature generator's ptat cell
+* running, five branches are on: bias, vs, two tails, ibq; 0.49 uA at tt, 27 c
+* (0.65 uA at ff, 1.98 v, -40 c); every kick and its level shifter is off
 .subckt vref_start VDD VSS GP VBE SU PSNS IB
 
-* bias, always on: about 120 nA at tt, 40 nA at ss, -40 C, 1.62 V
+* bias, always on: about 120 nA at tt, 55 nA at ss, -40 C, 1.62 V
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb pb nb VSS sky130_fd_pr__res_xhigh_po w=0.35 l=880
 xmnb nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VBE at 1/10 of Q1's current: node A must climb past it before release
-xmps vs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference vs: own pnp at a quarter of the bias, 25 nA at tt
+* q1 / qs: 38 at tt, 29 at ff, 1.98 v, -40 c, 61 at ss, 1.62 v, -40 c
+* node a above vs: 96 mV at tt, 68 mV at ff, 1.98 v, -40 c (least)
+* dead ptat cell: psns 164 mV or more below vs (ff, 125 c)
+* vs's own spread, xmps against xmpb: 1.5 to 2.2 mV sigma
+xmps vs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqs VSS VSS vs sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* comparator: kick high while node A sits below vs
+* comparator a: kick while node a sits below vs
+* offset sigma: pair 1.37 mV, loads 2.43 mV x gm ratio 0.28 to 0.39: 1.52 to 1.66 mV
+* node a's margin: 68 mV = 45 sigma at ff, 1.98 v, -40 c; startup_offset applies 10 mV
 xmt tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 kick VBE tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 ld vs tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml1 ld ld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml2 kick ld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 kick VBE tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2: 0.97 mV
+xm2 ld vs tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion: high gm
+* loads: two w=1 l=20 in series, 40 um2 (1.72 mV), strong inversion: low gm
+xml1a ld ld l1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml1b l1 ld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2a kick ld l2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml2b l2 ld VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* core kick: pull GP down while the amplifier is unbiased
-xmk GP kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick to the rails: the comparator's low is its tail, up to 0.3 v,
+* so a plain nfet against a pb copy makes kickb, an inverter kickg
+xmcp kickb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 nA
+xmcn kickb kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgn kickg kickb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgp kickg kickb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* core kick: pull GP down while the amplifier is unbiased; 20 to 60 uA at full drive
+xmk GP kickg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * a biased amplifier holds TA = TB in the false window and outpulls the GP kick,
 * so also lift node A: the amplifier itself then drives GP down
-xmib kickb kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmip kickb kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * a few uA into node A
 xmka VBE kickb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ptat cell kick: the dead cell's emitter still leaks up to about 0.4 V,
-* so compare it with vs as well; running, it sits about 80 mV above vs
+* ptat cell kick: the dead cell's emitter still leaks up to about 0.2 V (ff, 125 c),
+* so compare it with vs as well; comparator b as comparator a
+* psns above vs: 99 mV at tt, 71 mV = 47 sigma at ff, 1.98 v, -40 c
 xmt2 tail2 nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 kick2 PSNS tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 ld2 vs tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml3 ld2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xml4 kick2 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long channel, yet about 17 uA out of SU at full drive (tt)
-xmk2 SU kick2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3 kick2 PSNS tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm4 ld2 vs tail2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml3a ld2 ld2 l3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml3b l3 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml4a kick2 ld2 l4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xml4b l4 ld2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcp2 kick2b pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcn2 kick2b kick2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgn2 kick2g kick2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgp2 kick2g kick2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel, yet about 20 uA out of SU at full drive (tt)
+xmk2 SU kick2g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier bias precharge: the degenerated legs cap the core's current while it starts,
 * and IBA alone takes about 100 us to charge the 70 pF of gates on IB, so a few uA go
