@@ -1,6 +1,7 @@
 * vref_start: start-up of the core and of the curvature generator's ptat cell
 * running, five branches are on: bias, vs, two tails, ibq; 0.49 uA at tt, 27 c
 * (0.65 uA at ff, 1.98 v, -40 c); every kick and its level shifter is off
+* levels here: the startup deck's end point with the nodes kept, schematics, commit 79c651d
 .subckt vref_start VDD VSS GP VBE SU PSNS IB
 
 * bias, always on: about 120 nA at tt, 55 nA at ss, -40 C, 1.62 V
@@ -11,7 +12,7 @@ xmnb nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 * reference vs: own pnp at a quarter of the bias, 25 nA at tt
 * q1 / qs: 38 at tt, 29 at ff, 1.98 v, -40 c, 61 at ss, 1.62 v, -40 c
 * node a above vs: 96 mV at tt, 68 mV at ff, 1.98 v, -40 c (least)
-* dead ptat cell: psns 164 mV or more below vs (ff, 125 c)
+* dead ptat cell, kick held off: psns 164 mV or more below vs (ff, 125 c)
 * vs's own spread, xmps against xmpb: 1.5 to 2.2 mV sigma
 xmps vs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqs VSS VSS vs sky130_fd_pr__pnp_05v5_W3p40L3p40

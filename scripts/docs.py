@@ -55,7 +55,7 @@ LABELS = {
     "settle": "start-up, end of a 10 µs ramp to within 0.5%",
     "start_ptat": "PTAT node after start-up, least",
     "start_ptat_max": "PTAT node after start-up, most",
-    "kick_off": "start-up kick into node A after settling",
+    "kick_off": "start-up kicks after settling, largest of four",
     "test_pin": "TPIN against the PTAT node, mode 01, 1 ms",
     "tpin_vbe": "TPIN against the base-emitter replica, mode 10, 1 ms",
     "mode10_recover": "VREF back in its 0.5% band after mode 10",
@@ -125,7 +125,7 @@ EXERCISED_BY = {
     "vref_aux": ["loop", "tpinvbe"],
     "vref_amp": ["loop"],
     "vref_curv": ["curvdelta", "tpin"],
-    "vref_start": ["startup"],
+    "vref_start": ["startup", "startup_offset"],
     "vref_tmux": ["tpin", "tpinvbe"],
 }
 LEVELS = ["vref_top", "vref_core"]

@@ -13,7 +13,7 @@ VBE is node A, one pnp_05v5 at the mirror current. Node B carries R1 in series w
 
 The first-order curve falls at both ends. The curvature generator adds INL into VREF above a knee near 50 °C. A PTAT node from the generator's own PTAT cell drives an lvt NMOS against a matched replica, so the knee does not depend on the threshold. Another device starves the branch when cold. The lift at 125 °C and at 27 °C is in the table (rows curv_lift_hot and curv_lift_trim).
 
-The start-up compares node A with its own PNP at about a tenth of Q1's current, and pulls the mirror's gate line down until node A has passed it. A second comparison releases the PTAT cell once its own emitter shows current. Because the degenerated legs cap the core's current while it starts, the start-up also drives a few µA into the amplifier's bias line until a long NMOS like the bias stack's sees it conduct. Once the circuit runs, the kick devices are off and the start-up draws only its own bias.
+The start-up compares node A with its own PNP, fed at a quarter of the start-up's bias: 1/38 of Q1's current at tt and 1/29 at ff, 1.98 V, -40 °C. It pulls the mirror's gate line down and lifts node A until node A has passed it. A second comparison against the same PNP releases the PTAT cell once its own emitter shows current. Running, node A sits 68 to 137 mV above the reference and PSNS 71 to 140 mV, the least at ff, 1.98 V, -40 °C; a dead PTAT cell's emitter, its kick held off, sits at least 164 mV below it. Each comparator's input offset is 1.5 to 1.7 mV σ by the kit's coefficients, so the least release margin is 45 σ, and the `startup_offset` bench shows that the circuit starts and every kick lets go with 10 mV (6 σ) on both comparators' reference inputs (rows settle_offset, start_ptat_offset, kick_off_offset). Because the degenerated legs cap the core's current while it starts, the start-up also drives a few µA into the amplifier's bias line until a long NMOS like the bias stack's sees it conduct. Once the circuit runs, the kick devices are off, and the start-up draws 0.49 µA at tt, 27 °C in five branches: its bias, the reference PNP, the two comparator tails and the bias line's detector. The levels are from the `startup` deck's end point with the nodes kept, at the nine points, schematics, commit 79c651d.
 
 ## Pins
 

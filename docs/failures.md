@@ -149,3 +149,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: with a first wake-up that compared a small copy of one input-pair side on S with a copy of IB's stack and drove BP's pull-down through an inverter from VDD, the reference settled at 0.663 V at tt, 125 °C and 0.821 V at fast_hot, 125 °C, with TA - TB at 10 mV, and settling elsewhere was no better (development power-ups with internal nodes kept, schematics, circuit of commit 1810c27 with the trial edit).
 - Cause: the copy's drain cannot rise above S, 0.6 to 1.2 V, so the inverter's input sat near its threshold when hot and BP's pull-down stayed half on. A second trial compared the pair's copy with a copy of the tail on BP, a ratio that swings rail to rail, but it engaged only once BP had left VDD, then overshot S to 1.45 V and drove GP to VDD (settling 73 to 111 µs).
 - Fix: the wake-up now in vref_amp (see "Start-up kicks twice at slow_cold"): X itself is held off the folded stage, and every detector's levels were checked at the nine points after settling.
+
+## Start-up released with 2 to 3 σ of margin
+
+- Symptom: in the review of the drawn core, at ff, 1.98 V, -40 °C, node A ran only 35 mV above the start-up's reference vs (32.9 to 38.5 mV over 100 samples), and PSNS 35 to 41 mV. With +25 mV in series with the comparator's reference input the kick never let go: 3.4 µA into GP, 80 nA into node A, VREF 0.757 V (+0.6%), inside every bench's running band, so no row saw it.
+- Cause: vs ran at 1/8 of Q1's current at tt and 1/6 at ff, 1.98 V, -40 °C, where the start-up's bias is high and the core's current low. Both comparators had 4 µm² lvt input pairs and 2 µm² lvt loads, all in weak inversion, so the loads' mismatch reached the input at a gm ratio near 1: about 11 mV of input offset σ by the kit's coefficients.
+- Fix: vs at a quarter of the bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); 32 µm² input pairs in weak inversion and 40 µm² loads (two w=1 l=20 in series) in strong inversion, at a gm ratio of 0.28 to 0.39, for an offset σ of 1.52 to 1.66 mV; the least margin is 68 mV for node A and 71 mV for PSNS, 45 and 47 σ. The larger input devices lift the comparator's low output to its tail, up to 0.3 V, so each kick is now driven from the rails through a plain NMOS against a 25 nA source and an inverter. The `startup_offset` bench puts +10 mV (6 σ at the worst corner) on both reference inputs, and the kick rows read all four kicks. Figures in the start-up's netlist comments.
+
+## Rail-driven GP kick drew 200 µA
+
+- Symptom: with the kicks driven from the rails, the GP kick (w=1 l=1) sank up to 145 to 200 µA while the core started, against 29 µA before (a development copy of the `startup` deck printing each kick's peak, schematics, the nine points, circuit of commit 79c651d with the GP kick at l=1).
+- Cause: its gate used to follow the comparator's output, which released during the supply ramp; the larger comparator now releases after the ramp, and the inverter gives the gate the whole supply.
+- Fix: the GP kick is four times longer (w=1 l=4), 18 to 62 µA at full drive; settling stays within 25 to 43 µs.
