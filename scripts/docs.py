@@ -53,9 +53,9 @@ EXERCISED_BY = {
     "vref_trim": ["codes"],
     "vref_aux": ["loop", "tpinvbe"],
     "vref_amp": ["loop"],
-    "vref_curv": ["curvdelta", "tpin"],
-    "vref_start": ["startup"],
-    "vref_tmux": ["tpin", "tpinvbe"],
+    "vref_curv": ["curvdelta", "curvloop", "tpin"],
+    "vref_start": ["startup", "startup_offset"],
+    "vref_tmux": ["tpin", "tpinvbe", "mode11"],
 }
 LEVELS = ["vref_top", "vref_core"]
 # benches whose figures come from neither the model nor the leaves alone

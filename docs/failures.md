@@ -167,3 +167,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with an ideal 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench at the three corners, each at -40, 27 and 125 °C, commit 0e30c17, schematics with the drawn leaves extracted). A trial IBA leg of 0.8 of today's (xmpi and xmci w = 8, xrdi l = 220, outside the tree) gave 0.78 to 1.10 µA and 4.06 to 6.02 µA: still over at fast_hot, 125 °C.
 - Cause: IBA is half a mirror leg, about 1.13 µA at tt, and follows the core's current, which rises about 18% at fast_hot with the resistors; the amplifier's currents are all copies of its bias, and it was sized for 1 µA.
 - Fix: not made yet (signoff/pending, amp_idd). An IBA leg in vref_mirror of about 0.75 of today's, or an amplifier sized for its real bias, would bring it under 6 µA at fast_hot; either moves the loop, PSRR, start-up (which precharges IB) and offset, so every whole-circuit row must be run again with it.
+
+## Start-up released with 2 to 3 σ of margin
+
+- Symptom: in the review of the drawn core, at ff, 1.98 V, -40 °C, node A ran only 35 mV above the start-up's reference vs (32.9 to 38.5 mV over 100 samples), and PSNS 35 to 41 mV. With +25 mV in series with the comparator's reference input the kick never let go: 3.4 µA into GP, 80 nA into node A, VREF 0.757 V (+0.6%), inside every bench's running band, so no row saw it.
+- Cause: vs ran at 1/8 of Q1's current at tt and 1/6 at ff, 1.98 V, -40 °C, where the start-up's bias is high and the core's current low. Both comparators had 4 µm² lvt input pairs and 2 µm² lvt loads, all in weak inversion, so the loads' mismatch reached the input at a gm ratio near 1: about 11 mV of input offset σ by the kit's coefficients.
+- Fix: vs at a quarter of the bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); 32 µm² input pairs in weak inversion and 40 µm² loads (two w=1 l=20 in series) in strong inversion, at a gm ratio of 0.28 to 0.39, for an offset σ of 1.52 to 1.66 mV; the least margin is 68 mV for node A and 71 mV for PSNS, 45 and 47 σ. The larger input devices lift the comparator's low output to its tail, up to 0.3 V, so each kick is now driven from the rails through a plain NMOS against a 25 nA source and an inverter. The `startup_offset` bench puts +10 mV (6 σ at the worst corner) on both reference inputs, and the kick rows read all four kicks. Figures in the start-up's netlist comments.
+
+## Rail-driven GP kick drew 200 µA
+
+- Symptom: with the kicks driven from the rails, the GP kick (w=1 l=1) sank up to 145 to 200 µA while the core started, against 29 µA before (a development copy of the `startup` deck printing each kick's peak, schematics, the nine points, circuit of commit 79c651d with the GP kick at l=1).
+- Cause: its gate used to follow the comparator's output, which released during the supply ramp; the larger comparator now releases after the ramp, and the inverter gives the gate the whole supply.
+- Fix: the GP kick is four times longer (w=1 l=4), 18 to 62 µA at full drive; settling stays within 25 to 43 µs.
