@@ -9,7 +9,7 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 | DR1 input-pair offset budget 3x too small | high | pair of 8 + 8 pfet_01v8_lvt units, 4,800 µm² a side; the mirror legs that dominated the first circuit's spread are now degenerated (see RV5) and R2 has four times its area | `trim` over 30 fixed-seed samples (rows spread_untrimmed, spread_trimmed); `make sensitivity-op`, the untrimmed error with mismatch in one group of devices at a time | met: mean ± 3σ -1.33 to +1.15% (σ 0.41%) untrimmed and every sample within -0.050 to +0.077% after trim (see the README's Results). The sensitivity run is tabled below (Mismatch sensitivity) | signoff run, this table |
 | DR2 unfolded first stage breaks line, PSRR and hot operation | high | folded first stage with VDD-referenced cascoded PMOS loads, PMOS common-source second stage | `amp` deck at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C (rows amp_gain, amp_supply, pair_vsd); `line` and `psrr` rows at the same nine points | met at all nine points: gain 140.0 dB or more, supply sensitivity 1.56 µV at most, pair VSD 0.239 V or more (signoff run of 6214308); line 0.239 mV at most and PSRR 49.0 dB or more (signoff sim on commit 61cb898, see the README) | signoff run |
 | DR3 R1's trim switches nearly off at slow_cold | high | switched shunts: each segment of R1 is shunted by an xhigh_po resistor in series with an lvt transmission gate whose bodies sit on the rails. The shortest shunt resistor is about 23x the gate's on-resistance at slow_cold, -40 °C, 1.62 V (a hand calculation), which is less than the 100x the finding asked, so the step rows decide | `codes` bench: all 32 codes at each corner's own temperature (stretch rows trim_step_max, trim_span_down, trim_span_up, gating row trim_step_min) and at 27 °C at slow_cold and fast_hot (the _at_trim rows); `make dr3`: `tc` at codes 0, 15, 16 and 31 with no trim, and all codes at slow_cold at 27 and 125 °C | monotonic everywhere; every gating row met in the signoff run. `make dr3` on commit e572d42 (drawn leaves extracted, patched R, every reading after the first an operating point): box TC without a trim at codes 0, 15, 16 and 31: 70.9, 10.7, 8.95 and 64.4 ppm/°C at tt, 69.6, 10.8, 9.09 and 65.8 at slow_cold, 72.1, 10.7, 8.89 and 63.6 at fast_hot (a far code leaves a straight slope, as expected); codes at slow_cold, 27 °C: steps 0.117 to 0.143%, span -2.00 / +2.06%; at 125 °C: steps 0.154 to 0.188%, span -2.65 / +2.72% (at 125 °C, where no trim is made, the steps exceed the stretch row trim_step_max's 0.18%, and `signoff sim` ends non-zero on it, so `make dr3` does too) | this table, signoff run |
-| DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at about 1/10 of Q1's current and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP; a bias precharge brings the amplifier up while the degenerated legs start, and the amplifier's wake-up holds X off the folded stage until its input pair and loads conduct, so the core is not pushed back once the kick has released | `startup` from the dead state at all nine points (rows settle, start_ptat, start_ptat_max, kick_off); planted fault startup_compare_swapped; `make review-startup`: 30 fixed seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot (schematics) | settle 23.5 to 41.8 µs at the nine points (`signoff sim` of startup, commit e572d42, drawn leaves extracted), against 40.6 to 73.6 µs before the wake-up; the fault leaves the kick on in the running state and every run outside its window, so settle is not measured. With both kicks cut the core now starts through the wake-up hold at all nine points, so the earlier fault of that name was replaced. `make review-startup` on commit e572d42 (schematics): settle 24.2 to 43.5 µs over the 90 samples (25.6 to 26.8 at ff, 1.98 V, -40 °C; 39.0 to 43.5 at slow_cold; 24.2 to 27.1 at fast_hot), none over 60 µs; on the circuit of commit 35f6fdd, before the wake-up, 33.8 to 72.4 µs | signoff run, this table |
+| DR4 start-up releases inside the Banba false window | high | the start-up compares node A with its own PNP at a quarter of the start-up's bias (1/38 of Q1's current at tt, 1/29 at ff, 1.98 V, -40 °C, 1/61 at ss, 1.62 V, -40 °C) and releases only above it; the PTAT cell's kick compares the cell's emitter (PSNS) with the same PNP; a bias precharge brings the amplifier up while the degenerated legs start, and the amplifier's wake-up holds X off the folded stage until its input pair and loads conduct, so the core is not pushed back once the kick has released | `startup` from the dead state at all nine points (rows settle, start_ptat, start_ptat_max, kick_off); planted fault startup_compare_swapped; `make review-startup`: 30 fixed seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot (schematics) | settle 23.5 to 41.8 µs at the nine points (`signoff sim` of startup, commit e572d42, drawn leaves extracted), against 40.6 to 73.6 µs before the wake-up; the fault leaves the kick on in the running state and every run outside its window, so settle is not measured. With both kicks cut the core now starts through the wake-up hold at all nine points, so the earlier fault of that name was replaced. `make review-startup` on commit e572d42 (schematics): settle 24.2 to 43.5 µs over the 90 samples (25.6 to 26.8 at ff, 1.98 V, -40 °C; 39.0 to 43.5 at slow_cold; 24.2 to 27.1 at fast_hot), none over 60 µs; on the circuit of commit 35f6fdd, before the wake-up, 33.8 to 72.4 µs | signoff run, this table |
 | DR5 mode 10 can knock the core into its false state | high | TPIN reads VBER, a replica leg with its own PNP and R2 copy; node A goes only to the start-up | `tpinvbe` bench: 00 to 10 to 00 with TPIN starting at 0 V, at all nine points (rows tpin_vbe, mode10_recover) | met at all nine points: VREF never leaves its 0.5% band when TPIN returns from mode 10 to 00 from 0 V | signoff run |
 | DR6 benches would pass on a dead circuit | high | every whole-circuit bench prints VREF and PTAT and withholds its figure unless VREF lies between 0.6 and 0.9 V and PTAT between 0.1 and 0.6 V: a dead core sits near 0 V, the Banba false window near 0.06 V, the kit resistor's false solutions at 1.3 to 1.6 V, and a live die at any code and sample well inside | planted fault startup_compare_swapped (fails spec:settle: VREF 0.94 to 1.09 V with the kick left on, outside the window); tests/test_topbench.py holds the command benches' band on both sides of each edge, and the operating points that the command benches take are held to the same band, with a power-up in place of any outside it | met: the fault is caught | signoff run |
 | DR7 the trim row measured a VREF production can't trim | high | the `trim` bench trims as production does: TPIN in mode 11 into 100 MΩ ∥ 50 pF, aim 0.750 V × (1 − R3/100 MΩ), then scores VREF in mode 00 | `trim` at every corner (row function) and over 30 samples (spread_trimmed) | met at every corner, -0.048 to +0.083% after trim (signoff run of 6214308); spread_trimmed met, -0.050 to +0.077% over the 30 samples (signoff sim on commit 61cb898) | signoff run |
@@ -30,16 +30,30 @@ The plan was reviewed three times, and the first whole circuit once. Each findin
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
-| RV1 the start-up comparator may stay on when fast and cold | high | none needed so far: the comparator's margin was kept | `make review-startup`: `startup` over the 30 locked seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot, printing the kick into node A 300 µs after the ramp (kick_na, device current of xmka); row kick_off (≤ 1 nA) at all nine points in CI | the kick is off in all 90 samples: 1.8e-13 to 5.3e-13 nA at ff, 1.98 V, -40 °C, 3.5e-5 nA at most anywhere (commit e572d42, schematics; 3.6e-5 nA at most on the circuit of commit 35f6fdd) | this table, signoff run |
+| RV1 the start-up comparator may stay on when fast and cold | high | none at the time: the comparator's margin was kept; the later review found it 2 to 3 σ and the comparators were resized (DC2 below) | `make review-startup`: `startup` over the 30 locked seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot, printing the kick into node A 300 µs after the ramp (kick_na, device current of xmka); row kick_off (≤ 1 nA) at all nine points in CI | the kick is off in all 90 samples: 1.8e-13 to 5.3e-13 nA at ff, 1.98 V, -40 °C, 3.5e-5 nA at most anywhere (commit e572d42, schematics; 3.6e-5 nA at most on the circuit of commit 35f6fdd) | this table, signoff run |
 | RV2 the knee's spread comes from the PTAT cell | medium | the cell resized (vref_curv): mirror units on SU of two lvt w = 1, l = 20 in series (40 µm², was 16), the forcing amplifier's pair 256 µm² a side (was 64), its loads one mirror unit each, its tail two units (100 nA), R1 and R4 of 4.4 times the unit area at the same resistance; SU carries 2.5 times the gate area (1,360 µm²) | `make review-curv`: `curvdelta` with mismatch in vref_curv only over the 30 locked seeds at tt (schematics), and MNL's threshold at ±3σ | on the resized cell (commit f73f943, schematics): the lift at 125 °C has σ 0.148 mV (3.79 to 4.38 mV, nominal 4.13 mV, none outside the rows' band), about 1.1 ppm/°C of TC, under the 2 ppm/°C at which the finding asks for a resize; before it, on the circuit of commit 6214308, σ 0.55 mV (2.94 to 5.59 mV). MNL at +3σ / -3σ: lift 4.068 / 4.186 mV, tc 11.05 / 10.45 ppm/°C. The price is the PTAT node's settling after power-up, 100 to 123 µs against about 30 µs (a copy of the `startup` deck that follows PTAT; the rows read it at 195 µs or later, see the design failures) | this table |
 | RV3 plain decks accept a false-high PTAT node | high | every deck and the command benches withhold their figure unless PTAT lies between 0.1 and 0.6 V | the guard in every deck; row start_ptat_max (startup.ptat_v ≤ 0.6 V) at all nine points | met in the signoff run (0.451 V at most). Note that a deck's `meas` lines print ptat_v before its guard, so start_ptat gets a value from a withheld run too; it still fails that row when the cell is dead or false-high | signoff run |
 | RV4 the records do not match the netlist | medium | the design failures now say what the netlist held (R3/R2 was 0.625 by drawn length until the array was drawn, 0.6263 since); the mismatch split is the project's own sensitivity target on the locked seeds | `make sensitivity-op` (below) | recorded below, commit 6214308 | this table, docs/failures.md |
-| RV5 a single PTAT trim turns every other error into slope | high | mirror legs of 800 µm² over about 0.3 V of xhigh_po degeneration, so a leg's error follows a resistor ratio; R2 and the degeneration resistors at four times one string's area | stretch row tc_mismatch (30 samples after each sample's trim) | see the README's Results (tc_mismatch); the TC part of the sensitivity target has not been run (signoff/pending) | signoff run, signoff/pending |
-| PR1 the TC budget under mismatch did not close | medium | the budget's split as in RV5 | sensitivity target | the untrimmed part is below; the TC part is listed in signoff/pending | this table, signoff/pending |
+| RV5 a single PTAT trim turns every other error into slope | high | mirror legs of 800 µm² over about 0.3 V of xhigh_po degeneration, so a leg's error follows a resistor ratio; R2 and the degeneration resistors at four times one string's area | stretch row tc_mismatch (30 samples after each sample's trim) | the legs' share of the TC's σ is 2.3 ppm/°C (`make sensitivity`, commit dc24ae4, Mismatch sensitivity below); with every group, 3 of the 30 samples are still above 30 ppm/°C, which design review DC3 takes up | signoff run, this table |
+| PR1 the TC budget under mismatch did not close | medium | the budget's split as in RV5 | sensitivity target | both parts are below: σ of the TC after trim 8.4 ppm/°C with every group, under the budget's 9, but 3 of the 30 samples above 30 ppm/°C (DC3, open) | this table |
 | PR2 R2 needs far more area than planned | medium | R2 of each node is two parallel strings of sixteen 5.73 µm × 184 µm units, four times one string's area (about 67,000 µm² for both nodes) | sensitivity target, group taps | σ 0.11% of VREF from the taps (below) | this table |
 | PR3 the larger pair and R2 break the phase margin | medium | Miller 4 pF with a 400 kΩ nulling resistor (zero near 100 kHz); R2's and the degeneration's poly capacitance taken into the loop | `loop` at every corner and temperature on the extraction; a pair of twice the area (9,600 µm² a side with 29 pF tap capacitors) was tried on the schematic and not taken: PSRR fell to 42.6 dB at slow_cold, -40 °C and settling to 100.5 µs | met in the signoff run | signoff run, this table |
 | PR4 the kit's PNP cell fails DRC at its own pitch | medium | a pitch of 6.44 µm, where the collector rings merge; 6.71 µm is clean in Magic but fails KLayout's psdm.1 at 72 places; base and collector strapped on li1 and met1; the cell's own labels deleted after copying | DRC and LVS of vref_bjt (`signoff run signoff/vref_layout.toml`) | DRC clean in both decks, LVS matched | signoff run |
-| PR5 CI has no time left for the layout | medium | `tc` searches a 15 °C grid and refines each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35; the command benches read every point after a sample's first power-up as an operating point (README, Results); the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (10.726, 10.827, 10.684 ppm/°C, 0 µV at every shared point; commit e572d42, drawn leaves extracted; tt and slow_cold ran past their 30-minute time-out beside other runs and were run again alone at those corners). The fault bjt_missing_via fails lvs. CI on a clean clone took 38.4 minutes on 8 cores (commit e572d42), against 71.7 minutes on commit 57a6c47 with every reading a power-up; still above the 30 minutes aimed at (signoff/pending, ci_time) | this table, signoff run |
+| PR5 CI has no time left for the layout | medium | `tc` searched a 15 °C grid and refined each extremum on the 5 °C grid (vref/tempsearch.py), 17 to 19 points instead of 35, until one DC sweep of temperature replaced the search (DC9); the command benches read every point after a sample's first power-up as an operating point (README, Results); the layout fault is a missing emitter via on one Q2 unit, which changes the device count in LVS | `make tc-grid-check`: search and full grid on one circuit in one session; CI time on a clean clone | identical box figures at tt, slow_cold and fast_hot (10.726, 10.827, 10.684 ppm/°C, 0 µV at every shared point; commit e572d42, drawn leaves extracted; tt and slow_cold ran past their 30-minute time-out beside other runs and were run again alone at those corners). The fault bjt_missing_via fails lvs. CI on a clean clone took 38.4 minutes on 8 cores (commit e572d42), against 71.7 minutes on commit 57a6c47 with every reading a power-up; still above the 30 minutes aimed at (signoff/pending, ci_time) | this table, signoff run |
+
+## Review of the drawn core and the model (DC1 to DC9)
+
+DC3 and DC7 (the trim by shape and the model's supply and PTAT fits) are not repaired here; they stand open with the trim that corrects each error by its shape.
+
+| finding | severity | fix | test or run | result | recorded |
+|---|---|---|---|---|---|
+| DC1 CI fails on a fresh machine: the tests load the plot script, whose modules requirements.txt did not install | high | `requirements.txt` holds every module that the code CI runs imports (numpy, pytest, klayout, matplotlib, Pillow); `make plots` installs the same file | `.ci/run` on a clean clone with an empty HOME and a fresh virtual environment holding only what `.ci/run` installs | DC1_RESULT | README (Sign-off) |
+| DC2 the start-up releases with 2 to 3 σ of margin | high | the reference vs at a quarter of the start-up's bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); each comparator a 32 µm² weak-inversion nfet_01v8_lvt pair with 40 µm² strong-inversion pfet_01v8_lvt loads, input offset σ 1.52 to 1.66 mV from the kit's coefficients; the kicks driven from the rails through a level shifter and an inverter, the GP kick four times longer | `startup_offset`: the whole circuit from the dead state with +10 mV (6 σ at the worst corner) in series with both comparators' reference inputs, rows settle_offset, start_ptat_offset and kick_off_offset at every corner and -40, 27, 125 °C; `startup` prints the four kicks (node A, GP, SU, IB precharge) and row kick_off reads the largest; `make review-startup` | least margin 68 mV for node A and 71 mV for PSNS over vs at ff, 1.98 V, -40 °C (45 and 47 σ), 68 to 137 mV at the nine points; with the offset: settle 25.5 to 42.6 µs, largest kick 0.009 nA; without it: settle 26.0 to 42.2 µs, largest kick 0.009 nA (`signoff sim` at the nine points, commit 79c651d, core extracted). The offset deck bites: +80 mV on node A's comparator leaves 169 µA of kick on and VREF at 0.823 V. `make review-startup` (schematics, commit 79c651d): all 90 samples start, settle 18.8 to 45.3 µs, largest kick 0.0099 nA; idd 21.90 µA at tt | signoff run, this table, docs/failures.md |
+| DC4 the PTAT cell's forcing loop is not shown stable | medium | none needed in the circuit | `curvloop`: Middlebrook's probe at SU in a copy of vref_curv (tests/test_curvloop_copy.py fails if the copy drifts from the leaf), row curv_phase_margin (≥ 55°) at every corner and -40, 27, 125 °C | met: 83.06 to 84.44° at 7.34 to 8.82 kHz, 31.5 to 33.6 dB of loop gain (`signoff sim` at the nine points, commit 45d7bba, core extracted) | signoff run |
+| DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
+| DC6 records that the netlist does not support | medium | the datasheet places the degeneration resistors in vref_mirror, outside the drawn array; vref_start's comments, the datasheet and this table give the reference's share of Q1's current, the branches and their current (five branches, 0.49 µA at tt) and the margins; `scripts/docs.py` takes each block's words from its netlist's title line and each row's label from its about line, so no second copy can drift | tests/test_docs.py (title lines of every leaf, a missing title or about line fails); the generated tables from the sign-off run of the commit named in them | DC6_RESULT | README, docs/datasheet.md |
+| DC8 the register is timed cold only | medium | the flow's corners are ss at -40 °C and 1.60 V, ss at 100 °C and 1.60 V (the kit's hottest slow view) and ff at -40 °C and 1.95 V; the flow bench times each view alone and holds the slow rows to the worse ss view | `flow` (rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, route); tests/test_flow.py (the worse view picked in both orders, a missing or garbled hot report fails) | met: setup 13.243 / 13.563 / 15.058 ns and hold 0.954 / 0.947 / 0.260 ns at ss cold / ss hot / ff, no routing violation (`make flow` and `signoff sim` of flow, commit 33b1bd9) | signoff run |
+| DC9 CI would not land on a two-core machine | high | the `tc` bench reads its temperature curve from one DC sweep of temperature (every 5 °C, each point solved from its neighbour) and 27 °C as an operating point, in place of 17 to 22 operating points each solved by gmin stepping on the extracted resistor array, and takes its first reading from the running state (the `trim` bench keeps each sample's power-up from zero) | processor time of `.ci/run` on a clean clone; `make tc-grid-check` compares the sweep with operating points on the whole grid | DC9_RESULT | README (Sign-off), this table |
 
 ## Planted faults
 
@@ -47,7 +61,7 @@ Each is a patch that signoff applies to a copy of the tree; the first lines of e
 
 | fault | slip | row that catches it | result | recorded |
 |---|---|---|---|---|
-| startup_compare_swapped (`signoff/vref.toml`) | the start-up comparator's inputs swapped, so it kicks while the core runs | settle (`startup`) | caught: VREF 0.94 to 1.09 V and 3 to 10 µA of kick at the nine points, no settle figure (`signoff sim` on a patched copy, commit e572d42) | signoff run |
+| startup_compare_swapped (`signoff/vref.toml`) | the start-up comparator's inputs swapped, so it kicks while the core runs | settle (`startup`) | caught: VREF 0.98 to 1.05 V with the kick on, no settle figure (`signoff sim` of startup at tt, -40, 27 and 125 °C on a patched copy of commit 79c651d, the resized comparators; 0.94 to 1.09 V at the nine points on commit e572d42) | signoff run |
 | bjt_missing_via (`signoff/vref_layout.toml`) | one Q2 emitter of the drawn PNP array without its via | lvs | caught | signoff run |
 | curv_r5_half (`signoff/vref.toml`) | the correction's resistor R5 drawn as one of its two series units | curv_lift_hot (`curvdelta`, 125 °C) | caught: the lift is 6.39 to 6.54 mV at the three corners against 2.5 to 5.0 mV (`signoff sim` on a patched copy, commit after 652903a). The model bench on the same copy (tt) fits the correction's slope ginl at 3.56e-7 A/V against 2.13e-7 A/V for the circuit as drawn | signoff run, this table |
 | ctrl_reset_code (`signoff/vref.toml`) | the register resets the trim code to 15 instead of 16 | logic_bench (`logic`) | caught: 51 failures (Icarus, patched copy) | signoff run |
@@ -68,7 +82,19 @@ Each is a patch that signoff applies to a copy of the tree; the first lines of e
 
 The draws of a seed depend on the order of the devices in the netlist, so a group's σ moves between runs by about the 13% standard error of a 30-sample σ and more: on commit 6214308, before the amplifier's wake-up and the PTAT cell's resize, the same target gave legs 0.153%, taps 0.112%, pair 0.318%, rest of the amplifier 0.110%, curvature 0.006%, rest 0.138%; an intermediate circuit between commits a09ca7c and 2e080b5 gave the pair 0.209% and the taps 0.136%. The circuit before the mirror was degenerated (the circuit of commit bc79568) gave legs 1.08%, taps 0.29%, pair 0.22%, rest of the amplifier 0.13%, rest 0.12%, all 1.20%. With every group at once the 30 seeds give 0.254%, under the groups' quadrature sum of 0.411%; each run draws its own values (see above), and the gap is wider than a 30-sample σ's error alone explains. The trim population (docs/population.md) is calibrated to the groups above.
 
-The TC part, `make sensitivity` (the tc bench for each group, 210 runs), was started on commit e572d42 beside the release run and stopped after 8 of its runs, to leave the machine to the release; it has not been run to the end (signoff/pending).
+The TC part, `make sensitivity` on commit dc24ae4 (the `tc` bench for each group over the same 30 seeds, 210 runs, schematics, patched R): the untrimmed error at mid code and the box TC after each sample's own trim at 27 °C. Every sample gave its figures. The circuit of the TC path is the one of commit e572d42; the start-up's resize that followed changes no device that carries current once the kicks are off.
+
+| group | σ of the untrimmed error | mean TC | σ of the TC | lowest | highest |
+|---|---|---|---|---|---|
+| legs | 0.122% | 10.31 ppm/°C | 2.28 ppm/°C | 7.30 | 15.25 |
+| taps | 0.144% | 12.55 | 5.90 | 7.16 | 30.32 |
+| pair | 0.296% | 12.85 | 4.44 | 6.90 | 24.16 |
+| rest of the amplifier | 0.127% | 11.07 | 3.70 | 6.52 | 21.60 |
+| curvature generator | 0.001% | 10.71 | 0.87 | 9.00 | 12.56 |
+| rest | 0.131% | 13.59 | 5.56 | 7.22 | 24.77 |
+| all | 0.321% | 15.71 | 8.38 | 6.82 | 38.61 |
+
+With every group at once, 3 of the 30 samples are above 30 ppm/°C (30.22, 33.80 and 38.61), so the main figure does not yet hold on every die (design review DC3, open). Per unit of untrimmed error the taps and the rest tilt the curve most (5.9 and 5.6 ppm/°C of TC σ for 0.14% and 0.13% of untrimmed σ, against 4.4 for the pair's 0.30%), so a second trim knob or more area must reach them as well as the pair. The nominal TC at tt is 10.7 ppm/°C.
 
 ## Crossings
 
