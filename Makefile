@@ -65,7 +65,7 @@ sensitivity: models layout
 sensitivity-op: models layout
 	$(PYTHON) scripts/sensitivity.py --bench op --figures vref_err_pct
 
-# the tc bench's temperature sweep against operating points on the whole 5 degC grid, one session a corner (outside CI)
+# the tc bench's sweep and its nodeset operating points against operating points from ngspice's own guess on the whole 5 degC grid, one session a corner (outside CI)
 tc-grid-check: models layout
 	signoff sim runs/tc.toml tc_grid --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/tc_grid_check
 

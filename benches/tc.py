@@ -27,11 +27,11 @@ def figures(bench, code, sweep, prefix=""):
 
 
 def swept(bench, code):
-    """A sweep for figures(): the whole fine grid from one temperature sweep, the extra points one by one."""
+    """A sweep for figures(): the extra points one by one, then the whole fine grid from one temperature sweep."""
     def sweep(evaluate, extra):
         fine, _ = grids(extra=())
-        table = bench.temperature_sweep(code, "00", fine)
-        return full_grid(lambda temp: table[temp]["vref"] if temp in table else evaluate(temp), extra=extra)
+        table = bench.over_temperature(code, "00", fine, extra=extra)
+        return full_grid(lambda temp: table[temp]["vref"], extra=extra)
     return sweep
 
 

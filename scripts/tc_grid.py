@@ -1,7 +1,8 @@
 """Command bench: the tc bench's temperature sweep against operating points on the whole 5 degC grid.
 
-Both run in one session, on one circuit, at the tc bench's trim code. Fails when the two box figures
-differ, or a temperature reads differently in the two.
+All run in one session, on one circuit, at the tc bench's trim code: the sweep and the grid's operating
+points from the sample's nodesets, as the benches take them, then the grid again with every operating point
+from ngspice's own guess. Fails when two box figures differ, or a temperature reads differently.
 """
 import importlib.util
 import os
@@ -32,22 +33,31 @@ def timed(what, run):
     return result
 
 
+def compare(name, curve, box, reference, reference_box):
+    """Print how far a curve reads from the reference; the worst difference in uV and in ppm/degC."""
+    volts = dict(zip(reference.temps, reference.volts))
+    moved = max(abs(v - volts[t]) for t, v in zip(curve.temps, curve.volts)) * 1e6
+    report(f"{name}_point_diff_uv", moved)
+    report(f"{name}_tc_diff_ppm", box.tc_ppm - reference_box.tc_ppm)
+    return moved, abs(box.tc_ppm - reference_box.tc_ppm)
+
+
 def body():
     bench = TopBench("cavern-vref temperature bench, sweep and operating points")
     code = timed("trim", lambda: production_trim(bench, power_up=False).code)
     swept, swept_box = timed("sweep", lambda: tc_bench.figures(bench, code, tc_bench.swept(bench, code)))
-    grid, grid_box = timed("grid", lambda: tc_bench.figures(bench, code, full_grid, prefix="grid_"))
-    report("tc_diff_ppm", swept_box.tc_ppm - grid_box.tc_ppm)
-    volts = dict(zip(grid.temps, grid.volts))
-    moved = max(abs(v - volts[t]) for t, v in zip(swept.temps, swept.volts)) * 1e6
-    report("point_diff_uv", moved)
+    anchored, anchored_box = timed("grid", lambda: tc_bench.figures(bench, code, full_grid, prefix="grid_"))
+    bench.release()
+    fresh, fresh_box = timed("fresh", lambda: tc_bench.figures(bench, code, full_grid, prefix="fresh_"))
     print(bench.summary(), flush=True)
-    if moved > SAME_UV:
-        print(f"the two sweeps read one temperature {moved:.3f} uV apart", flush=True)
-        sys.exit(1)
-    if abs(swept_box.tc_ppm - grid_box.tc_ppm) > SAME_PPM:
-        print(f"the sweep's box {swept_box.tc_ppm:.6g} is not the grid's {grid_box.tc_ppm:.6g} ppm/degC",
-              flush=True)
+    failed = False
+    for name, curve, box in (("sweep", swept, swept_box), ("grid", anchored, anchored_box)):
+        moved, tc_moved = compare(name, curve, box, fresh, fresh_box)
+        if moved > SAME_UV or tc_moved > SAME_PPM:
+            print(f"the {name} reads {moved:.3f} uV and {tc_moved:.4g} ppm/degC from operating points solved "
+                  "from ngspice's own guess", flush=True)
+            failed = True
+    if failed:
         sys.exit(1)
 
 

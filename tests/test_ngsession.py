@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from vref.ngsession import NgspiceError, Session, failures
+from vref.ngsession import VOLTAGE_LINE, NgspiceError, Session, failures
 
 CASES = Path(__file__).parent / "cases"
 
@@ -12,9 +12,11 @@ def test_session_runs_alters_and_fails_loudly(tmp_path):
     session = Session(log_path=tmp_path / "ngspice.log")
     session.load(str(CASES / "divider.sp"))
 
-    waves = session.tran(10e-9, 2e-6, ["mid"])
+    waves = session.tran(10e-9, 2e-6, ["mid"], keep=True)
     assert waves["time"][-1] == pytest.approx(2e-6)
     assert waves["mid"][-1] == pytest.approx(0.5, rel=1e-6)
+    assert waves["voltages"]["mid"] == pytest.approx(0.5, rel=1e-6)
+    assert not any("#" in name for name in waves["voltages"]) and "time" not in waves["voltages"]
 
     # from the all-zero state, as the benches power up
     assert session.tran(10e-9, 2e-6, ["mid"], uic=True)["mid"][-1] == pytest.approx(0.5, rel=1e-6)
@@ -64,3 +66,15 @@ def test_output_lines_that_fail():
              "stderr nosuchcommand: no such command available in ngspice",
              "stderr some message ngspice has not been seen to print"]
     assert failures(lines) == lines[5:]
+
+
+def test_node_voltages_in_the_listing():
+    lines = ["stdout Here are the vectors currently active:",
+             "stdout tpin                : voltage, real, 1 long",
+             "stdout vref                : voltage, real, 1 long [default scale]",
+             "stdout xdut.xcore.xaux.xrra.t1: voltage, real, 1 long",
+             "stdout vsup#branch         : current, real, 1 long",
+             "stdout time                : time, real, 1201 long [default scale]",
+             "stderr Warning: vector vref: voltage not or not yet available!"]
+    names = [m.group(1) for m in map(VOLTAGE_LINE.match, lines) if m]
+    assert names == ["tpin", "vref", "xdut.xcore.xaux.xrra.t1"]

@@ -32,6 +32,11 @@ class Bench:
         self.taken.append((code, mode, temp))
         return {"vref": self.volts(temp)}
 
+    def over_temperature(self, code, mode, grid, extra=()):
+        points = {t: self.running(code, mode, t) for t in extra if t not in grid}
+        points.update(self.temperature_sweep(code, mode, grid))
+        return points
+
 
 def test_the_sweep_covers_the_fine_grid_and_the_trim_point_comes_from_an_operating_point(tmp_path):
     bench = Bench()

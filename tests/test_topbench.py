@@ -1,6 +1,7 @@
 """The shared bench code, without ngspice."""
 import math
 import re
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -63,12 +64,12 @@ def test_leaf_missing_from_the_netlist_is_not_taken_from_ip():
         top_levels(netlist, CASES / "ip_sample", top="vref_board")
 
 
-def test_deck_includes_header_cells_levels_and_fixture_in_order():
-    text = deck_text("title", "/h.spice", "/n.spice", "/l.spice", "/f.spice")
+def test_deck_includes_header_cells_levels_fixture_and_nodesets_in_order():
+    text = deck_text("title", "/h.spice", "/n.spice", "/l.spice", "/f.spice", "/s.spice")
     lines = text.splitlines()
     assert lines[0] == "title"
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
-    assert includes == ["/h.spice", "/n.spice", "/l.spice", "/f.spice"]
+    assert includes == ["/h.spice", "/n.spice", "/l.spice", "/f.spice", "/s.spice"]
     assert not any(line.lower().startswith((".temp", ".lib")) for line in lines)
 
 
@@ -154,7 +155,13 @@ class FakeSession:
 
     def __init__(self, volts, lines=(), error=None):
         self.volts, self.lines, self.error = volts, list(lines), error
-        self.commands, self.altered = [], []
+        self.commands, self.altered, self.loaded = [], [], []
+
+    def load(self, path):
+        self.loaded.append(path)
+
+    def voltages(self):
+        return dict(self.volts)
 
     def alter(self, **params):
         self.altered.append(params)
@@ -171,10 +178,13 @@ class FakeSession:
         return [self.volts[name]]
 
 
-def fake_bench(session, powered_up=None):
+def fake_bench(session, powered_up=None, anchored=True):
     bench = object.__new__(topbench.TopBench)
     bench.session, bench.runs, bench.ops, bench.fallbacks = session, 0, 0, 0
-    bench.powered_up = []
+    bench.powered_up, bench.anchored, bench.anchoring = [], anchored, True
+    folder = Path(tempfile.mkdtemp())
+    bench.nodeset, bench.deck = folder / "bench_nodeset.spice", folder / "bench.sp"
+    bench.reltol = topbench.ANCHORED_RELTOL if anchored else topbench.DEFAULT_RELTOL
 
     def settle(code, mode, temp):
         bench.powered_up.append((code, mode, temp))
@@ -195,7 +205,7 @@ def test_a_running_operating_point_is_taken_without_a_power_up():
     assert (point["vref"], point["tpin"], point["ptat"]) == (0.7511, 0.7509, 0.3439)
     assert bench.powered_up == [] and (bench.ops, bench.fallbacks) == (1, 0)
     assert session.altered == [{"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 0, "m0": 1, "m1": 1}]
-    assert session.commands[:2] == ["option temp=125", "op"]
+    assert session.commands[:3] == ["option reltol=1e-06", "option temp=125", "op"]
 
 
 @pytest.mark.parametrize("volts, lines, error, said", [
@@ -254,7 +264,7 @@ def swept_vectors(vref=(0.7515, 0.7516, 0.7517, 0.7518)):
 
 def test_a_temperature_sweep_gives_every_point_without_operating_points():
     session = SweepSession(RUNNING, swept_vectors())
-    bench = fake_bench(session, POWERED)
+    bench = fake_bench(session, POWERED, anchored=False)
     bench.sweeps = bench.swept = 0
     points = bench.temperature_sweep(15, "00", GRID)
     assert [points[t]["vref"] for t in GRID] == [0.7515, 0.7516, 0.7517, 0.7518]
@@ -289,7 +299,7 @@ def test_a_failed_sweep_is_taken_point_by_point(capsys, vectors, lines, error, s
     points = bench.temperature_sweep(16, "00", GRID)
     assert [points[t]["vref"] for t in GRID] == [0.7511] * 4
     assert (bench.ops, bench.sweeps, bench.swept) == (4, 0, 0)
-    assert session.commands[-1].startswith("option temp") or "option reltol=0.001" in session.commands
+    assert "option reltol=1e-06" in session.commands[session.commands.index("destroy all"):]
     out = capsys.readouterr().out
     assert "temperature sweep not taken (code 16, mode 00)" in out and said in out
 
@@ -308,3 +318,72 @@ def test_extra_temperatures_are_taken_one_by_one():
     points = bench.over_temperature(16, "00", GRID, extra=(27.0, -35.0))
     assert points[27.0]["vref"] == 0.7511 and points[-35.0]["vref"] == 0.7516
     assert (bench.ops, bench.swept) == (1, 4)
+
+
+def test_nodesets_hold_every_finite_node_a_few_to_a_line():
+    volts = {f"xdut.n{i}": 0.1 * i for i in range(10)}
+    volts.update({"vref": 0.7511, "broken": math.nan, "m.xdut.xstart.xmt.msky130_fd_pr__nfet_01v8_lvt#body": 0.0})
+    text = topbench.nodeset_text(volts)
+    cards = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    items = [item for card in cards for item in card.split()[1:]]
+    assert len(cards) == 2 and len(items) == 11
+    assert "v(vref)=0.7511" in items and "v(xdut.n3)=0.3" in items
+    assert not any("broken" in item or "#" in item for item in items)
+
+
+@pytest.mark.parametrize("volts", [{}, {"vref": math.nan}])
+def test_nodesets_without_a_node_fail(volts):
+    with pytest.raises(ValueError, match="no node voltage"):
+        topbench.nodeset_text(volts)
+
+
+class AnchorSession(FakeSession):
+    """FakeSession with every node's voltage and a deck that can be loaded again."""
+
+    def __init__(self, volts, nodes):
+        super().__init__(volts)
+        self.nodes, self.loaded = nodes, []
+
+    def voltages(self):
+        return dict(self.nodes)
+
+    def load(self, path):
+        self.loaded.append(path)
+
+
+def anchor_bench(tmp_path, volts, nodes):
+    session = AnchorSession(volts, nodes)
+    bench = fake_bench(session, POWERED, anchored=False)
+    bench.nodeset, bench.deck = tmp_path / "bench_nodeset.spice", tmp_path / "bench.sp"
+    return session, bench
+
+
+def test_the_first_running_reading_becomes_the_nodesets_once(tmp_path):
+    nodes = {"vref": 0.7511, "tpin": 0.0, "xdut.ptat": 0.3439, "xdut.gp": 0.749}
+    session, bench = anchor_bench(tmp_path, RUNNING, nodes)
+    bench.running(16, "00", 27.0)
+    assert session.commands[0] == "option reltol=0.001"
+    bench.running(8, "11", 27.0)
+    assert session.loaded == [str(tmp_path / "bench.sp")] and bench.anchored
+    assert session.commands.count("option reltol=1e-06") == 1
+    text = bench.nodeset.read_text()
+    assert "v(xdut.gp)=0.749" in text and "v(vref)=0.7511" in text
+
+
+def test_a_reading_outside_the_running_window_leaves_no_nodesets(tmp_path):
+    session, bench = anchor_bench(tmp_path, dict(RUNNING, vref=0.06), {"vref": 0.06, "xdut.ptat": 0.34})
+    bench.running(16, "00", 27.0)
+    assert session.loaded == [] and not bench.anchored and not bench.nodeset.exists()
+
+
+
+def test_a_released_bench_drops_its_nodesets_and_takes_no_more(tmp_path):
+    nodes = {"vref": 0.7511, "tpin": 0.0, "xdut.ptat": 0.3439}
+    session, bench = anchor_bench(tmp_path, RUNNING, nodes)
+    bench.running(16, "00", 27.0)
+    bench.release()
+    bench.running(8, "11", 27.0)
+    assert session.loaded == [str(bench.deck)] * 2 and not bench.anchored
+    assert ".nodeset" not in bench.nodeset.read_text()
+    last = len(session.commands) - 1 - session.commands[::-1].index("op")
+    assert session.commands[last - 2:last] == ["option reltol=0.001", "option temp=27"]

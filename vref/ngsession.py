@@ -20,6 +20,10 @@ def failures(lines):
             if FAILURE.search(line) or (line.startswith("stderr") and not NOTICE.match(line))]
 
 
+# a node voltage in the listing of 'display'
+VOLTAGE_LINE = re.compile(r"^stdout\s+(\S+?)\s*:\s*voltage\b")
+
+
 class NgspiceError(RuntimeError):
     """ngspice failed, crashed, or lacks a vector that was asked for."""
 
@@ -111,8 +115,18 @@ class Session:
             raise NgspiceError(f"vector '{name}' holds non-finite values")
         return data
 
-    def tran(self, step, stop, names, uic=False, max_step=None):
-        """Run a transient from t = 0; return {name: waveform} and 'time', after checking that it reached stop."""
+    def voltages(self):
+        """{node: its last value} for every node voltage of the current plot."""
+        names = [match.group(1) for match in map(VOLTAGE_LINE.match, self.command("display")) if match]
+        if not names:
+            raise NgspiceError("the current plot holds no node voltage")
+        return {name: float(self.vector(name)[-1]) for name in names}
+
+    def tran(self, step, stop, names, uic=False, max_step=None, keep=False):
+        """Run a transient from t = 0; return {name: waveform} and 'time', after checking that it reached stop.
+
+        keep: also return every node's last value under 'voltages'.
+        """
         limit = f" 0 {max_step:g}" if max_step else ""
         self.command(f"tran {step:g} {stop:g}{limit}" + (" uic" if uic else ""))
         waves = {"time": self.vector("time")}
@@ -120,6 +134,8 @@ class Session:
             raise NgspiceError(f"transient ended at {waves['time'][-1]:g} s, not {stop:g} s")
         for name in names:
             waves[name] = self.vector(name)
+        if keep:
+            waves["voltages"] = self.voltages()
         self.command("destroy all")
         return waves
 

@@ -1,4 +1,5 @@
 """The whole-circuit deck that the command benches (trim, tc) share, and one ngspice session to run it."""
+import math
 import os
 import re
 import sys
@@ -35,9 +36,15 @@ MODES = {"00": 0, "01": 1, "10": 2, "11": 3}
 NODES = {"vref": "vref", "tpin": "tpin", "ptat": "xdut.ptat"}
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 # each point of a DC sweep starts from its neighbour's solution and stops once it moves less than
-# reltol: at ngspice's 1e-3 VREF stopped up to 41 uV short of the operating point, at 1e-4 within 0.1 uV
+# reltol: at ngspice's 1e-3 VREF stopped up to 41 uV short of the operating point, at 1e-4 within 0.3 uV;
+# a sweep after the nodesets runs at their tighter reltol
 SWEEP_RELTOL = 1e-4
 DEFAULT_RELTOL = 1e-3
+# an operating point from the nodesets stops once it moves less than reltol; at 1e-6 it reads within
+# 0.01 uV of one solved from ngspice's own guess
+ANCHORED_RELTOL = 1e-6
+NODESET_LINE = 8
+NO_NODESET = "* no nodesets: operating points start from ngspice's own guess\n"
 # ngspice's vector for the swept temperature
 TEMP_SWEEP = "temp-sweep"
 
@@ -127,16 +134,28 @@ def top_levels(netlist_text, ip_dir, top=TOP):
     return "".join(blocks.values())
 
 
-def deck_text(title, header_path, netlist_path, levels_path, fixture_path):
-    """The whole-circuit deck: signoff's header and cells, the levels above them, the benches' fixture."""
+def deck_text(title, header_path, netlist_path, levels_path, fixture_path, nodeset_path):
+    """The whole-circuit deck: signoff's header and cells, the levels above them, the benches' fixture, nodesets."""
     return f"""{title}
 .include {header_path}
 .include {netlist_path}
 .include {levels_path}
 .include {fixture_path}
-.save v(vref) v(tpin) v(xdut.ptat)
+.include {nodeset_path}
 .end
 """
+
+
+def nodeset_text(volts):
+    """.nodeset cards for every node, a few to a line."""
+    # a device's internal nodes (m.xdut.x1.mname#body) take no nodeset
+    items = [f"v({name})={value:.6g}" for name, value in sorted(volts.items())
+             if math.isfinite(value) and "#" not in name]
+    if not items:
+        raise ValueError("no node voltage to start from")
+    lines = ["* running state of the sample's first reading, where every later operating point starts"]
+    lines += [".nodeset " + " ".join(items[i:i + NODESET_LINE]) for i in range(0, len(items), NODESET_LINE)]
+    return "\n".join(lines) + "\n"
 
 
 def operating(vref, ptat):
@@ -165,9 +184,14 @@ class TopBench:
         netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
         levels = self.dir / "bench_levels.spice"
         levels.write_text(top_levels(netlist.read_text(), self.root / "ip"))
+        self.nodeset = self.dir / "bench_nodeset.spice"
+        self.nodeset.write_text(NO_NODESET)
         self.deck = self.dir / "bench.sp"
         self.deck.write_text(deck_text(title, header.resolve(), netlist, levels.resolve(),
-                                        (self.root / FIXTURE).resolve()))
+                                        (self.root / FIXTURE).resolve(), self.nodeset.resolve()))
+        self.anchored = False
+        self.anchoring = True
+        self.reltol = DEFAULT_RELTOL
         self.runs = 0
         self.ops = 0
         self.sweeps = 0
@@ -183,6 +207,7 @@ class TopBench:
         levels = bits(code)
         levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
         self.session.alter(**levels)
+        self.session.command(f"option reltol={self.reltol:g}")
         self.session.command(f"option temp={temp:g}")
 
     def settle(self, code, mode, temp):
@@ -191,8 +216,9 @@ class TopBench:
         # power up from the all-zero state: the unpowered operating point can hold an xhigh_po
         # resistor at a false solution (the PTAT node at 93 V was seen)
         waves = self.session.tran(STEP, TPIN_STOP if mode == "11" else STOP, list(NODES.values()),
-                                  uic=True, max_step=MAX_STEP)
+                                  uic=True, max_step=MAX_STEP, keep=not self.anchored)
         self.runs += 1
+        self._anchor(waves.get("voltages"))
         t = waves["time"]
         point = {name: float(waves[key][-1]) for name, key in NODES.items()}
         point["vref_moved"] = abs(point["vref"] - float(np.interp(t[-1] - SETTLE_WINDOW, t, waves["vref"])))
@@ -210,8 +236,10 @@ class TopBench:
             self.session.command("destroy all")
             raise NgspiceError("the operating point came from ngspice's transient fallback, not a DC solution")
         point = {name: float(self.session.vector(key)[0]) for name, key in NODES.items()}
+        volts = None if self.anchored else self.session.voltages()
         self.session.command("destroy all")
         self.ops += 1
+        self._anchor(volts, point)
         # a DC solution does not move
         point["vref_moved"] = point["tpin_moved"] = 0.0
         return point
@@ -228,7 +256,7 @@ class TopBench:
         self.set(code, mode, temps[0])
         points = {}
         try:
-            self.session.command(f"option reltol={SWEEP_RELTOL:g}")
+            self.session.command(f"option reltol={min(SWEEP_RELTOL, self.reltol):g}")
             said = self.session.command(f"dc temp {temps[0]:g} {temps[-1]:g} {step:g}")
             if any(TRANSIENT_OP.search(line) for line in said):
                 raise NgspiceError("the sweep's first point came from ngspice's transient fallback")
@@ -246,7 +274,7 @@ class TopBench:
                   "point by point instead", flush=True)
         finally:
             self.session.command("destroy all")
-            self.session.command(f"option reltol={DEFAULT_RELTOL:g}")
+            self.session.command(f"option reltol={self.reltol:g}")
         # ngspice 45 once gave VREF alone as 0 V at one swept point (tt, -30 degC) with every other node on
         # its curve: a point outside the running window is taken again as an operating point
         for temp in temps:
@@ -261,13 +289,36 @@ class TopBench:
         return points
 
     def over_temperature(self, code, mode, grid, extra=()):
-        """{temp: point}: the evenly spaced grid from one temperature sweep, the extra temperatures one by one."""
-        points = self.temperature_sweep(code, mode, grid)
-        for temp in extra:
-            temp = float(temp)
-            if temp not in points:
-                points[temp] = self.running(code, mode, temp)
+        """{temp: point}: the extra temperatures one by one, then the evenly spaced grid from one temperature sweep."""
+        grid = [float(temp) for temp in grid]
+        points = {float(temp): self.running(code, mode, float(temp)) for temp in extra if float(temp) not in grid}
+        points.update(self.temperature_sweep(code, mode, grid))
         return points
+
+    def _anchor(self, volts, point=None):
+        """Once, from the first reading in the running state: write every node as a .nodeset and reload the deck.
+
+        From the nodesets ngspice solves a later operating point of the sample directly, in about 1 s,
+        where from its own guess it needs gmin stepping on the resistor array, about 8 s.
+        """
+        if self.anchored or volts is None or not self.anchoring:
+            return
+        point = point or {name: volts.get(key, math.nan) for name, key in NODES.items()}
+        if operating(point["vref"], point["ptat"]) is not None:
+            return
+        self.nodeset.write_text(nodeset_text(volts))
+        self.session.load(str(self.deck))
+        self.anchored = True
+        self.reltol = ANCHORED_RELTOL
+
+    def release(self):
+        """From here on, every operating point starts from ngspice's own guess (for checks of the nodesets)."""
+        self.anchoring = False
+        if self.anchored:
+            self.nodeset.write_text(NO_NODESET)
+            self.session.load(str(self.deck))
+            self.anchored = False
+            self.reltol = DEFAULT_RELTOL
 
     def running_after_power_up(self, code, mode, temp, figure="vref"):
         """settle(), withheld unless the circuit runs and the figure's node has settled."""
