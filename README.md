@@ -125,7 +125,7 @@ Rows on each block alone and the areas are in `docs/datasheet.md`. Pending:
 | `ci_time` | the whole CI took 38.4 minutes on 8 cores on a clean clone with an empty HOME (commit e572d42, SIGNOFF PASS … |
 <!-- end of generated table -->
 
-The supply current is taken from a transient after start-up. The TC rows come from the command bench that loads the resistor model with its temperature coefficient restored (see Simulation models). In the command benches (`trim`, `tc`, `codes`, `model`) each circuit is first powered up from zero at mid code and 27 °C, which shows that it starts; every later reading (each trim read on TPIN, each temperature, each code) is the DC operating point. A reading is taken only where ngspice found a DC solution without its transient fallback and the circuit is in its running state (VREF 0.6 to 0.9 V, the PTAT node 0.1 to 0.6 V); anywhere else the circuit is powered up from zero instead, and the bench says so. The operating point and the settled power-up agreed within 0.8 µV at 39 points (tt, slow_cold and fast_hot, -40 to 125 °C in 15 °C steps, code 16, schematics, a development bench on the circuit of commit 1810c27), the trim's TPIN readings within 1 µV and the tc bench's 30 mismatch samples within 0.005 ppm/°C each (tt, core extracted, commit 4a1d46a against the sign-off run of 57a6c47 on the same circuit). The datasheet (`docs/datasheet.md`) has the rows on each block alone, the area, the curves and the trim procedure.
+The supply current is taken from a transient after start-up. The TC rows come from the command bench that loads the resistor model with its temperature coefficient restored (see Simulation models). In the command benches (`trim`, `tc`, `codes`, `model`) the first reading of each circuit is the running state at mid code and 27 °C: `trim`, `codes` and `model` power it up from zero, which shows that every sample starts, and `tc` takes the DC operating point. Every later reading (each trim read on TPIN, each code, each temperature) is a DC operating point that ngspice starts from the first reading's node voltages as nodesets, at reltol 1e-6, or a point of one DC sweep of temperature in `tc` and `model`. A reading is taken only where ngspice found a DC solution without its transient fallback and the circuit is in its running state (VREF 0.6 to 0.9 V, the PTAT node 0.1 to 0.6 V); anywhere else the circuit is powered up from zero instead, and the bench says so. From the nodesets an operating point takes about 1 s where gmin stepping on the extracted resistor array takes about 8 s, and it reads within 0.12 µV of one solved from ngspice's own guess (all 32 codes in mode 00 at tt, 27 °C, a development comparison on the circuit of commit 87fbcc5, drawn leaves extracted); the sweep reads within 0.3 µV of such points, 1.75 µV at one point, and its box TC within 0.002 ppm/°C (`make tc-grid-check`, see the design review table, DC9). Earlier, the operating point and the settled power-up agreed within 0.8 µV at 39 points (tt, slow_cold and fast_hot, -40 to 125 °C in 15 °C steps, code 16, schematics, a development bench on the circuit of commit 1810c27). The datasheet (`docs/datasheet.md`) has the rows on each block alone, the area, the curves and the trim procedure.
 
 ## Register
 
