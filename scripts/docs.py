@@ -523,7 +523,9 @@ class Project:
                     todo.append(path.parent / words[1].strip("'\""))
                 elif words and words[0].lower().startswith("x"):
                     named.add([w for w in words[1:] if "=" not in w][-1])
-        return [cell for cell in self.library[config] if cell in named]
+        # a deck's renamed copy of a leaf (vref_curv_probe, with a probe inserted) stands for the leaf
+        return [cell for cell in self.library[config]
+                if cell in named or any(name.startswith(cell + "_") for name in named)]
 
     def whole(self, config, bench):
         leaves = self.bench_leaves(config, bench)

@@ -322,3 +322,12 @@ def test_code_curve(tmp_path):
     log.write_text("nothing\n")
     with pytest.raises(plots.Missing, match="0 lines"):
         plots.code_curve(log)
+
+
+def test_decks_with_a_renamed_copy_of_a_leaf_are_whole_circuit_benches(tmp_path):
+    project = docs.Project(tmp_path)
+    for bench in ("loop", "curvloop", "startup_offset"):
+        assert project.whole("vref", bench), bench
+    for bench in ("curv", "mux"):
+        assert not project.whole("vref", bench), bench
+    assert "vref_curv" in project.bench_leaves("vref", "curvloop")
