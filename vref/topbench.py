@@ -216,7 +216,7 @@ class TopBench:
         # power up from the all-zero state: the unpowered operating point can hold an xhigh_po
         # resistor at a false solution (the PTAT node at 93 V was seen)
         waves = self.session.tran(STEP, TPIN_STOP if mode == "11" else STOP, list(NODES.values()),
-                                  uic=True, max_step=MAX_STEP, keep=not self.anchored)
+                                  uic=True, max_step=MAX_STEP, keep=self.anchoring and not self.anchored)
         self.runs += 1
         self._anchor(waves.get("voltages"))
         t = waves["time"]
@@ -236,7 +236,7 @@ class TopBench:
             self.session.command("destroy all")
             raise NgspiceError("the operating point came from ngspice's transient fallback, not a DC solution")
         point = {name: float(self.session.vector(key)[0]) for name, key in NODES.items()}
-        volts = None if self.anchored else self.session.voltages()
+        volts = self.session.voltages() if self.anchoring and not self.anchored else None
         self.session.command("destroy all")
         self.ops += 1
         self._anchor(volts, point)
@@ -247,8 +247,8 @@ class TopBench:
     def temperature_sweep(self, code, mode, temps):
         """{temp: point} of the running state at this code and mode, from one DC sweep of temperature.
 
-        temps must be evenly spaced and sorted. The sweep's first point is solved from zero, every later
-        one from its neighbour. A point outside the running window, or a sweep that ngspice failed or
+        temps must be evenly spaced and sorted. The sweep's first point is solved as an operating point is,
+        every later one from its neighbour. A point outside the running window, or a sweep that ngspice failed or
         reached only by its transient fallback, is taken point by point as running() does.
         """
         temps = [float(t) for t in temps]
