@@ -1,6 +1,6 @@
 # Design review table
 
-The plan was reviewed three times, and the first whole circuit once. Each finding below names the test or run that covers it in this project, its result and where the result is recorded. "signoff run" means the project's whole sign-off run of commit 6214308 (`make signoff`: `signoff run signoff/vref.toml` and `signoff run signoff/vref_layout.toml`, run by `.ci/run` on a clean clone), whose figures land in `build/signoff/vref/report.json` and `build/signoff/vref_layout/report.json`. In that run the drawn leaves (vref_bjt, vref_res, vref_pair) are simulated from their extraction and every other leaf from its schematic; the README's Results table gives each figure. The runs outside CI (make targets) name their own commit and say whether they simulate the schematics. A figure marked "patched R" comes from a command bench that restores res_xhigh_po's body temperature coefficient (see the README, Simulation models). Rows of the first and second reviews that the circuit changes of commit a09ca7c moved carry the new figures; where a result still quotes the first circuit, it says so.
+The plan was reviewed three times, the first whole circuit once, and the drawn core with the model once. Each finding below names the test or run that covers it in this project, its result and where the result is recorded. "signoff run" means the project's whole sign-off run where a row names no other (commit ccfdc26 for the findings DC1 to DC9, commit 6214308 for the earlier rows that quote no commit) (`make signoff`: `signoff run signoff/vref.toml` and `signoff run signoff/vref_layout.toml`, run by `.ci/run` on a clean clone), whose figures land in `build/signoff/vref/report.json` and `build/signoff/vref_layout/report.json`. In that run the drawn leaves (vref_bjt, vref_res, vref_pair) are simulated from their extraction and every other leaf from its schematic; the README's Results table gives each figure. The runs outside CI (make targets) name their own commit and say whether they simulate the schematics. A figure marked "patched R" comes from a command bench that restores res_xhigh_po's body temperature coefficient (see the README, Simulation models). Rows of the first and second reviews that the circuit changes of commit a09ca7c moved carry the new figures; where a result still quotes the first circuit, it says so.
 
 ## First review (findings DR1 to DR10)
 
