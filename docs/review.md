@@ -43,17 +43,31 @@ The plan was reviewed three times, the first whole circuit once, and the drawn c
 
 ## Review of the drawn core and the model (DC1 to DC9)
 
-DC3 and DC7 (the trim by shape and the model's supply and PTAT fits) are not repaired here; they stand open with the trim that corrects each error by its shape.
+DC3 and DC7 are not repaired yet; they stand open with the trim that corrects each error by its shape, and so do the findings on the plan beyond the specification (below).
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
 | DC1 CI fails on a fresh machine: the tests load the plot script, whose modules requirements.txt did not install | high | `requirements.txt` holds every module that the code CI runs imports (numpy, pytest, klayout, matplotlib, Pillow); `make plots` installs the same file | `.ci/run` on a clean clone with an empty HOME and a fresh virtual environment holding only what `.ci/run` installs | met: on commit ccfdc26, `.ci/run` in a fresh virtual environment (no numpy, matplotlib or Pillow before it ran) and an empty HOME installed them, ran pytest (368 passed) and both sign-off runs, and exited 0 | README (Sign-off) |
 | DC2 the start-up releases with 2 to 3 σ of margin | high | the reference vs at a quarter of the start-up's bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); each comparator a 32 µm² weak-inversion nfet_01v8_lvt pair with 40 µm² strong-inversion pfet_01v8_lvt loads, input offset σ 1.52 to 1.66 mV from the kit's coefficients; the kicks driven from the rails through a level shifter and an inverter, the GP kick four times longer | `startup_offset`: the whole circuit from the dead state with +10 mV (6 σ at the worst corner) in series with both comparators' reference inputs, rows settle_offset, start_ptat_offset and kick_off_offset at every corner and -40, 27, 125 °C; `startup` prints the four kicks (node A, GP, SU, IB precharge) and row kick_off reads the largest; `make review-startup` | least margin 68 mV for node A and 71 mV for PSNS over vs at ff, 1.98 V, -40 °C (45 and 47 σ), 68 to 137 mV at the nine points; with the offset: settle 25.5 to 42.6 µs, largest kick 0.009 nA; without it: settle 26.0 to 42.2 µs, largest kick 0.009 nA (`signoff sim` at the nine points, commit 79c651d, core extracted). The offset deck bites: +80 mV on node A's comparator leaves 169 µA of kick on and VREF at 0.823 V. `make review-startup` (schematics, commit 79c651d): all 90 samples start, settle 18.8 to 45.3 µs, largest kick 0.0099 nA; idd 21.90 µA at tt | signoff run, this table, docs/failures.md |
+| DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | open: a trim that corrects each error by its shape, chosen on the model population and shown on transistors | TC of every die after its trim on ≥ 100 fresh transistor samples and ≥ 1,000 model dies (not built yet) | `make sensitivity` on commit dc24ae4 confirms the finding on the locked seeds: 3 of 30 samples above 30 ppm/°C, σ of the TC 8.4 ppm/°C (Mismatch sensitivity below) | this table |
+| DC7 the model's supply term and PTAT shape | medium | open: kline fitted inside 1.62 to 1.98 V and a PTAT shape with a second-order term | the model bench compared at both supply ends and in mode 01 (not built yet) | not run; the row model holds (0.47 to 0.52 mV in the sign-off run of commit ccfdc26) | this table |
 | DC4 the PTAT cell's forcing loop is not shown stable | medium | none needed in the circuit | `curvloop`: Middlebrook's probe at SU in a copy of vref_curv (tests/test_curvloop_copy.py fails if the copy drifts from the leaf), row curv_phase_margin (≥ 55°) at every corner and -40, 27, 125 °C | met: 83.06 to 84.44° at 7.34 to 8.82 kHz, 31.5 to 33.6 dB of loop gain (`signoff sim` at the nine points, commit 45d7bba, core extracted) | signoff run |
 | DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
 | DC6 records that the netlist does not support | medium | the datasheet places the degeneration resistors in vref_mirror, outside the drawn array; vref_start's comments, the datasheet and this table give the reference's share of Q1's current, the branches and their current (five branches, 0.49 µA at tt) and the margins; `scripts/docs.py` takes each block's words from its netlist's title line and each row's label from its about line, so no second copy can drift | tests/test_docs.py (title lines of every leaf, a missing title or about line fails); the generated tables from the sign-off run of the commit named in them | the tables in the README and the datasheet come from the sign-off run of commit ccfdc26, made on a clean clone with no local changes; tests/test_docs.py passes (64 cases) | README, docs/datasheet.md |
 | DC8 the register is timed cold only | medium | the flow's corners are ss at -40 °C and 1.60 V, ss at 100 °C and 1.60 V (the kit's hottest slow view) and ff at -40 °C and 1.95 V; the flow bench times each view alone and holds the slow rows to the worse ss view | `flow` (rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, route); tests/test_flow.py (the worse view picked in both orders, a missing or garbled hot report fails) | met: setup 13.243 / 13.563 / 15.058 ns and hold 0.954 / 0.947 / 0.260 ns at ss cold / ss hot / ff, no routing violation (`make flow` and `signoff sim` of flow, commit 33b1bd9) | signoff run |
 | DC9 CI would not land on a two-core machine | high | the `tc` bench reads its temperature curve from one DC sweep of temperature (every 5 °C, each point solved from its neighbour) and 27 °C as an operating point, in place of 17 to 22 operating points each solved by gmin stepping on the extracted resistor array, and takes its first reading from the running state (the `trim` bench keeps each sample's power-up from zero); in every command bench the later operating points of a sample start from the node voltages of its first running reading as nodesets, at reltol 1e-6, about 1 s a point against 8 s of gmin stepping | processor time of `.ci/run` on a clean clone; `make tc-grid-check` compares the sweep with operating points on the whole grid | `.ci/run` on a clean clone of commit ccfdc26 took 142.7 processor minutes (24.5 minutes on 8 cores), against about 263 on commit e572d42, with every sample, corner and row kept and the rows of this review added. In that run a `tc` sample took 33 to 74 s (median 46 s) and a `trim` sample 35 to 82 s (median 48 s, most of it the power-up), against about 160 and 52 s on commit 16615d2. `make tc-grid-check` on commit ccfdc26 (drawn leaves extracted): the sweep reads within 0.26 to 0.27 µV of operating points solved from ngspice's own guess at every grid point and its box TC within 0.0017 ppm/°C, and the operating points from the nodesets within 0.06 µV and 4e-5 ppm/°C, at tt, slow_cold and fast_hot | README (Sign-off), this table |
+
+## Review of the plan beyond the specification (BP1 to BP5)
+
+These findings concern the trim by shape, which is not built yet; each stands open with the test that the review names.
+
+| finding | severity | fix | test or run | result | recorded |
+|---|---|---|---|---|---|
+| BP1 swapping the amplifier's inputs alone turns the core into a latch | high | a chopper that swaps the pair's gates and drains together, if the population shows that reading the pair's offset pays | `loop` at every corner in that mode, and a transient into the mode and back at slow_cold, -40 °C and fast_hot, 125 °C | open, not built | this table |
+| BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape fitted from its per-sample curves onto 1, T and VBE(T); the population accepted only where its one-reading regression matches the transistors' | that comparison in the population record | open, not run | this table |
+| BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | judged with every group's σ at its upper bound, with 100 fresh dies checking the model's bands; the locked-seed row kept as a guard | the population record and the fresh transistor dies | open, not run | this table |
+| BP4 the output trim's span and place | medium | ±2%, segments at R3's VSS end with NMOS switches, bodies on VSS | `psrr`, `line` and `tc` at both extreme codes | open, not built | this table |
+| BP5 the new trim's reads against CI's processor time | medium | codes computed from fitted step tables, no more reads than today's, one trim a sample serving its bench | CI's processor time | open; today's CI takes 142.7 processor minutes (commit ccfdc26, DC9) | this table |
 
 ## Planted faults
 
