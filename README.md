@@ -172,7 +172,7 @@ ngspice turns the kit's res_xhigh_po body into a voltage-dependent source and dr
 - `signoff/vref.toml` (kind models) runs the whole-circuit and block benches in `benches/` at the corners of `signoff/vref.limits.toml` (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C), with 30 fixed-seed mismatch samples where a row asks for them. The drawn leaves are simulated from their extraction, the other leaves from their schematics.
 - `signoff/vref_layout.toml` (kind analog) holds the drawn leaves to zero DRC errors in KLayout's and Magic's decks, to an LVS match in netgen, and to one row on each leaf alone at the same corners, and runs the planted layout fault.
 
-`.ci/run` on a clean clone of commit ccfdc26, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 24.5 minutes on 8 cores and took 142.7 processor minutes (user 8,481 s, system 79 s, from `/usr/bin/time` around `.ci/run`; `make tc-grid-check` ran beside it for about its first 16 minutes). On 2 cores that is about 71 minutes of work for each core, inside the 120 minutes that CI has. Both configurations ended SIGNOFF OPEN: every failed item stands in `signoff/pending` (amp_idd and pair_offset). Earlier records: 38.4 minutes and about 263 processor minutes on commit e572d42, 71.7 minutes on commit 57a6c47, before the command benches read operating points. `signoff run --release` on commit e572d42, with the lock compared, ended SIGNOFF PASS on `signoff/vref.toml` (spec 44 of 44, faults 3 of 3) and on `signoff/vref_layout.toml`; it has not been run on a later commit, and with two rows pending it would not pass now.
+`.ci/run` on a clean clone of commit ccfdc26, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 24.5 minutes on 8 cores and took 142.7 processor minutes (user 8,481 s, system 79 s, from `/usr/bin/time` around `.ci/run`; `make tc-grid-check` ran beside it for about its first 16 minutes). On 2 cores that is about 71 minutes of work for each core, inside the 120 minutes that CI has. The same on a clean clone of commit cf3d21c, alone on the machine: exit 0 in 20.1 minutes, 132.2 processor minutes (user 7,860 s, system 73 s), both configurations SIGNOFF OPEN on the same two rows. Both configurations ended SIGNOFF OPEN: every failed item stands in `signoff/pending` (amp_idd and pair_offset). Earlier records: 38.4 minutes and about 263 processor minutes on commit e572d42, 71.7 minutes on commit 57a6c47, before the command benches read operating points. `signoff run --release` on commit e572d42, with the lock compared, ended SIGNOFF PASS on `signoff/vref.toml` (spec 44 of 44, faults 3 of 3) and on `signoff/vref_layout.toml`; it has not been run on a later commit, and with two rows pending it would not pass now.
 
 Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists each unmet row with its reason and every part of the specification not built yet.
 
