@@ -5,7 +5,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
+.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity fresh sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
 
 all: run
 
@@ -56,10 +56,21 @@ pending:
 sim: models model layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-# mismatch in one group of devices at a time over the locked seeds (outside CI):
-# each group's sigma of the untrimmed error and of the TC after trim
+# mismatch in one group of devices at a time over the locked seeds (outside CI): each group's sigma of the
+# untrimmed error and of the TC after trim, and each sample's curve before and after its trim (tc_shape)
+SENSITIVITY_JOBS ?= 4
 sensitivity: models layout
-	$(PYTHON) scripts/sensitivity.py --bench tc --figures untrimmed_err_pct,tc_ppm
+	$(PYTHON) scripts/sensitivity.py --config runs/tc.toml --bench tc_shape -j $(SENSITIVITY_JOBS) \
+		--figures untrimmed_err_pct,untrimmed_tc_ppm,tc_ppm
+	signoff sim runs/tc.toml tc_shape --corner tt --schematic --samples 0 --out build/sensitivity/nominal
+
+# every die's TC after its own trim on a fresh draw of samples that no other run uses (outside CI)
+FRESH_SEED ?= 2026
+FRESH_SAMPLES ?= 100
+FRESH_JOBS ?= 3
+fresh: models layout
+	signoff sim runs/tc.toml tc_shape --corner tt --samples $(FRESH_SAMPLES) --seed $(FRESH_SEED) -j $(FRESH_JOBS) \
+		--out build/fresh
 
 # the same for the untrimmed error alone, from the op bench (minutes)
 sensitivity-op: models layout

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from vref.mismatch import GROUPS, restrict  # noqa: E402
 
-COPIED = ["ip", "benches", "signoff", "vref", "scripts"]
+COPIED = ["ip", "benches", "signoff", "vref", "scripts", "runs"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -66,6 +66,7 @@ def samples(out, bench, count):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/vref.toml")
     parser.add_argument("--bench", default="tc")
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--figures", default="untrimmed_err_pct,tc_ppm")
@@ -77,7 +78,7 @@ def main():
     for group in args.groups.split(","):
         out = ROOT / "build" / "sensitivity" / group
         kept = prepare(group, out)
-        command = ["signoff", "sim", "signoff/vref.toml", args.bench, "--corner", "tt", "--schematic",
+        command = ["signoff", "sim", args.config, args.bench, "--corner", "tt", "--schematic",
                    "--samples", str(args.samples)]
         if args.jobs:
             command += ["-j", str(args.jobs)]
