@@ -20,6 +20,8 @@ OSDI = "build/model/vref.osdi"
 TNOM = TRIM_TEMP
 BLOCK_TEMPS = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
 KTAP = 0.75  # R2B over R2, by the units of vref_res
+# the supply's range at every corner (the slow and fast corners' supplies): kline is fitted across it
+SUPPLY_LOW, SUPPLY_HIGH = 1.62, 1.98
 NGSPICE_SECONDS = 600
 
 # running levels that the blocks are held at: node A's VBE and its fall, VREF, the amplifier's bias line
@@ -167,7 +169,7 @@ ier 0 er 1u
 
 
 def mirror(blocks, params):
-    """The VREF and replica legs against leg A, with GP servoed to the core's current; at the supply +-10%."""
+    """The VREF and replica legs against leg A, with GP servoed to the core's current; at the supply's two ends."""
     target = f"{LEG_27:g}*(1+{LEG_SLOPE:g}*(temper-{TNOM:g}))"
     circuit = f"""xm vdd 0 gp va vb vref vber iba vref_mirror
 vdd vdd 0 {{vsup}}
@@ -177,7 +179,7 @@ bsb vb 0 v = {vbe_expr()}
 vsr vref 0 {VREF_LEVEL}
 bsv vber 0 v = {vbe_expr()}
 vsi iba 0 {IBA_LEVEL}
-bgp gp 0 v = max(0.2, min({blocks.vdd - 0.2:g}, {blocks.vdd - GP_BELOW_VDD:g} + 1e8*(i(bsa) - {target})))
+bgp gp 0 v = max(0.2, min(v(vdd)-0.2, v(vdd)-{GP_BELOW_VDD:g} + 1e8*(i(bsa) - {target})))
 """
     # the servo is clamped: unclamped, it settled on a state with GP far below VSS, where the cascode
     # bias had collapsed, at 65 degC and above
@@ -191,18 +193,17 @@ bgp gp 0 v = max(0.2, min({blocks.vdd - 0.2:g}, {blocks.vdd - GP_BELOW_VDD:g} + 
                            f"VREF leg ratio {np.min(m3):.5f} to {np.max(m3):.5f}")
     params["m3"], params["m3tc1"], params["m3tc2"] = fit.fit_tc(temps, m3, TNOM)
     params["mr"] = float(np.mean(mr))
-    shifted = {}
-    for sign in (-1, 1):
-        vsup = blocks.vdd * (1 + 0.1 * sign)
+    ends = {}
+    for vsup in (SUPPLY_LOW, SUPPLY_HIGH):
         steps = {"before": f"alterparam vsup = {vsup:g}\nreset\n", "each": each}
-        rows = blocks.run(f"mirror_vdd{sign:+d}", circuit, steps, ["m3", "mr", "lega"])
-        shifted[sign] = columns(rows, temps)[0]
-    return fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
-                     [float(np.mean(shifted[-1])), float(np.mean(shifted[1]))])
+        rows = blocks.run(f"mirror_vdd{vsup:g}", circuit, steps, ["m3", "mr", "lega"])
+        ends[vsup] = columns(rows, temps)[0]
+    return fit.slope([SUPPLY_LOW, SUPPLY_HIGH], [float(np.mean(ends[SUPPLY_LOW])), float(np.mean(ends[SUPPLY_HIGH]))])
 
 
 def amplifier(blocks, params):
-    """The error amplifier's offset at the taps, output held where GP sits; at the supply +-10%."""
+    """The error amplifier's offset at the taps, output held where GP sits; at the corner's supply and at the
+    supply's two ends."""
     circuit = f"""vsup vdd 0 {{vsup}}
 .param vsup={blocks.vdd}
 iib vdd ib 1u
@@ -218,20 +219,20 @@ xamp vdd 0 inp inn out ib d1 d2 s vref_amp
     each = "  op\n  let vos = 1e-3*v(nd)\n"
     temps = blocks.temps
     offsets = {}
-    for sign in (0, -1, 1):
-        vsup = blocks.vdd * (1 + 0.1 * sign)
+    for name, vsup in (("amp", blocks.vdd), ("amp_vdd_low", SUPPLY_LOW), ("amp_vdd_high", SUPPLY_HIGH)):
         steps = {"before": f"alterparam vsup = {vsup:g}\nreset\n", "each": each}
-        offsets[sign] = columns(blocks.run(f"amp_vdd{sign:+d}", circuit, steps, ["vos"]), temps)[0]
+        offsets[name] = columns(blocks.run(name, circuit, steps, ["vos"]), temps)[0]
     # the amplifier's positive input is tap B: node B sits vos / ktap above node A
-    params["vos"] = -float(np.mean(offsets[0]))
+    params["vos"] = -float(np.mean(offsets["amp"]))
     params["ktap"] = KTAP
     params["etap"] = 0.0  # the taps' ratio error: none without mismatch
-    return -fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
-                      [float(np.mean(offsets[-1])), float(np.mean(offsets[1]))])
+    return -fit.slope([SUPPLY_LOW, SUPPLY_HIGH],
+                      [float(np.mean(offsets["amp_vdd_low"])), float(np.mean(offsets["amp_vdd_high"]))])
 
 
 def correction(blocks, params):
-    """The PTAT node, its source resistance, and the correction current into VREF held at its level."""
+    """The PTAT node, its source resistance, and the correction current into VREF held at its level; the current
+    also at the supply's two ends."""
     circuit = f"""vdd vdd 0 {{vsup}}
 .param vsup={blocks.vdd} en=1 iload=0
 ben en 0 v = {{en}}*v(vdd)
@@ -245,20 +246,23 @@ bkick su 0 i = 0.5u/(1+exp((v(psns)-0.45)/0.005))
     temps = blocks.temps
     runs = {}
     for name, alters in (("curv", ""), ("curv_load", "alterparam iload = 10n\n"), ("curv_off", "alterparam en = 0\n"),
-                         ("curv_vddm", f"alterparam vsup = {0.9 * blocks.vdd:g}\n"),
-                         ("curv_vddp", f"alterparam vsup = {1.1 * blocks.vdd:g}\n")):
+                         ("curv_vdd_low", f"alterparam vsup = {SUPPLY_LOW:g}\n"),
+                         ("curv_vdd_high", f"alterparam vsup = {SUPPLY_HIGH:g}\n")):
         steps = {"before": alters + ("reset\n" if alters else ""), "each": each}
         runs[name] = columns(blocks.run(name, circuit, steps, ["inl", "v(ptat)", "v(psns)"]), temps)
     inl, vptat, psns = runs["curv"]
     if np.min(psns) < 0.3:
         raise RuntimeError(f"the PTAT cell did not start: its emitter at {np.min(psns):.3f} V")
-    params["vp0"], params["vptc"] = fit.fit_ptat(temps, vptat, TNOM)
+    params["vp0"], params["vptc"], params["vptc2"] = fit.fit_ptat(temps, vptat, TNOM)
+    dt = np.asarray(temps) - TNOM
+    shape = (np.asarray(temps) + fit.CELSIUS0) / (TNOM + fit.CELSIUS0) * (1 + params["vptc"] * dt + params["vptc2"] * dt ** 2)
+    print(f"fit: PTAT node within {np.max(np.abs(params['vp0'] * shape - vptat)) * 1e3:.3f} mV", flush=True)
     knee = fit.fit_knee(vptat, inl)
     params.update(vknee=knee["vknee"], wknee=knee["wknee"], ginl=knee["ginl"])
     params["rptat"] = float(np.mean((runs["curv_load"][1] - vptat) / 10e-9))
     off = float(np.max(np.abs(runs["curv_off"][0])))
-    slope = fit.slope([-0.1 * blocks.vdd, 0.1 * blocks.vdd],
-                      [float(np.mean(runs["curv_vddm"][0])), float(np.mean(runs["curv_vddp"][0]))])
+    slope = fit.slope([SUPPLY_LOW, SUPPLY_HIGH],
+                      [float(np.mean(runs["curv_vdd_low"][0])), float(np.mean(runs["curv_vdd_high"][0]))])
     return knee["worst_a"], off, slope
 
 
@@ -318,8 +322,8 @@ end
 
 
 def run_model(folder, card, osdi, vdd, code, mode, temps):
-    """{temperature: (vref, tpin)} of the model at one code and mode."""
-    name = f"model_c{code}_m{mode}"
+    """{temperature: (vref, tpin)} of the model at one supply, code and mode."""
+    name = f"model_c{code}_m{mode}_vdd{vdd:g}"
     (folder / f"{name}.sp").write_text(model_deck(card, osdi, vdd, code, mode, temps, f"{name}.txt"))
     out = folder / f"{name}.txt"
     if out.exists():
@@ -357,6 +361,7 @@ def body():
           f"{inl_off * 1e9:.4f} nA in mode 11", flush=True)
     for name in ("nd", "na", "nf", "m3", "vos", "ginl", "vknee", "kline"):
         report(f"fit_{name}", params[name])
+    report("fit_vptc2", params["vptc2"])
     report("fit_q2_units", math.exp(params["nd"] * math.log(params["na"]) / params["nf"]))
 
     # the model's own trim, as production does it
@@ -369,19 +374,58 @@ def body():
     temps = grids()[1]
     coarse = grids(extra=())[1]
     points = bench.over_temperature(code, "00", coarse, extra=temps)
-    circuit = {t: points[t]["vref"] for t in temps}
-    model = run_model(bench.dir, card, osdi, vdd, code, "00", temps)
-    with open(bench.dir / "model.csv", "w") as f:
-        f.write("temp_c,vref_circuit_v,vref_model_v\n")
-        for t in temps:
-            f.write(f"{t:g},{circuit[t]:.7f},{model[round(float(t), 6)][0]:.7f}\n")
-    worst, where = fit.worst_difference([circuit[t] for t in temps], [model[round(float(t), 6)][0] for t in temps])
-    print("model less circuit (degC:mV): " + ", ".join(
-        f"{t:g}:{(model[round(float(t), 6)][0] - circuit[t]) * 1e3:+.3f}" for t in temps), flush=True)
-    print(f"worst at {temps[where]:g} degC", flush=True)
-    report("model_err_mv", worst * 1e3)
+    circuit = [points[t]["vref"] for t in temps]
+    model = along(run_model(bench.dir, card, osdi, vdd, code, "00", temps), temps, 0)
+    write_table(bench.dir / "model.csv", "temp_c,vref_circuit_v,vref_model_v", [temps, circuit, model])
+    report("model_err_mv", compare(temps, circuit, model) * 1e3)
+
+    # TPIN in mode 01: the PTAT node through the mux into the tester's 100 Mohm, in the circuit as in the model
+    points = bench.over_temperature(code, "01", coarse, extra=temps, figure="tpin")
+    circuit = [points[t]["tpin"] for t in temps]
+    model = along(run_model(bench.dir, card, osdi, vdd, code, "01", temps), temps, 1)
+    write_table(bench.dir / "model_tpin01.csv", "temp_c,tpin_circuit_v,tpin_model_v", [temps, circuit, model])
+    report("model_tpin01_err_mv", compare(temps, circuit, model, " on TPIN in mode 01") * 1e3)
+
+    # mode 00 at the supply's two ends: the supply term kline against the circuit's own line
+    ends, worst = {}, 0.0
+    for supply in (SUPPLY_LOW, SUPPLY_HIGH):
+        bench.supply(supply)
+        points = bench.over_temperature(code, "00", coarse, extra=temps)
+        circuit = [points[t]["vref"] for t in temps]
+        model = along(run_model(bench.dir, card, osdi, supply, code, "00", temps), temps, 0)
+        ends[supply] = (circuit, model)
+        worst = max(worst, compare(temps, circuit, model, f" at {supply:g} V"))
+    bench.supply(vdd)
+    write_table(bench.dir / "model_vdd.csv",
+                f"temp_c,vref_circuit_{SUPPLY_LOW:g}v_v,vref_model_{SUPPLY_LOW:g}v_v,vref_circuit_{SUPPLY_HIGH:g}v_v,"
+                f"vref_model_{SUPPLY_HIGH:g}v_v", [temps, *ends[SUPPLY_LOW], *ends[SUPPLY_HIGH]])
+    at = temps.index(TNOM)
+    print(f"VREF from {SUPPLY_LOW:g} to {SUPPLY_HIGH:g} V at {TNOM:g} degC: circuit "
+          f"{(ends[SUPPLY_HIGH][0][at] - ends[SUPPLY_LOW][0][at]) * 1e3:+.3f} mV, model "
+          f"{(ends[SUPPLY_HIGH][1][at] - ends[SUPPLY_LOW][1][at]) * 1e3:+.3f} mV", flush=True)
+    report("model_vdd_err_mv", worst * 1e3)
     print(bench.summary(), flush=True)
 
+
+def along(rows, temps, column):
+    """One column of the model's {temperature: (vref, tpin)} in the order of temps."""
+    return [rows[round(float(t), 6)][column] for t in temps]
+
+
+def compare(temps, circuit, model, where=""):
+    """max |model - circuit| in volts, after printing the difference at every temperature and where it is worst."""
+    worst, at = fit.worst_difference(circuit, model)
+    print(f"model less circuit{where} (degC:mV): " + ", ".join(
+        f"{t:g}:{(m - c) * 1e3:+.3f}" for t, c, m in zip(temps, circuit, model)), flush=True)
+    print(f"worst{where} at {temps[at]:g} degC", flush=True)
+    return worst
+
+
+def write_table(path, header, columns):
+    with open(path, "w") as f:
+        f.write(header + "\n")
+        for t, *values in zip(*columns):
+            f.write(f"{t:g}," + ",".join(f"{v:.7f}" for v in values) + "\n")
 
 if __name__ == "__main__":
     main(body)

@@ -56,6 +56,7 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   // correction: PTAT node, knee, slope
   parameter real vp0 = 0.34;
   parameter real vptc = 0.0;
+  parameter real vptc2 = 0.0;
   parameter real rptat = 100e3 from (0:inf);
   parameter real vknee = 0.36;
   parameter real wknee = 0.01 from (0:inf);
@@ -117,7 +118,7 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
     vber = nf * vt * ln(ier / is);
 
     // correction current above the knee, off in mode 11
-    vptat = vp0 * (temp / (tnom + `P_CELSIUS0)) * (1 + vptc * dtemp);
+    vptat = vp0 * (temp / (tnom + `P_CELSIUS0)) * (1 + vptc * dtemp + vptc2 * dtemp * dtemp);
     inl = en * ginl * wknee * ln(1 + exp((vptat - vknee) / wknee));
 
     // VREF: the leg current and INL into R3

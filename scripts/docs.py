@@ -64,6 +64,8 @@ OWN_SOURCES = {
     "flow": "routed netlist in OpenSTA",
     "ctrl": "schematic, core extracted, register from the flow's netlist",
 }
+# the model bench's figures that compare the model with the whole circuit
+MODEL_AGAINST_CIRCUIT = {"model.model_err_mv", "model.model_vdd_err_mv", "model.model_tpin01_err_mv"}
 # parts that are not SPICE leaves: the register and the model, their words from their first line
 EXTRA_PARTS = [
     ("vref_ctrl", "rtl/vref_ctrl.sv", "`rtl/vref_ctrl.sv`, `flow/`", ["logic", "flow", "ctrl"]),
@@ -536,7 +538,7 @@ class Project:
         if config == "vref_layout":
             return "extracted"
         if bench == "model":
-            return "model against schematic, core extracted" if row["figure"] == "model.model_err_mv" else "model"
+            return "model against schematic, core extracted" if row["figure"] in MODEL_AGAINST_CIRCUIT else "model"
         if bench in OWN_SOURCES:
             return OWN_SOURCES[bench]
         run = self.runs[config]

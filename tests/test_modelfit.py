@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -63,11 +64,41 @@ def test_tc_fit_of_a_quadratic_resistor():
         fit.fit_tc([27, 28], [1.0, 1.0])
 
 
-def test_ptat_fit():
-    ratio = (np.asarray(TEMPS) + fit.CELSIUS0) / (27 + fit.CELSIUS0)
-    vp0, vptc = fit.fit_ptat(TEMPS, 0.3436 * ratio * (1 - 1e-4 * (np.asarray(TEMPS) - 27)))
-    assert vp0 == pytest.approx(0.3436, rel=1e-9)
-    assert vptc == pytest.approx(-1e-4, rel=1e-6)
+def ptat_volts(temps, vp0=0.3425, vptc=-2.7e-5, vptc2=-5.5e-7, tnom=27.0):
+    temps = np.asarray(temps, dtype=float)
+    dt = temps - tnom
+    return vp0 * (temps + fit.CELSIUS0) / (tnom + fit.CELSIUS0) * (1 + vptc * dt + vptc2 * dt * dt)
+
+
+def test_ptat_fit_returns_the_curve_it_was_made_with():
+    vp0, vptc, vptc2 = fit.fit_ptat(TEMPS, ptat_volts(TEMPS))
+    assert vp0 == pytest.approx(0.3425, rel=1e-9)
+    assert vptc == pytest.approx(-2.7e-5, rel=1e-6)
+    assert vptc2 == pytest.approx(-5.5e-7, rel=1e-6)
+    # the square term's sign and size: a bow the other way, twice as deep
+    assert fit.fit_ptat(TEMPS, ptat_volts(TEMPS, vptc2=1.1e-6))[2] == pytest.approx(1.1e-6, rel=1e-6)
+    # a straight PTAT node has no square term
+    vp0, vptc, vptc2 = fit.fit_ptat(TEMPS, ptat_volts(TEMPS, vptc=-1e-4, vptc2=0.0))
+    assert (vp0, vptc) == (pytest.approx(0.3425, rel=1e-9), pytest.approx(-1e-4, rel=1e-6))
+    assert abs(vptc2) < 1e-12
+
+
+def test_ptat_fit_of_a_deeper_bow_at_another_trim_temperature():
+    volts = ptat_volts(TEMPS, vp0=0.30, vptc=1e-5, vptc2=-1.2e-6, tnom=25.0)
+    got = fit.fit_ptat(TEMPS, volts, tnom=25.0)
+    assert got == (pytest.approx(0.30, rel=1e-9), pytest.approx(1e-5, rel=1e-5), pytest.approx(-1.2e-6, rel=1e-6))
+
+
+@pytest.mark.parametrize("temps, volts, said", [
+    ([-40, 27], [0.27, 0.34], "needed"),
+    ([27, 27, 125, 125], [0.34, 0.34, 0.45, 0.45], "three temperatures"),
+    (TEMPS, [0.34] * 5 + [float("nan")], "finite"),
+    (TEMPS, [0.34] * 5, "unequal"),
+    (TEMPS, [0.0] * 6, "zero"),
+])
+def test_ptat_fit_of_garbled_input_fails(temps, volts, said):
+    with pytest.raises(ValueError, match=said):
+        fit.fit_ptat(temps, volts)
 
 
 def test_knee_fit_finds_the_knee_it_was_made_with():
@@ -135,3 +166,59 @@ def test_line_coefficient_signs():
     assert bench.line_coefficient(params, 1e-5, 0.0, 0.0) == pytest.approx(323e3 * (0.751 / 323e3) * 1e-5)
     assert bench.line_coefficient(params, 0.0, 1e-6, 0.0) < 0
     assert bench.line_coefficient(params, 0.0, 0.0, 1e-10) == pytest.approx(323e3 * 1e-10)
+
+
+def test_comparison_prints_every_point_and_the_worst(capsys):
+    worst = bench.compare([-40.0, 27.0, 125.0], [0.75, 0.75, 0.75], [0.7501, 0.7497, 0.7502], " at 1.62 V")
+    assert worst == pytest.approx(3e-4)
+    out = capsys.readouterr().out
+    assert "model less circuit at 1.62 V (degC:mV): -40:+0.100, 27:-0.300, 125:+0.200" in out
+    assert "worst at 1.62 V at 27 degC" in out
+    with pytest.raises(ValueError, match="unequal"):
+        bench.compare([-40.0, 27.0], [0.75, 0.75], [0.75])
+
+
+class SupplyBlocks:
+    """Stands in for bench.Blocks: each block's figures as functions of the supply its steps set.
+
+    Inside 1.62 to 1.98 V every figure moves on a straight line; below 1.62 V it falls away, as a block out of
+    headroom does, so a fit that samples below the range gets a slope many times too steep.
+    """
+
+    def __init__(self, vdd):
+        self.vdd, self.temps, self.supplies = vdd, list(bench.BLOCK_TEMPS), {}
+
+    def run(self, name, circuit, steps, vectors):
+        before = steps.get("before", "")
+        found = re.search(r"alterparam vsup = ([0-9.]+)", before)
+        vsup = float(found.group(1)) if found else self.vdd
+        self.supplies[name] = vsup
+        rows = {}
+        for t in self.temps:
+            values = self.figures(vsup, t, before)
+            rows[round(float(t), 6)] = [values[v] for v in vectors]
+        return rows
+
+    @staticmethod
+    def figures(vsup, t, before):
+        line = vsup - 1.8
+        drop = max(0.0, 1.62 - vsup)
+        # the bench's 10 nA load is pushed into the node
+        vptat = ptat_volts([t])[0] + (10e-9 * 95e3 if "iload" in before else 0.0)
+        inl = 0.0 if "en = 0" in before else float(fit.knee(vptat, 0.38, 0.012, 2.1e-7)) + 1e-10 * line - 1e-8 * drop
+        return {"m3": 1 + 2e-4 * line - 0.05 * drop, "mr": 1.0,
+                "lega": bench.LEG_27 * (1 + bench.LEG_SLOPE * (t - bench.TNOM)),
+                "vos": 5e-6 + 3e-6 * line + 1e-3 * drop, "inl": inl, "v(ptat)": vptat, "v(psns)": 0.68}
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_supply_slopes_come_from_the_supply_range_at_every_corner(vdd):
+    blocks, params = SupplyBlocks(vdd), {}
+    assert bench.mirror(blocks, params) == pytest.approx(2e-4, rel=1e-6)
+    assert bench.amplifier(blocks, params) == pytest.approx(-3e-6, rel=1e-6)
+    _, _, dinl = bench.correction(blocks, params)
+    assert dinl == pytest.approx(1e-10, rel=1e-4)
+    assert params["vos"] == pytest.approx(-(5e-6 + 3e-6 * (vdd - 1.8)), rel=1e-9)
+    assert params["vptc2"] == pytest.approx(-5.5e-7, rel=1e-6)
+    assert params["rptat"] == pytest.approx(95e3, rel=1e-6)
+    assert {1.62, 1.98} <= set(blocks.supplies.values()) <= {vdd, 1.62, 1.98}

@@ -181,7 +181,7 @@ class FakeSession:
 def fake_bench(session, powered_up=None, anchored=True):
     bench = object.__new__(topbench.TopBench)
     bench.session, bench.runs, bench.ops, bench.fallbacks = session, 0, 0, 0
-    bench.powered_up, bench.anchored, bench.anchoring = [], anchored, True
+    bench.powered_up, bench.anchored, bench.anchoring, bench.vdd = [], anchored, True, None
     folder = Path(tempfile.mkdtemp())
     bench.nodeset, bench.deck = folder / "bench_nodeset.spice", folder / "bench.sp"
     bench.reltol = topbench.ANCHORED_RELTOL if anchored else topbench.DEFAULT_RELTOL
@@ -318,6 +318,42 @@ def test_extra_temperatures_are_taken_one_by_one():
     points = bench.over_temperature(16, "00", GRID, extra=(27.0, -35.0))
     assert points[27.0]["vref"] == 0.7511 and points[-35.0]["vref"] == 0.7516
     assert (bench.ops, bench.swept) == (1, 4)
+
+
+def test_a_powered_up_point_of_a_sweep_is_held_to_the_figure_asked_for():
+    def bench_with_tpin_moving():
+        # a swept point and its operating point both outside the running window: a power-up
+        session = SweepSession(dict(RUNNING, vref=0.0), swept_vectors(vref=(0.7515, 0.0, 0.7517, 0.7518)))
+        bench = fake_bench(session, POWERED)
+        bench.sweeps = bench.swept = 0
+        bench.settle = lambda code, mode, temp: dict(POWERED, vref_moved=0.0, tpin_moved=1e-3)
+        return bench
+    # TPIN into the tester's load still moves 1 mV in the last 20 us of the power-up
+    with pytest.raises(Withheld, match=r"TPIN still moved 1.000 mV .*\(code 15, mode 01, -35 degC\)"):
+        bench_with_tpin_moving().over_temperature(15, "01", GRID, figure="tpin")
+    points = bench_with_tpin_moving().over_temperature(15, "01", GRID)
+    assert points[-35.0]["vref"] == 0.7512
+
+
+def test_the_supply_is_the_header_parameter_and_a_reload_keeps_it(tmp_path):
+    nodes = {"vref": 0.7511, "tpin": 0.0, "xdut.ptat": 0.3439}
+    session, bench = anchor_bench(tmp_path, RUNNING, nodes)
+    bench.supply(1.62)
+    assert session.altered == [{"vdd": 1.62}]
+    bench.running(16, "00", 27.0)  # the first running reading reloads the deck with its nodesets
+    assert session.loaded == [str(bench.deck)] and session.altered[-1] == {"vdd": 1.62}
+    bench.supply(1.98)
+    bench.release()
+    assert session.loaded == [str(bench.deck)] * 2 and session.altered[-1] == {"vdd": 1.98}
+
+
+@pytest.mark.parametrize("vdd", [0, -1.8, math.nan, math.inf, "1.8", None, True])
+def test_a_supply_that_is_not_a_number_of_volts_fails(vdd):
+    session = FakeSession(RUNNING)
+    bench = fake_bench(session, POWERED)
+    with pytest.raises(ValueError, match="not a positive number of volts"):
+        bench.supply(vdd)
+    assert session.altered == [] and bench.vdd is None
 
 
 def test_nodesets_hold_every_finite_node_a_few_to_a_line():

@@ -191,6 +191,7 @@ class TopBench:
                                         (self.root / FIXTURE).resolve(), self.nodeset.resolve()))
         self.anchored = False
         self.anchoring = True
+        self.vdd = None  # the header's, the corner's supply, until supply() sets one
         self.reltol = DEFAULT_RELTOL
         self.runs = 0
         self.ops = 0
@@ -201,6 +202,22 @@ class TopBench:
         os.chdir(self.dir)  # ngspice writes files of its own (bsim4v5.out) into the working folder
         self.session = Session(log_path=self.dir / "ngspice.log")
         self.session.load(str(self.deck))
+
+    def supply(self, vdd):
+        """Supply in volts for the next analyses, kept across a reload of the deck.
+
+        The fixture's source vsup takes the header's parameter vdd (the corner's), and the logic pins follow it.
+        """
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not (math.isfinite(vdd) and vdd > 0):
+            raise ValueError(f"supply {vdd!r} is not a positive number of volts")
+        self.vdd = float(vdd)
+        self.session.alter(vdd=self.vdd)
+
+    def _reload(self):
+        """Load the deck again (the header's supply comes back with it), then the supply that was set."""
+        self.session.load(str(self.deck))
+        if self.vdd is not None:
+            self.session.alter(vdd=self.vdd)
 
     def set(self, code, mode, temp):
         """Trim code, mode ('00'..'11') and temperature for the next analysis."""
@@ -244,12 +261,13 @@ class TopBench:
         point["vref_moved"] = point["tpin_moved"] = 0.0
         return point
 
-    def temperature_sweep(self, code, mode, temps):
+    def temperature_sweep(self, code, mode, temps, figure="vref"):
         """{temp: point} of the running state at this code and mode, from one DC sweep of temperature.
 
         temps must be evenly spaced and sorted. The sweep's first point is solved as an operating point is,
         every later one from its neighbour. A point outside the running window, or a sweep that ngspice failed or
-        reached only by its transient fallback, is taken point by point as running() does.
+        reached only by its transient fallback, is taken point by point as running() does, withheld unless the
+        figure's node has settled.
         """
         temps = [float(t) for t in temps]
         step = _even_step(temps)
@@ -285,14 +303,15 @@ class TopBench:
             if point is not None:
                 print(f"swept point not taken (code {code}, mode {mode}, {temp:g} degC): "
                       f"{operating(point['vref'], point['ptat'])}", flush=True)
-            points[temp] = self.running(code, mode, temp)
+            points[temp] = self.running(code, mode, temp, figure)
         return points
 
-    def over_temperature(self, code, mode, grid, extra=()):
+    def over_temperature(self, code, mode, grid, extra=(), figure="vref"):
         """{temp: point}: the extra temperatures one by one, then the evenly spaced grid from one temperature sweep."""
         grid = [float(temp) for temp in grid]
-        points = {float(temp): self.running(code, mode, float(temp)) for temp in extra if float(temp) not in grid}
-        points.update(self.temperature_sweep(code, mode, grid))
+        points = {float(temp): self.running(code, mode, float(temp), figure) for temp in extra
+                  if float(temp) not in grid}
+        points.update(self.temperature_sweep(code, mode, grid, figure))
         return points
 
     def _anchor(self, volts, point=None):
@@ -307,7 +326,7 @@ class TopBench:
         if operating(point["vref"], point["ptat"]) is not None:
             return
         self.nodeset.write_text(nodeset_text(volts))
-        self.session.load(str(self.deck))
+        self._reload()
         self.anchored = True
         self.reltol = ANCHORED_RELTOL
 
@@ -316,7 +335,7 @@ class TopBench:
         self.anchoring = False
         if self.anchored:
             self.nodeset.write_text(NO_NODESET)
-            self.session.load(str(self.deck))
+            self._reload()
             self.anchored = False
             self.reltol = DEFAULT_RELTOL
 

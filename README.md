@@ -154,10 +154,11 @@ The supply current is taken from a transient after start-up. The TC rows come fr
     IPTAT = (nd · VT · ln na − δ) / R1(code, T)         the current in Q1 and R1; δ = vos / ktap + etap · VBE
     VBE   = nf · VT · ln(IE1 / IS(T)),  IE1 = IPTAT − δ / R2
     I     = VBE / R2 + IE1                              each matched leg
-    INL   = ginl · w · ln(1 + exp((VPTAT(T) − vknee) / w)),  off in mode 11
+    VPTAT = vp0 · (T / T0) · (1 + vptc · dT + vptc2 · dT²)    the curvature block's PTAT node
+    INL   = ginl · w · ln(1 + exp((VPTAT − vknee) / w)),  off in mode 11
     VREF  = R3 · (m3 · I + INL) + kline · (VDD − vdd0), behind R3
 
-with R1 at code 0 less what each set trim bit takes off it, each resistor with its own temperature coefficients, and TPIN joined to the PTAT node, the replica node or VREF through the switch's on-resistance by the mode pins. The bench `model` fits every parameter at the corner from simulations of the leaves alone (the drawn ones from their extraction): the PNP array at the core's current, the resistor array with the trim leaf at each bit, the mirror with its gate line servoed to the core's current, the amplifier's offset, the curvature block with VREF held, and the mux switch. It then trims the whole circuit at 27 °C as production does, runs it and the model at the `tc` bench's 15 °C grid, and prints the worst difference (row model, 1 mV). The model has no supply current, start-up or dynamics.
+with R1 at code 0 less what each set trim bit takes off it, each resistor with its own temperature coefficients, and TPIN joined to the PTAT node, the replica node or VREF through the switch's on-resistance by the mode pins. The bench `model` fits every parameter at the corner from simulations of the leaves alone (the drawn ones from their extraction): the PNP array at the core's current, the resistor array with the trim leaf at each bit, the mirror with its gate line servoed to the core's current, the amplifier's offset, the curvature block with VREF held, and the mux switch; the supply term kline from the mirror, the amplifier and the curvature block at the supply's two ends, 1.62 and 1.98 V, at every corner. It then trims the whole circuit at 27 °C as production does, runs it and the model at the `tc` bench's 15 °C grid, and prints the worst difference (row model, 1 mV); at the same code it compares them again in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd) and on TPIN in mode 01, the PTAT node into the tester's 100 MΩ (row model_tpin01), 1 mV each. The model has no supply current, start-up or dynamics.
 
 `make population` runs the production trim search (`vref/trimsearch.py`) on the model over 1,000 dies whose parameters spread as the transistor mismatch runs measured; its record is `docs/population.md`.
 
