@@ -125,6 +125,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Cause: the mirror block holds leg A at the core's current by a servo on GP. Unclamped, its operating point at 65, 95, 110 and 125 °C sat with GP far below VSS, where the cascode bias had collapsed and the replica leg's ratio jumped from 0.98 to 1.06.
 - Fix: the servo is clamped between 0.2 V and VDD − 0.2 V, and the bench stops when leg A misses its current or the ratio moves by 1%. The worst difference fell to 0.51 mV at tt, 0.56 mV at slow_cold and 0.52 mV at fast_hot (`signoff sim` of the model bench, schematic leaves and drawn leaves extracted).
 
+## Model's supply term fitted below the supply range
+
+- Symptom: from 1.62 to 1.98 V the model's VREF rose 0.47 mV at slow_cold against the circuit's 0.09 mV (kline 1.29e-3 V/V, ten times tt's 1.32e-4), and its PTAT node missed the curvature block's by −0.5 to +0.9 mV, 0.81 to 0.96 mV on TPIN in mode 01 at −40 °C (design review DC7; `model` bench, commit b265739, and its fits against the runs of commit 0866684).
+- Cause: kline came from block runs at the corner's supply ±10%, which put a point at 1.458 V at slow_cold, where the mirror's VREF leg loses headroom and its ratio to leg A falls 0.16% at 125 °C; at fast_hot the points were 1.782 and 2.178 V. The PTAT cell's node bows over temperature, which vp0 · (T/T0) · (1 + vptc · dT) cannot follow.
+- Fix: every block's supply runs are at 1.62 and 1.98 V at every corner, and the PTAT node has a square term, vptc2 (within 0.07 mV of the block). The model bench now compares the model with the circuit at both supply ends and on TPIN in mode 01 (rows model_vdd and model_tpin01): 0.73 mV and 0.12 mV at worst, at slow_cold.
+
 ## Temperature sweeps give another answer than operating points
 
 - Symptom: a `dc temp` sweep of the PNP array gave VBE 4.5 mV higher at its first point (-40 °C) than the same sweep started at -45 °C, and ΔVBE that bent at the first point.

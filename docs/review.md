@@ -43,14 +43,14 @@ The plan was reviewed three times, the first whole circuit once, and the drawn c
 
 ## Review of the drawn core and the model (DC1 to DC9)
 
-DC3 and DC7 are not repaired yet; they stand open with the trim that corrects each error by its shape, and so do the findings on the plan beyond the specification (below).
+DC3 is not repaired yet; it stands open with the trim that corrects each error by its shape, and so do the findings on the plan beyond the specification (below).
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
 | DC1 CI fails on a fresh machine: the tests load the plot script, whose modules requirements.txt did not install | high | `requirements.txt` holds every module that the code CI runs imports (numpy, pytest, klayout, matplotlib, Pillow); `make plots` installs the same file | `.ci/run` on a clean clone with an empty HOME and a fresh virtual environment holding only what `.ci/run` installs | met: on commit ccfdc26, `.ci/run` in a fresh virtual environment (no numpy, matplotlib or Pillow before it ran) and an empty HOME installed them, ran pytest (368 passed) and both sign-off runs, and exited 0 | README (Sign-off) |
 | DC2 the start-up releases with 2 to 3 σ of margin | high | the reference vs at a quarter of the start-up's bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); each comparator a 32 µm² weak-inversion nfet_01v8_lvt pair with 40 µm² strong-inversion pfet_01v8_lvt loads, input offset σ 1.52 to 1.66 mV from the kit's coefficients; the kicks driven from the rails through a level shifter and an inverter, the GP kick four times longer | `startup_offset`: the whole circuit from the dead state with +10 mV (6 σ at the worst corner) in series with both comparators' reference inputs, rows settle_offset, start_ptat_offset and kick_off_offset at every corner and -40, 27, 125 °C; `startup` prints the four kicks (node A, GP, SU, IB precharge) and row kick_off reads the largest; `make review-startup` | least margin 68 mV for node A and 71 mV for PSNS over vs at ff, 1.98 V, -40 °C (45 and 47 σ), 68 to 137 mV at the nine points; with the offset: settle 25.5 to 42.6 µs, largest kick 0.009 nA; without it: settle 26.0 to 42.2 µs, largest kick 0.009 nA (`signoff sim` at the nine points, commit 79c651d, core extracted). The offset deck bites: +80 mV on node A's comparator leaves 169 µA of kick on and VREF at 0.823 V. `make review-startup` (schematics, commit 79c651d): all 90 samples start, settle 18.8 to 45.3 µs, largest kick 0.0099 nA; idd 21.90 µA at tt | signoff run, this table, docs/failures.md |
 | DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | open: a trim that corrects each error by its shape, chosen on the model population and shown on transistors | TC of every die after its trim on ≥ 100 fresh transistor samples and ≥ 1,000 model dies (not built yet) | `make sensitivity` on commit dc24ae4 confirms the finding on the locked seeds: 3 of 30 samples above 30 ppm/°C, σ of the TC 8.4 ppm/°C (Mismatch sensitivity below) | this table |
-| DC7 the model's supply term and PTAT shape | medium | open: kline fitted inside 1.62 to 1.98 V and a PTAT shape with a second-order term | the model bench compared at both supply ends and in mode 01 (not built yet) | not run; the row model holds (0.47 to 0.52 mV in the sign-off run of commit ccfdc26) | this table |
+| DC7 the model's supply term and PTAT shape | medium | kline from the mirror, amplifier and correction blocks at the supply's two ends, 1.62 and 1.98 V, at every corner, in place of the corner's supply ±10% (1.458 V at slow_cold, 2.178 V at fast_hot); the PTAT node vp0 · (T/T0) · (1 + vptc · dT + vptc2 · dT²) (model/vref.va, fit_ptat in vref/modelfit.py) | the `model` bench also compares the model with the whole circuit at the trimmed code in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd, ≤ 1 mV) and on TPIN in mode 01 into the tester's 100 MΩ (row model_tpin01, ≤ 1 mV), over the 15 °C grid; `signoff sim signoff/vref.toml model --corner C --samples 0` at tt, slow_cold and fast_hot on commit 0866684 (drawn leaves extracted) | met at the three corners: model_vdd 0.568 / 0.728 / 0.530 mV and model_tpin01 0.081 / 0.118 / 0.060 mV at tt / slow_cold / fast_hot, model 0.514 / 0.565 / 0.530 mV (0.470 / 0.522 / 0.483 on commit b265739). kline 1.32e-4 / 1.34e-4 / 1.40e-4 V/V (was 1.32e-4 / 1.29e-3 / 8.09e-5): from 1.62 to 1.98 V at 27 °C the model's VREF rises 0.047 / 0.048 / 0.050 mV and the circuit's 0.093 / 0.095 / 0.093 mV (the old fit's 0.47 mV at slow_cold). The PTAT node's fit is within 0.036 to 0.069 mV of the block (−0.5 to +0.9 mV with the straight shape); the old fits against the same circuit runs give model_tpin01 0.878 / 0.808 / 0.960 mV, worst at −40 °C. The rise of model and model_vdd is error that the old fits hid: the straight shape's +0.8 to +0.9 mV at 125 °C lifted the model's correction there, and at slow_cold the old kline lifted the model's 1.98 V curve by 0.4 mV. What remains is a fall of the model below the circuit above 95 °C, −0.51 to −0.57 mV at 125 °C in mode 00 at every corner; in mode 11, the correction off, it is −0.37 mV at tt (a development copy of the bench on commit 0866684, not kept), so most of it is in the core, not in the supply term or the PTAT node; and the circuit's line grows from 0.07 mV at −40 °C to 0.24 mV at 125 °C (tt), which a constant kline cannot follow (the blocks at tt show the same growth, 0.19 mV, 0.07 to 0.09 mV under the circuit at every temperature) | this table, signoff run |
 | DC4 the PTAT cell's forcing loop is not shown stable | medium | none needed in the circuit | `curvloop`: Middlebrook's probe at SU in a copy of vref_curv (tests/test_curvloop_copy.py fails if the copy drifts from the leaf), row curv_phase_margin (≥ 55°) at every corner and -40, 27, 125 °C | met: 83.06 to 84.44° at 7.34 to 8.82 kHz, 31.5 to 33.6 dB of loop gain (`signoff sim` at the nine points, commit 45d7bba, core extracted) | signoff run |
 | DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
 | DC6 records that the netlist does not support | medium | the datasheet places the degeneration resistors in vref_mirror, outside the drawn array; vref_start's comments, the datasheet and this table give the reference's share of Q1's current, the branches and their current (five branches, 0.49 µA at tt) and the margins; `scripts/docs.py` takes each block's words from its netlist's title line and each row's label from its about line, so no second copy can drift | tests/test_docs.py (title lines of every leaf, a missing title or about line fails); the generated tables from the sign-off run of the commit named in them | the tables in the README and the datasheet come from the sign-off run of commit ccfdc26, made on a clean clone with no local changes; tests/test_docs.py passes (64 cases) | README, docs/datasheet.md |
