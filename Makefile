@@ -5,7 +5,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity fresh sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
+.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity fresh shapes sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
 
 all: run
 
@@ -69,8 +69,14 @@ FRESH_SEED ?= 2026
 FRESH_SAMPLES ?= 100
 FRESH_JOBS ?= 3
 fresh: models layout
+	@mkdir -p build
+	git describe --always --dirty > build/fresh.commit
 	signoff sim runs/tc.toml tc_shape --corner tt --samples $(FRESH_SAMPLES) --seed $(FRESH_SEED) -j $(FRESH_JOBS) \
 		--out build/fresh
+
+# each group's shape from the runs of make sensitivity and make fresh: model/shapes.json (generated, committed)
+shapes:
+	$(PYTHON) scripts/shapes.py
 
 # the same for the untrimmed error alone, from the op bench (minutes)
 sensitivity-op: models layout
@@ -97,9 +103,9 @@ review-curv: models layout
 review-crossings: models layout
 	signoff sim runs/crossings.toml amp curv mux startup op loop -j 3 --out build/review/crossings
 
-# the model's production trim over 1000 dies with mismatch (outside CI)
+# trim strategies over 1000 dies of the model, each group's mismatch by its measured shape (outside CI)
 population: models layout model
-	signoff sim $(CONFIG) model --corner tt --out build/population/model
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/population/model
 	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json
 
 # the register through the stock flow on sky130hd at 50 MHz: build/flow

@@ -2,10 +2,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, TM1);
+module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, TM1,
+                  OTRIM0, OTRIM1, OTRIM2, OTRIM3, OTRIM4, OTRIM5, CHOP);
   inout VDD, VSS, VREF, TPIN;
-  input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, TM1;
+  input TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, TM1, OTRIM0, OTRIM1, OTRIM2, OTRIM3, OTRIM4, OTRIM5, CHOP;
   electrical VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, TM1;
+  electrical OTRIM0, OTRIM1, OTRIM2, OTRIM3, OTRIM4, OTRIM5, CHOP;
 
   parameter real tnom = 27.0;
   parameter real vdd0 = 1.8;
@@ -50,6 +52,18 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   parameter real etap = 0.0;
   parameter real ktap = 0.75 from (0:1];
 
+  // output trim under study: VREF scaled by 1 + ostep (ocode - 32), ocode from OTRIM5..OTRIM0
+  parameter real ostep = 0.0;
+
+  // a die's mismatch by its shape, e(T) = a + b (T - T0) + c kappa(T), kappa = (T/T0) ln(T/T0) - (T/T0 - 1):
+  // ea, eb, ec every group's but the input pair's; pa, pb, pc the input pair's, which CHOP turns over
+  parameter real ea = 0.0;
+  parameter real eb = 0.0;
+  parameter real ec = 0.0;
+  parameter real pa = 0.0;
+  parameter real pb = 0.0;
+  parameter real pc = 0.0;
+
   // supply: VREF's change per volt
   parameter real kline = 0.0;
 
@@ -70,6 +84,7 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   real b0, b1, b2, b3, b4, t0, t1, sel01, sel10, sel11, en;
   real rr1, rr2, rr3, is, delta, iptat, ie1, vbe, ileg, ier, vber;
   real vptat, inl, vopen;
+  real ocode, chop, ratio, shape, edie;
 
   analog function real high;
     input v, threshold, swing;
@@ -95,6 +110,10 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
     sel10 = t1 * (1 - t0);
     sel11 = t1 * t0;
     en = 1 - sel11;
+    ocode = 32 * high(V(OTRIM5, VSS), half, vswing) + 16 * high(V(OTRIM4, VSS), half, vswing)
+            + 8 * high(V(OTRIM3, VSS), half, vswing) + 4 * high(V(OTRIM2, VSS), half, vswing)
+            + 2 * high(V(OTRIM1, VSS), half, vswing) + high(V(OTRIM0, VSS), half, vswing);
+    chop = high(V(CHOP, VSS), half, vswing);
 
     // resistors
     rr1 = r1 * (1 + r1tc1 * dtemp + r1tc2 * dtemp * dtemp)
@@ -120,8 +139,15 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
     vptat = vp0 * (temp / (tnom + `P_CELSIUS0)) * (1 + vptc * dtemp);
     inl = en * ginl * wknee * ln(1 + exp((vptat - vknee) / wknee));
 
-    // VREF: the leg current and INL into R3
-    vopen = rr3 * (m3 * (1 + m3tc1 * dtemp + m3tc2 * dtemp * dtemp) * ileg + inl) + kline * (V(VDD, VSS) - vdd0);
+    // the die's mismatch, its input pair's share turned over by the chopper
+    ratio = temp / (tnom + `P_CELSIUS0);
+    shape = ratio * ln(ratio) - (ratio - 1);
+    edie = ea + eb * dtemp + ec * shape + (1 - 2 * chop) * (pa + pb * dtemp + pc * shape);
+
+    // VREF: the leg current and INL into R3, the die's error, all scaled by the output trim
+    vopen = (1 + ostep * (ocode - 32))
+            * (rr3 * (m3 * (1 + m3tc1 * dtemp + m3tc2 * dtemp * dtemp) * ileg + inl) + edie)
+            + kline * (V(VDD, VSS) - vdd0);
     I(VREF, VSS) <+ (V(VREF, VSS) - vopen) / rr3;
 
     // TPIN: one source through its switch, else open

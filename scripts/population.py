@@ -1,25 +1,15 @@
-"""The production trim over a population of dies of the Verilog-A model, with their spread and TC.
+"""Trim strategies compared on a population of dies of the Verilog-A model (writes docs/population.md).
 
-Draws N dies whose parameters spread as the transistor mismatch runs measured, runs every die in one
-ngspice circuit of the model (build/model/vref.osdi), trims each as production does (vref/trimsearch.py:
-TPIN in mode 11 at 27 degC), and takes VREF in mode 00 at its code from -40 to 125 degC for the box TC
-(vref/boxmethod.py). Writes OUT/population.csv, OUT/draws.csv and the record docs/population.md.
+Each die's mismatch is drawn group by group from the shape each group's transistor samples gave
+(model/shapes.json, scripts/shapes.py; vref/population.py): the input pair's share apart, so that a chopper
+mode can turn it over. Every die of a scenario runs in one ngspice circuit of the model (build/model/vref.osdi).
+The tester reads TPIN in mode 11 at 27 degC; each strategy computes its codes from those readings and the
+step tables of the die without mismatch (vref/strategies.py), or, for the specified trim alone, searches the
+PTAT code bit by bit (vref/trimsearch.py). The box TC is taken in mode 00 from -40 to 125 degC every 5 degC
+with 27 degC (the tc bench's fine grid).
 
-Mismatch groups of make sensitivity-op (commit e572d42, 30 seeds, schematics: sigma of the untrimmed VREF error) onto the
-model's parameters, each by the model's own equations:
-
-| group | transistors | model parameter | a die's draw |
-|---|---|---|---|
-| legs | 0.153% | na, m3 | na (1 + e_ab), e_ab of sigma sqrt(2) s_leg, leg B over leg A; m3 (1 + e_3), e_3 of sigma sqrt(1.5) s_leg, VREF leg over the mean of A and B |
-| taps | 0.144% | etap | etap + e: the taps' ratio error, a node offset of etap VBE |
-| pair and rest of the amplifier | sqrt(0.319^2 + 0.116^2) = 0.339% | vos | vos + e volts, tap-referred |
-| rest | 0.096% | r3 | r3 (1 + e) |
-| curvature | lift at 125 degC sigma 0.148 mV of 4.13 mV (make review-curv) | ginl | ginl (1 + e), sigma 3.6% |
-
-s_leg and the sigmas of etap, vos and r3 are calibrated with the model: a run of --cal-dies dies with that
-group alone at a trial sigma gives the untrimmed sigma, which scales the trial sigma linearly to the target;
-the same dies at the calibrated sigma are run again as a check. Every die keeps its draws through all its
-operating points. Population draws: numpy default_rng(seed); calibration draws: default_rng([seed, 1]).
+Draws: numpy default_rng(seed); every scenario uses the same draws, scaled. The transistor samples are also
+replayed one by one on the model with today's trim, which checks the shapes die by die.
 """
 import argparse
 import faulthandler
@@ -40,26 +30,41 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vref import population as pop  # noqa: E402
+from vref import shapes  # noqa: E402
+from vref import strategies as st  # noqa: E402
 from vref.ngsession import NgspiceError, Session  # noqa: E402
-from vref.trimsearch import R3, TrimError  # noqa: E402
+from vref.trimsearch import TARGET, TrimError, err_pct  # noqa: E402
 
 OSDI = "build/model/vref.osdi"
 PARAMS = "build/population/model/spec/model/tt/vref_model.json"
-TARGETS = {"legs": 0.153, "taps": 0.144, "amp": math.hypot(0.319, 0.116), "rest": 0.096}
-TRIALS = {"legs": 1e-3, "taps": 1e-3, "amp": 0.5e-3, "rest": 1e-3}
-UNITS = {"legs": "s_leg, relative", "taps": "etap", "amp": "vos, V", "rest": "r3, relative", "curv": "ginl, relative"}
-CURV_SIGMA = 0.036
-LIFT_TEMP = 125.0
-LIFT_SIGMA_MV = 0.148  # make review-curv, 30 seeds, commit f73f943
+SHAPES = "model/shapes.json"
+OSTEP = 0.000625  # 0.0625% a step: 64 codes span -2.0 to +1.94%
+UPPER = 1.28  # the 95% upper bound of a sigma from 30 samples (chi-squared, 29 degrees of freedom)
+AREA = 4.0  # the taps' and the pair's area in the scenario with more area: sigma / 2
+TC_HIGH, TC_ALSO = 30.0, 15.0
 SPEC_PCT = 0.2
-TC_HIGH = 30.0
-# the transistor runs the record compares with: trim and tc benches, 30 locked seeds at tt (README, docs/review.md)
-# CI run of commit e572d42 (clean clone, drawn leaves extracted)
-CIRCUIT = {"sigma": 0.32, "tc_mean3": 27.7, "tc_low": 6.5, "tc_high": 22.5, "tc_median": 11.1, "tc_above": 0,
-           "samples": 30, "tc_corners": (10.68, 10.83), "tc_mean": 12.78, "tc_sigma": 4.98}
-# tc_mean and tc_sigma: from the tc_mismatch row's mean -+ 3 sigma, -2.17 to 27.73 ppm/degC
-FIT_TC_GAP = 3.0  # ppm/degC between the nominal die and the circuit beyond which the fit decides the TC
-COLUMNS = ["die", "untrimmed_err_pct", "code", "trimmed_err_pct", "tc_ppm"]
+# design review, DC3: 64 fresh transistor dies at tt, trimmed at 27 degC as production does
+REVIEW = {"count": 64, "slope_per_pct_mv": -5.4, "slope_r": -0.87, "slope_residual_mv": 1.2,
+          "slope_sigma_mv": 2.43, "tc_above_30": 8, "tc_median": 14.2, "tc_worst": 50.7}
+
+STRATEGIES = {
+    # name: (what it is, the parts it reads apart, whether the PTAT code moves, reads beside the mid-code one)
+    "ptat": ("the specified PTAT trim alone, searched bit by bit (today)", None, True, 0),
+    "output": ("an output trim alone; the PTAT code stays at the nominal die's", {"rest": "all"}, False, 1),
+    "split": ("both trims, the split from the one reading", {"rest": "all"}, True, 1),
+    "split_chop": ("both, with a second reading: the pair's offset through a chopper", {"rest": "others",
+                                                                                         "pair": ["pair"]}, True, 2),
+    "split_taps": ("both, with the taps' share known (a bound: no circuit reads it)", {"rest": "others",
+                                                                                       "taps": ["taps"]}, True, 1),
+    "slope_known": ("both, with each die's whole slope known (a bound)", None, True, 1),
+}
+SCENARIOS = {
+    # name: (what, sigma factor on every group, extra factor on the taps and the pair)
+    "calibrated": ("every group at its measured sigma", 1.0, 1.0),
+    "upper": (f"every group at its 95% upper bound (x{UPPER})", UPPER, 1.0),
+    "area": (f"taps and pair at {AREA:g} times the area, measured sigma", 1.0, 1 / math.sqrt(AREA)),
+    "area_upper": (f"taps and pair at {AREA:g} times the area, upper bound", UPPER, 1 / math.sqrt(AREA)),
+}
 
 
 class Clock:
@@ -77,67 +82,149 @@ class Clock:
         return time.monotonic() - self.start
 
 
-def calibration(session, folder, nominal, count, seed, osdi, vdd):
-    """{group: row} with the trial and calibrated sigmas, the sigmas they gave, and the curvature's lift."""
-    z = pop.draw(np.random.default_rng([seed, 1]), count)
-    groups = list(TARGETS) + ["curv"]
-    trial = dict(TRIALS, curv=CURV_SIGMA)
-
-    def run(sigmas, name, lift=False):
-        dies = [pop.die_params(nominal, zi, {g: sigmas[g]}) for g in groups for zi in z]
-        if lift:
-            dies += [dict(nominal), dict(nominal, ginl=0.0)]
-        circuit = pop.Dies(session, folder, dies, osdi, vdd, name=name)
-        err = pop.untrimmed(circuit)
-        hot = circuit.op(LIFT_TEMP)[0] if lift else None
-        circuit.close()
-        out = {g: pop.spread(err[k * count:(k + 1) * count])[1] for k, g in enumerate(groups)}
-        if lift:
-            bare = hot[-1]
-            k = groups.index("curv")
-            out["lift_mv"] = (hot[-2] - bare) * 1e3
-            out["lift_sigma_mv"] = pop.spread(hot[k * count:(k + 1) * count] - bare)[1] * 1e3
-        return out
-
-    measured = run(trial, "calibration", lift=True)
-    sigmas = {g: pop.calibrate(trial[g], measured[g], TARGETS[g]) for g in TARGETS}
-    sigmas["curv"] = CURV_SIGMA
-    check = run(sigmas, "calibration_check")
-    rows = {g: {"trial": trial[g], "trial_pct": measured[g], "sigma": sigmas[g], "check_pct": check[g],
-                "target_pct": TARGETS.get(g)} for g in groups}
-    lift = {"lift_mv": measured["lift_mv"], "lift_sigma_mv": measured["lift_sigma_mv"]}
-    return rows, lift
+def parts_of(spec):
+    """{part: [groups]} of a strategy's reading."""
+    out = {}
+    named = [g for key, value in spec.items() if key != "rest" for g in value]
+    for key, value in spec.items():
+        if key == "rest":
+            out[key] = [g for g in pop.SHAPE_GROUPS if g not in named] if value in ("all", "others") else value
+        else:
+            out[key] = list(value)
+    return out
 
 
-def population(session, folder, nominal, sigmas, count, seed, osdi, vdd, clock):
-    """Results of each die (and of the nominal die, last) with the draws."""
-    z = pop.draw(np.random.default_rng(seed), count)
-    dies = [pop.die_params(nominal, zi, sigmas) for zi in z] + [dict(nominal)]
-    circuit = pop.Dies(session, folder, dies, osdi, vdd, name="population")
-    before = pop.untrimmed(circuit)
-    table = pop.tpin_table(circuit)
-    clock.lap(f"untrimmed and TPIN table of {len(dies)} dies ({circuit.ops} operating points)")
-    codes = pop.trim_codes(table)
-    after, tc, _ = pop.trimmed(circuit, codes)
-    clock.lap(f"trimmed VREF and {len(pop.TEMPS)} temperatures ({circuit.ops} operating points in all)")
+def nominal_tables(session, folder, nominal, osdi, vdd):
+    """Step tables of the die without mismatch, and its curve at every PTAT code."""
+    die = dict(nominal, ostep=OSTEP)
+    dies = pop.Dies(session, folder, [die] * st.PTAT_CODES, osdi, vdd, name="nominal")
+    codes = list(range(st.PTAT_CODES))
+    curves = dies.curves(codes, [st.OUT_MID] * st.PTAT_CODES)
+    tpin = dies.read(codes, [st.OUT_MID] * st.PTAT_CODES)
+    dies.close()
+    i27 = pop.TEMPS.index(pop.TRIM_TEMP)
+    v27 = curves[:, i27]
+    slope = np.array([shapes.fit(pop.TEMPS, curves[c] - curves[st.PTAT_MID])[0][1] for c in codes])
+    aim = st.aim_slope(pop.TEMPS, curves[st.PTAT_MID], 0.0)
+    tables = st.Tables(v27=v27, slope=slope, aim_slope=aim, ostep=OSTEP, ratio=float(tpin[st.PTAT_MID] / v27[st.PTAT_MID]),
+                       target=TARGET)
+    st.check_tables(tables)
+    tcs = pop.box_tcs(curves)
+    return tables, curves, tcs
+
+
+def replay(session, folder, nominal, data, osdi, vdd):
+    """Each transistor sample's own (a, b, c) on the model, trimmed as today: {set: rows}."""
+    sets, dies = [], []
+    for group, entry in list(data["groups"].items()) + [("fresh", data["fresh"])]:
+        for s in entry["samples"]:
+            target = group if group in pop.SHAPE_GROUPS else "rest"
+            dies.append(pop.die_params(nominal, {target: s["coeffs"]}, ostep=OSTEP))
+            sets.append((group, s))
+    circuit = pop.Dies(session, folder, dies, osdi, vdd, name="replay")
+    codes = pop.trim_codes(pop.tpin_table(circuit))
+    curves = circuit.curves(codes, [st.OUT_MID] * len(dies))
     circuit.close()
-    return {"untrimmed": before, "code": np.array(codes), "trimmed": after, "tc": tc, "z": z, "dies": dies}
+    tcs = pop.box_tcs(curves)
+    out = {}
+    for (group, s), code, tc in zip(sets, codes, tcs):
+        out.setdefault(group, []).append((s["tc_ppm"], float(tc), s["code"], code))
+    return out
 
 
-def write_csv(path, res, count):
-    with open(path, "w") as f:
-        f.write(",".join(COLUMNS) + "\n")
-        for i in range(count):
-            f.write(f"{i},{res['untrimmed'][i]:.6f},{res['code'][i]},{res['trimmed'][i]:.6f},{res['tc'][i]:.4f}\n")
+def run_scenario(session, folder, nominal, shapes_data, z, scale, gains, tables, osdi, vdd, name):
+    """Every strategy on one scenario's dies: {strategy: result}, and the draws' coefficients."""
+    factors = {g: scale[0] * (scale[1] if g in ("taps", "pair") else 1.0) for g in pop.SHAPE_GROUPS}
+    coeffs = pop.coefficients(z, shapes_data, factors)
+    count = len(z["curv"])
+    ginl = np.clip(1 + scale[0] * shapes_data["ginl_sigma"] * z["curv"], 0, None)
+    dies = [pop.die_params(nominal, {g: coeffs[g][i] for g in pop.SHAPE_GROUPS}, ginl[i], OSTEP)
+            for i in range(count)]
+    circuit = pop.Dies(session, folder, dies, osdi, vdd, name=name)
+    mid = [st.PTAT_MID] * count
+    outs = [st.OUT_MID] * count
+    reading = circuit.read(mid, outs)
+    chopped = circuit.read(mid, outs, chop=True)
+    table = pop.tpin_table(circuit)
+    untrimmed = err_pct(reading / tables.ratio)
+    results = {}
+    for strategy, (_, spec, moves, _) in STRATEGIES.items():
+        reads = np.ones(count)
+        if strategy == "ptat":
+            found = [pop.search_record(row) for row in table]
+            codes = [f[0] for f in found]
+            reads = np.array([f[1] for f in found], dtype=float)
+            out_codes = outs
+        else:
+            codes, out_codes = [], []
+            for i in range(count):
+                known = {}
+                if strategy == "split_chop":
+                    known["pair"] = (reading[i] - chopped[i]) / 2 / tables.ratio
+                elif strategy == "split_taps":
+                    known["taps"] = float(coeffs["taps"][i][0])
+                if strategy == "slope_known":
+                    b = sum(float(coeffs[g][i][1]) for g in pop.SHAPE_GROUPS)
+                    p = st.ptat_code(tables.aim_slope - b, tables)
+                    o = st.out_code(reading[i] / tables.ratio + tables.v27[p] - tables.v27[st.PTAT_MID], st.OUT_MID,
+                                    tables)
+                else:
+                    p, o = st.choose(float(reading[i]), known, tables, gains[strategy], ptat=moves)
+                codes.append(p)
+                out_codes.append(o)
+            # the second reading at the chosen codes sets the output code exactly
+            check = circuit.read(codes, out_codes) / tables.ratio
+            out_codes = [st.out_code(float(v), o, tables) for v, o in zip(check, out_codes)]
+            reads = reads + 1 + (strategy == "split_chop")
+        curves = circuit.curves(codes, out_codes)
+        results[strategy] = summarise(curves, codes, out_codes, untrimmed, reads, tables)
+        print(f"{name} {strategy}: above {TC_HIGH:g}: {results[strategy]['tc']['above']}, above {TC_ALSO:g}: "
+              f"{results[strategy]['tc']['above_also']}, mean + 3 sigma {results[strategy]['tc']['mean3']:.2f}, "
+              f"worst {results[strategy]['tc']['worst'][1]:.2f} ppm/degC", flush=True)
+    circuit.close()
+    return results, coeffs
 
 
-def write_draws(path, res, count):
-    with open(path, "w") as f:
-        f.write("die," + ",".join(f"z_{d}" for d in pop.DRAWS) + ",na,m3,etap,vos,r3,ginl\n")
-        for i in range(count):
-            p = res["dies"][i]
-            f.write(f"{i}," + ",".join(f"{v:.6f}" for v in res["z"][i]) + ","
-                    + ",".join(f"{p[k]:.9g}" for k in ("na", "m3", "etap", "vos", "r3", "ginl")) + "\n")
+def summarise(curves, codes, out_codes, untrimmed, reads, tables):
+    tcs = pop.box_tcs(curves)
+    i27 = pop.TEMPS.index(pop.TRIM_TEMP)
+    trimmed = err_pct(curves[:, i27])
+    ptat_pct = (tables.v27[np.array(codes)] / tables.v27[st.PTAT_MID] - 1) * 100
+    out_pct = (np.array(out_codes) - st.OUT_MID) * tables.ostep * 100
+    slopes = (curves[:, -1] - curves[:, 0]) * 1e3
+    return {"tc": pop.tc_stats(tcs, TC_HIGH, TC_ALSO), "tcs": tcs, "band": pop.band_pct(curves, TARGET),
+            "trimmed": (float(np.min(trimmed)), float(np.max(trimmed))),
+            "within": pop.share_within(trimmed, SPEC_PCT),
+            "ptat_span": (float(np.min(ptat_pct)), float(np.max(ptat_pct))),
+            "ptat_codes": (int(np.min(codes)), int(np.max(codes))),
+            "out_span": (float(np.min(out_pct)), float(np.max(out_pct))),
+            "out_codes": (int(np.min(out_codes)), int(np.max(out_codes))),
+            "clipped": int(np.sum((np.array(out_codes) == 0) | (np.array(out_codes) == st.OUT_CODES - 1))
+                           + np.sum((np.array(codes) == 0) | (np.array(codes) == st.PTAT_CODES - 1))),
+            "reads": (float(np.mean(reads)), int(np.max(reads))), "untrimmed": untrimmed, "slopes": slopes}
+
+
+def regression_check(res, seed):
+    """The one-reading regression of the slope after today's trim on the untrimmed error, with subset bands."""
+    x, y = res["untrimmed"], res["slopes"]
+    full = shapes.regression(x, y)
+    rows = np.c_[x, y]
+    rng = np.random.default_rng([seed, 3])
+    bands = {}
+    for n in (30, REVIEW["count"], 100):
+        if n > len(rows):
+            continue
+        bands[n] = {
+            "k": pop.subset_band(rows, n, lambda r: shapes.regression(r[:, 0], r[:, 1])[0], rng, count=1000),
+            "r": pop.subset_band(rows, n, lambda r: shapes.regression(r[:, 0], r[:, 1])[1], rng, count=1000),
+            "res": pop.subset_band(rows, n, lambda r: shapes.regression(r[:, 0], r[:, 1])[2], rng, count=1000),
+            "sigma": pop.subset_band(rows, n, lambda r: float(np.std(r[:, 1], ddof=1)), rng, count=1000),
+            "above": pop.subset_band(res["tcs"], n, lambda v: float(np.sum(v > TC_HIGH)), rng, count=1000),
+            "above_also": pop.subset_band(res["tcs"], n, lambda v: float(np.sum(v > TC_ALSO)), rng, count=1000),
+            "median": pop.subset_band(res["tcs"], n, lambda v: float(np.median(v)), rng, count=1000),
+            "p90": pop.subset_band(res["tcs"], n, lambda v: float(np.quantile(v, 0.9)), rng, count=1000),
+        }
+    return {"k": full[0], "r": full[1], "res": full[2], "sigma": float(np.std(y, ddof=1)), "bands": bands}
 
 
 def git_state():
@@ -145,192 +232,34 @@ def git_state():
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode or status.returncode:
         raise RuntimeError(f"git failed: {head.stderr.strip() or status.stderr.strip()}")
-    changed = [line for line in status.stdout.splitlines() if line.strip()]
-    return head.stdout.strip(), len(changed)
-
-
-def mapping_table():
-    return [line for line in __doc__.splitlines() if line.startswith("|")]
-
-
-def figures(res, count, seed):
-    """The population's statistics, and the band of a 30-sample statistic drawn from it."""
-    before, after, tc = res["untrimmed"][:count], res["trimmed"][:count], res["tc"][:count]
-    mean, sigma = pop.spread(before)
-    stats = pop.tc_stats(tc, TC_HIGH)
-    rng = np.random.default_rng([seed, 2])
-    n = min(CIRCUIT["samples"], count)
-    return {
-        "mean": mean, "sigma": sigma, "share": pop.share_within(after, SPEC_PCT),
-        "trimmed_low": float(np.min(after)), "trimmed_high": float(np.max(after)), "tc": stats,
-        "tc_low": float(np.min(tc)),
-        "band_sigma": pop.subset_band(before, n, lambda v: pop.spread(v)[1], rng),
-        "band_mean3": pop.subset_band(tc, n, lambda v: pop.tc_stats(v)["mean3"], rng),
-        "tc_spread": pop.spread(tc),
-        "band_tc_sigma": pop.subset_band(tc, n, lambda v: pop.spread(v)[1], rng),
-        "band_median": pop.subset_band(tc, n, lambda v: float(np.median(v)), rng),
-        "band_above": pop.subset_band(tc, n, lambda v: float(np.sum(v > TC_HIGH)), rng),
-        "histogram": pop.histogram(res["code"][:count]),
-    }
-
-
-def record(path, args, cal, lift, res, fig, count, clock, commit, changed, params_path):
-    c = CIRCUIT
-    nominal = {k: res[k][-1] for k in ("untrimmed", "code", "trimmed", "tc")}
-    st = fig["tc"]
-    lines = [
-        "# Population of the Verilog-A model: production trim and TC under mismatch",
-        "",
-        "<!-- generated by scripts/population.py: edit the script, not this file -->",
-        "The figures come from the Verilog-A model (model/vref.va, build/model/vref.osdi) in ngspice, not from "
-        "the transistors.",
-        "",
-        f"- commit {commit}, " + (f"with local changes to {changed} files" if changed else "clean tree"),
-        f"- command: `{args.command}`",
-        f"- parameters: `{params_path}`; VDD {args.vdd:g} V; {count} dies, seed {args.seed}; "
-        f"calibration {args.cal_dies} dies a group",
-        f"- one ngspice thread, {clock.total():.1f} s in all: "
-        + ", ".join(f"{what} {seconds:.1f} s" for what, seconds in clock.laps),
-        "",
-        "## Mismatch onto the model",
-        "",
-        *mapping_table(),
-        "",
-        "Calibration: untrimmed sigma of the VREF error at code 16, mode 00, 27 degC with one group on.",
-        "",
-        "| group | sigma of | trial | untrimmed at trial | calibrated | untrimmed at calibrated | target |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for g, row in cal.items():
-        target = f"{row['target_pct']:.3f}%" if row["target_pct"] is not None else f"{CURV_SIGMA:.1%} of ginl"
-        lines.append(f"| {g} | {UNITS[g]} | {row['trial']:.4g} | {row['trial_pct']:.4f}% | {row['sigma']:.4g} | "
-                     f"{row['check_pct']:.4f}% | {target} |")
-    lines += [
-        "",
-        f"The model's curvature lift at {LIFT_TEMP:g} degC (mode 00 against the same die with ginl = 0) is "
-        f"{lift['lift_mv']:.3f} mV; ginl's {CURV_SIGMA:.1%} gives it sigma {lift['lift_sigma_mv']:.3f} mV over the calibration "
-        f"dies (transistors: {LIFT_SIGMA_MV} mV).",
-        "",
-        "## Results",
-        "",
-        f"Trim: vref/trimsearch.py on TPIN in mode 11 at 27 degC for every code (aim {0.750 * (1 - R3 / 100e6):.6f} V, "
-        f"the search's R3 of {R3 / 1e3:g} kOhm). TC: box method over -40 to 125 degC in 5 degC steps with 27 degC "
-        "(the tc bench's fine grid), in mode 00 at each die's code.",
-        "",
-        "| figure | model, population | transistors, 30 locked seeds at tt |",
-        "|---|---|---|",
-        f"| untrimmed error, mean | {fig['mean']:+.4f}% | |",
-        f"| untrimmed error, sigma | {fig['sigma']:.4f}% (30-die subsets: {fig['band_sigma'][0]:.3f} to "
-        f"{fig['band_sigma'][1]:.3f}%) | {c['sigma']}% (trim bench) |",
-        f"| untrimmed error, mean - 3 sigma to mean + 3 sigma | {fig['mean'] - 3 * fig['sigma']:+.3f} to "
-        f"{fig['mean'] + 3 * fig['sigma']:+.3f}% | |",
-        f"| trimmed error, within +-{SPEC_PCT}% | {fig['share'] * 100:.2f}% of dies ({fig['trimmed_low']:+.4f} to "
-        f"{fig['trimmed_high']:+.4f}%) | |",
-        f"| TC after trim, median | {st['median']:.2f} ppm/degC (30-die subsets: {fig['band_median'][0]:.1f} to "
-        f"{fig['band_median'][1]:.1f}) | {c['tc_median']} ppm/degC |",
-        f"| TC after trim, mean and sigma | {fig['tc_spread'][0]:.2f} and {fig['tc_spread'][1]:.2f} ppm/degC "
-        f"(30-die subsets, sigma: {fig['band_tc_sigma'][0]:.1f} to {fig['band_tc_sigma'][1]:.1f}) | "
-        f"{c['tc_mean']} and {c['tc_sigma']} ppm/degC |",
-        f"| TC after trim, mean + 3 sigma | {st['mean3']:.2f} ppm/degC (30-die subsets: {fig['band_mean3'][0]:.1f} "
-        f"to {fig['band_mean3'][1]:.1f}) | {c['tc_mean3']} ppm/degC |",
-        f"| TC after trim, lowest to worst | {fig['tc_low']:.2f} to {st['worst'][1]:.2f} ppm/degC (worst die "
-        f"{st['worst'][0]}) | {c['tc_low']} to {c['tc_high']} ppm/degC |",
-        f"| TC above {TC_HIGH:g} ppm/degC | {st['above']} of {count} ({st['above'] / count * 100:.1f}%; 30-die "
-        f"subsets: {fig['band_above'][0]:.0f} to {fig['band_above'][1]:.0f}) | {c['tc_above']} of {c['samples']} |",
-        f"| nominal die (no mismatch) | untrimmed {nominal['untrimmed']:+.4f}%, code {nominal['code']}, "
-        f"trimmed {nominal['trimmed']:+.4f}%, TC {nominal['tc']:.2f} ppm/degC | TC {c['tc_corners'][0]} to "
-        f"{c['tc_corners'][1]} ppm/degC (tc row, three corners) |",
-        "",
-        "The 30-die subsets are 2000 random draws of 30 dies from the population; each bracket holds 90% of "
-        "them, the spread a 30-sample run would show if the model's population were the truth.",
-        "",
-        "Codes used:",
-        "",
-        "| code | dies |",
-        "|---|---|",
-        *[f"| {code} | {dies} |" for code, dies in fig["histogram"].items()],
-        "",
-        "## Against the transistor runs",
-        "",
-    ]
-    lines += comparison(fig, nominal)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def inside(value, band):
-    return band[0] <= value <= band[1]
-
-
-def comparison(fig, nominal):
-    c, st = CIRCUIT, fig["tc"]
-    out = []
-    verdict = "inside" if inside(c["sigma"], fig["band_sigma"]) else "outside"
-    out.append(f"- Untrimmed sigma: {fig['sigma']:.3f}% against {c['sigma']}%, {verdict} the band of 30-die "
-               "subsets. The groups' sigmas were calibrated to the op target, whose quadrature sum is "
-               f"{math.sqrt(sum(t * t for t in TARGETS.values())):.3f}%; the agreement checks the sum and the "
-               "trim bench's run, not the mapping itself.")
-    bands = {"tc_median": "band_median", "tc_sigma": "band_tc_sigma", "tc_mean3": "band_mean3",
-             "tc_above": "band_above"}
-    for name, key in (("median", "tc_median"), ("sigma", "tc_sigma"), ("mean + 3 sigma", "tc_mean3"),
-                      ("count above 30 ppm/degC", "tc_above")):
-        band = fig[bands[key]]
-        verdict = "inside" if inside(c[key], band) else ("above" if c[key] > band[1] else "below")
-        out.append(f"- TC {name}: the transistors' {c[key]} is {verdict} the model's 30-die band "
-                   f"({band[0]:.1f} to {band[1]:.1f}).")
-    low, high = c["tc_corners"]
-    gap = max(low - nominal["tc"], nominal["tc"] - high, 0.0)
-    out.append(f"- The nominal die's TC is {nominal['tc']:.2f} ppm/degC against the circuit's {low} to {high} "
-               "(tc row, three corners)."
-               + (f" The model's own curve misses the circuit's by {gap:.1f} ppm/degC before any mismatch, so its "
-                  "TC figures above say more about the fit than about mismatch; compare them again once the "
-                  "model row meets its 1 mV. The TC's sigma, which the nominal curve moves least, is the fairer "
-                  "comparison until then." if gap > FIT_TC_GAP else ""))
-    out += [
-        "",
-        "Why they may differ: the model moves each group through one parameter with a fixed temperature shape "
-        "(na's ln term is PTAT, etap's offset follows VBE, vos is constant, m3 and r3 scale VREF, ginl scales the "
-        "correction). It carries no TC-shaped error from the amplifier's sinks, loads and pair, whose offset "
-        "changes with their currents and overdrives over temperature, none from the mirror legs' errors drifting "
-        "through the lvt thresholds, none from the PTAT cell beyond ginl (its mismatch moves the knee as well as "
-        "the slope), and the group 'rest' (the PNPs, R1, R3, the trim segments, the mirror's other legs, start-up "
-        "and mux) only as a scale of VREF that the trim takes out, where the PNPs' errors follow VBE. Those errors "
-        "add TC with little untrimmed error, so on a model whose nominal curve matched the circuit's the TC spread "
-        "would be a lower bound. " + spread_note(c["sigma"]) + "The transistor figures are 30 samples: a 30-sample "
-        "sigma has about 13% standard error, and its mean + 3 sigma and its count above 30 ppm/degC move by as much "
-        "as the 30-die bands show.",
-    ]
-    return out
-
-
-def spread_note(circuit_sigma):
-    """A sentence where the transistor run's untrimmed sigma falls short of the groups' sum the model is set to."""
-    total = math.sqrt(sum(t * t for t in TARGETS.values()))
-    if circuit_sigma >= 0.9 * total:
-        return ""
-    return (f"Against that, the transistor run's own untrimmed sigma, {circuit_sigma}%, is under the groups' "
-            f"quadrature sum, {total:.3f}%, to which the model is set, and a constant error turns into TC after "
-            "trim in proportion to its size, so here the model's TC spread is the wider. ")
+    return head.stdout.strip(), len([line for line in status.stdout.splitlines() if line.strip()])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--params", default=PARAMS, help="fitted model parameters (vref_model.json)")
+    parser.add_argument("--shapes", default=SHAPES)
     parser.add_argument("--dies", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--cal-dies", type=int, default=300, help="dies a group in the calibration")
+    parser.add_argument("--scenarios", default=",".join(SCENARIOS))
+    parser.add_argument("--no-replay", action="store_true", help="leave out the replay of the transistor samples")
     parser.add_argument("--osdi", default=OSDI)
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", default="docs/population.md")
-    parser.add_argument("--timeout", type=float, default=3600, help="seconds before the run is stopped as failed")
+    parser.add_argument("--timeout", type=float, default=5400, help="seconds before the run is stopped as failed")
     args = parser.parse_args(argv)
     args.command = shlex.join(["python3", "scripts/population.py", *(sys.argv[1:] if argv is None else argv)])
-    if args.dies < 2 or args.cal_dies < 2:
-        parser.error("--dies and --cal-dies need at least 2 dies")
+    if args.dies < 10:
+        parser.error("--dies needs at least 10 dies")
+    scenarios = args.scenarios.split(",")
+    unknown = [s for s in scenarios if s not in SCENARIOS]
+    if unknown:
+        parser.error(f"unknown scenarios {unknown}")
     faulthandler.dump_traceback_later(args.timeout, exit=True)
-
     try:
         nominal = pop.read_params(args.params)
+        data = pop.read_shapes(args.shapes)
         osdi = Path(args.osdi)
         if not osdi.is_file():
             raise FileNotFoundError(f"{args.osdi} is missing: run 'make model'")
@@ -339,27 +268,194 @@ def main(argv=None):
         commit, changed = git_state()
         clock = Clock()
         session = Session(log_path=out / "ngspice.log")
-        cal, lift = calibration(session, out, nominal, args.cal_dies, args.seed, osdi, args.vdd)
-        clock.lap(f"calibration, 2 runs of {5 * args.cal_dies + 2} dies")
-        for g, row in cal.items():
-            print(f"calibrated {g}: sigma {row['sigma']:.5g} ({UNITS[g]}), untrimmed {row['check_pct']:.4f}%"
-                  + (f" for {row['target_pct']:.4f}%" if row["target_pct"] is not None else ""), flush=True)
-        print(f"lift at {LIFT_TEMP:g} degC: {lift['lift_mv']:.3f} mV, sigma {lift['lift_sigma_mv']:.3f} mV", flush=True)
-        res = population(session, out, nominal, {g: row["sigma"] for g, row in cal.items()}, args.dies, args.seed,
-                         osdi, args.vdd, clock)
-        write_csv(out / "population.csv", res, args.dies)
-        write_draws(out / "draws.csv", res, args.dies)
-        fig = figures(res, args.dies, args.seed)
-        record(args.record, args, cal, lift, res, fig, args.dies, clock, commit, changed, args.params)
+        tables, nominal_curves, nominal_tcs = nominal_tables(session, out, nominal, osdi, args.vdd)
+        clock.lap("step tables of the die without mismatch")
+        replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd)
+        if replayed:
+            clock.lap("replay of the transistor samples")
+        z = pop.draw(np.random.default_rng(args.seed), args.dies)
+        results, checks = {}, {}
+        for name in scenarios:
+            _, factor, area = SCENARIOS[name]
+            # production's gains are design constants: from the measured shapes of the design the scenario builds
+            design = {"cov": {g: data["cov"][g] * (area ** 2 if g in ("taps", "pair") else 1.0)
+                              for g in pop.SHAPE_GROUPS}}
+            gains = {s: st.slope_gains(design["cov"], parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items()
+                     if spec}
+            results[name], _ = run_scenario(session, out, nominal, data, z, (factor, area), gains, tables, osdi,
+                                            args.vdd, name)
+            checks[name] = regression_check(results[name]["ptat"], args.seed)
+            clock.lap(f"scenario {name}")
+        record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_of(data), clock, commit,
+               changed)
     except (NgspiceError, TrimError, ValueError, FileNotFoundError, RuntimeError) as err:
         print(f"population failed: {err}", file=sys.stderr, flush=True)
         return 1
-    st = fig["tc"]
-    print(f"untrimmed: mean {fig['mean']:+.4f}%, sigma {fig['sigma']:.4f}%; within +-{SPEC_PCT}% after trim: "
-          f"{fig['share'] * 100:.2f}%; TC median {st['median']:.2f}, mean + 3 sigma {st['mean3']:.2f}, "
-          f"worst {st['worst'][1]:.2f} ppm/degC (die {st['worst'][0]}); {clock.total():.1f} s", flush=True)
-    print(f"wrote {out / 'population.csv'} and {args.record}", flush=True)
+    print(f"wrote {args.record}; {clock.total():.1f} s", flush=True)
     return 0
+
+
+def gains_of(data):
+    return {s: st.slope_gains(data["cov"], parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
+
+
+def fmt_band(bands, n, key, digits=1):
+    """A subset band as text; empty where the population is smaller than the subsets."""
+    if n not in bands:
+        return "(fewer dies)"
+    low, high = bands[n][key]
+    return f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def inside(value, band):
+    return band[0] <= value <= band[1]
+
+
+def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, clock, commit, changed):
+    lines = [
+        "# Trim by shape: strategies on a population of the Verilog-A model",
+        "",
+        "<!-- generated by scripts/population.py: edit the script, not this file -->",
+        "The figures come from the Verilog-A model (model/vref.va, build/model/vref.osdi) in ngspice, its dies "
+        "drawn from each mismatch group's shape as measured on the transistors (model/shapes.json); the "
+        "transistor figures quoted beside them come from the runs named.",
+        "",
+        f"- commit {commit}, " + (f"with local changes to {changed} files" if changed else "clean tree"),
+        f"- command: `{args.command}`",
+        f"- shapes: `{args.shapes}`, from the tc_shape runs of make sensitivity and make fresh on commit "
+        f"{data['commit']} (scripts/shapes.py)",
+        f"- {args.dies} dies a scenario, seed {args.seed}, every scenario on the same draws; VDD {args.vdd:g} V; "
+        f"one ngspice thread, {clock.total():.0f} s in all",
+        "",
+        "## Each group's shape",
+        "",
+        "A sample's untrimmed curve (mid code, -40 to 125 degC) less the curve without mismatch, fitted onto "
+        "e(T) = a + b (T - T0) + c kappa(T), which spans 1, T and VBE(T) (vref/shapes.py). Sigmas over the "
+        "locked 30 samples, one group of devices with mismatch at a time (schematics, tt).",
+        "",
+        "| group | untrimmed sigma | TC after today's trim: mean, sigma, worst | sigma of a | sigma of b | "
+        "sigma of c | correlation of a and b | slope after trim per % of untrimmed error | fit within |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for group, g in data["groups"].items():
+        cov = np.asarray(g["cov"])
+        corr = cov[0, 1] / math.sqrt(cov[0, 0] * cov[1, 1]) if cov[0, 0] > 0 and cov[1, 1] > 0 else float("nan")
+        lines.append(f"| {group} | {g['untrimmed_sigma_pct']:.3f}% | {g['tc_mean']:.1f}, {g['tc_sigma']:.2f}, "
+                     f"{g['tc_worst']:.1f} ppm/degC | {g['sigma'][0] * 1e3:.3f} mV | {g['sigma'][1] * 1e6:.2f} uV/K | "
+                     f"{g['sigma'][2] * 1e3:.2f} mV | {corr:+.2f} | {g['slope_per_pct_mv']:+.2f} mV | "
+                     f"{g['fit_worst_v'] * 1e6:.0f} uV |")
+    f = data["fresh"]
+    lines += [
+        "",
+        f"The curvature generator's group is drawn as a spread of ginl (sigma {data['ginl_sigma']:.1%}, from make "
+        "review-curv), not by its fit: its error is a knee above 27 degC, which 1, T and VBE(T) do not follow.",
+        "",
+        f"Fresh samples (make fresh, seed of the project's own, {f['count']} samples, tt, {f['view']}): TC after "
+        f"today's trim mean {f['tc_mean']:.1f}, sigma {f['tc_sigma']:.2f}, worst {f['tc_worst']:.1f} ppm/degC, "
+        f"{f['tc_above_30']} above 30 and {f['tc_above_15']} above 15; slope after trim {f['slope_per_pct_mv']:+.2f} "
+        f"mV per % of untrimmed error, r {f['slope_r']:+.2f}, residual {f['slope_residual_mv']:.2f} mV, "
+        f"slope sigma {f['slope_sigma_mv']:.2f} mV.",
+        "",
+    ]
+    if replayed:
+        lines += ["## Replay: each transistor sample on the model", "",
+                  "Each sample's own (a, b, c) on the model die, trimmed as today (bit by bit on TPIN), TC against "
+                  "the transistors' TC after the same trim.", "",
+                  "| samples | count | TC, model less transistors: mean, worst | code, model less transistors: "
+                  "dies off |", "|---|---|---|---|"]
+        for group, rows in replayed.items():
+            diff = np.array([m - t for t, m, _, _ in rows])
+            off = sum(1 for _, _, ct, cm in rows if ct != cm)
+            lines.append(f"| {group} | {len(rows)} | {np.mean(diff):+.2f}, {diff[np.argmax(np.abs(diff))]:+.2f} "
+                         f"ppm/degC | {off} of {len(rows)} |")
+        lines.append("")
+    lines += [
+        "## The model against the transistors: today's trim",
+        "",
+        "The slope after today's trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
+        "one reading can use. The bands hold 90% of 1,000 random subsets of the population's dies of that size.",
+        "",
+        "| figure | model, 1,000 dies | band of 30 | band of 64 | band of 100 | transistors: design review DC3, "
+        "64 fresh dies | transistors: make fresh, 100 dies | transistors: locked 30 |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    c = checks["calibrated"]
+    a = data["groups"]["all"]
+    res = results["calibrated"]["ptat"]
+    for label, key, rkey, unit in (("slope per % of untrimmed error", "k", "slope_per_pct_mv", "mV"),
+                                   ("correlation r", "r", "slope_r", ""),
+                                   ("residual sigma of the slope", "res", "slope_residual_mv", "mV"),
+                                   ("sigma of the slope", "sigma", "slope_sigma_mv", "mV")):
+        b = c["bands"]
+        lines.append(f"| {label} | {c[key]:+.2f} {unit} | {fmt_band(b, 30, key, 2)} | {fmt_band(b, 64, key, 2)} | "
+                     f"{fmt_band(b, 100, key, 2)} | {REVIEW[rkey]:+.2f} | {f[rkey]:+.2f} | {a[rkey]:+.2f} |")
+    b = c["bands"]
+    lines.append(f"| TC above 30 ppm/degC | {res['tc']['above']} of {args.dies} | {fmt_band(b, 30, 'above', 0)} | "
+                 f"{fmt_band(b, 64, 'above', 0)} | {fmt_band(b, 100, 'above', 0)} | {REVIEW['tc_above_30']} | "
+                 f"{f['tc_above_30']} | {a['tc_above_30']} |")
+    lines.append(f"| TC above 15 ppm/degC | {res['tc']['above_also']} of {args.dies} | "
+                 f"{fmt_band(b, 30, 'above_also', 0)} | {fmt_band(b, 64, 'above_also', 0)} | "
+                 f"{fmt_band(b, 100, 'above_also', 0)} | | {f['tc_above_15']} | {a['tc_above_15']} |")
+    lines.append(f"| TC median | {res['tc']['median']:.1f} | {fmt_band(b, 30, 'median')} | {fmt_band(b, 64, 'median')} "
+                 f"| {fmt_band(b, 100, 'median')} | {REVIEW['tc_median']} | | |")
+    lines.append(f"| TC 90th percentile | {res['tc']['p90']:.1f} | {fmt_band(b, 30, 'p90')} | {fmt_band(b, 64, 'p90')} "
+                 f"| {fmt_band(b, 100, 'p90')} | | | |")
+    lines += ["", *verdicts(c, f, a), ""]
+    lines += [
+        "## Strategies",
+        "",
+        f"Step tables from the die without mismatch: PTAT code {st.PTAT_MID} gives VREF {tables.v27[st.PTAT_MID]:.5f} V "
+        f"at 27 degC; a PTAT code moves VREF by {np.min(np.diff(tables.v27)) / tables.v27[st.PTAT_MID] * 100:.3f} to "
+        f"{np.max(np.diff(tables.v27)) / tables.v27[st.PTAT_MID] * 100:.3f}% and its slope by "
+        f"{np.min(np.diff(tables.slope)) * 165e3:.3f} to {np.max(np.diff(tables.slope)) * 165e3:.3f} mV over 165 K; "
+        f"the aim slope is {tables.aim_slope * 165e3:+.3f} mV over 165 K from code {st.PTAT_MID}'s; the output trim "
+        f"steps {tables.ostep * 100:.4f}% over 64 codes. Nominal die: least TC {np.min(nominal_tcs):.2f} ppm/degC "
+        f"at PTAT code {int(np.argmin(nominal_tcs))}.",
+        "",
+        "Gains of the slope estimate (b per volt of a, from the measured shapes): "
+        + "; ".join(f"{s}: " + ", ".join(f"{part} {g * 1e3:+.3f} uV/K per mV" for part, g in gv.items())
+                    for s, gv in gains.items()) + ".",
+        "",
+    ]
+    for name, per in results.items():
+        lines += [f"### {SCENARIOS[name][0]} ({name})", "",
+                  "| strategy | above 30 | above 15 | median | 90th percentile | worst | mean + 3 sigma | "
+                  "VREF over temperature, 3 sigma band | trimmed at 27 degC | PTAT trim used | output trim used | "
+                  "at a code's end | reads, mean and most |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for s, r in per.items():
+            t = r["tc"]
+            lines.append(f"| {s}: {STRATEGIES[s][0]} | {t['above']} | {t['above_also']} | {t['median']:.1f} | "
+                         f"{t['p90']:.1f} | {t['worst'][1]:.1f} | {t['mean3']:.1f} | {r['band'][0]:+.3f} to "
+                         f"{r['band'][1]:+.3f}% | {r['trimmed'][0]:+.3f} to {r['trimmed'][1]:+.3f}% | "
+                         f"{r['ptat_span'][0]:+.2f} to {r['ptat_span'][1]:+.2f}% (codes {r['ptat_codes'][0]} to "
+                         f"{r['ptat_codes'][1]}) | {r['out_span'][0]:+.2f} to {r['out_span'][1]:+.2f}% | "
+                         f"{r['clipped']} | {r['reads'][0]:.1f}, {r['reads'][1]} |")
+        lines.append("")
+    lines += [
+        "TC figures in ppm/degC, box method; counts of the population's dies. 'Reads' counts the tester's readings "
+        "of TPIN: the bit-by-bit search reads five codes and one neighbour at most; the computed strategies read "
+        "once at the mid codes (and once more with the chopper on), then once at the codes computed, which sets "
+        "the output code exactly. The PTAT and output spans are the range the population's dies used, which for "
+        "1,000 dies is about the 1-in-1,000 die.",
+    ]
+    Path(args.record).write_text("\n".join(lines) + "\n")
+
+
+def verdicts(c, fresh, locked):
+    out = []
+    for label, key, rkey in (("slope per %", "k", "slope_per_pct_mv"), ("correlation", "r", "slope_r"),
+                             ("residual", "res", "slope_residual_mv"), ("slope sigma", "sigma", "slope_sigma_mv")):
+        got = []
+        for who, n, value in (("DC3's 64", 64, REVIEW[rkey]), ("make fresh's 100", 100, fresh[rkey]),
+                              ("the locked 30", 30, locked[rkey])):
+            if n not in c["bands"]:
+                got.append(f"{who}: no band (fewer dies)")
+                continue
+            band = c["bands"][n][key]
+            got.append(f"{who} {'inside' if inside(value, band) else 'outside'}")
+        out.append(f"- {label}: " + ", ".join(got) + " the model's band.")
+    return out
 
 
 if __name__ == "__main__":

@@ -64,6 +64,16 @@ def samples(out, bench, count):
     return figures, failed
 
 
+def describe():
+    """The commit the copies are made from, with the count of files changed since."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode or status.returncode:
+        raise SystemExit(f"git failed: {head.stderr.strip() or status.stderr.strip()}")
+    changed = len([line for line in status.stdout.splitlines() if line.strip()])
+    return head.stdout.strip() + (f" with local changes to {changed} files" if changed else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/vref.toml")
@@ -75,6 +85,8 @@ def main():
     args = parser.parse_args()
     wanted = args.figures.split(",")
     rows = []
+    (ROOT / "build" / "sensitivity").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "sensitivity" / "COMMIT").write_text(describe() + "\n")
     for group in args.groups.split(","):
         out = ROOT / "build" / "sensitivity" / group
         kept = prepare(group, out)

@@ -46,53 +46,110 @@ def test_params_garbled_or_missing_fail(tmp_path):
         pop.read_params(tmp_path / "list.json")
 
 
-def test_draws_map_onto_parameters():
-    p0 = nominal()
-    z = [1.0, -2.0, 0.5, -1.0, 2.0, 1.0]  # e_ab, e_3, etap, vos, r3, ginl
-    sigmas = {"legs": 0.01, "taps": 1e-3, "amp": 1e-4, "rest": 0.02, "curv": 0.13}
-    p = pop.die_params(p0, z, sigmas)
-    assert p["na"] == pytest.approx(p0["na"] * (1 + math.sqrt(2) * 0.01))
-    assert p["m3"] == pytest.approx(p0["m3"] * (1 - 2 * math.sqrt(1.5) * 0.01))
-    assert p["etap"] == pytest.approx(0.5e-3)
-    assert p["vos"] == pytest.approx(p0["vos"] - 1e-4)
-    assert p["r3"] == pytest.approx(p0["r3"] * 1.04)
-    assert p["ginl"] == pytest.approx(p0["ginl"] * 1.13)
-    assert p["nd"] == p0["nd"]
+SHAPES = CASES / "shapes_small.json"
 
 
-def test_one_group_alone_moves_only_its_parameters():
-    p0 = nominal()
-    p = pop.die_params(p0, [1.0] * 6, {"taps": 1e-3})
-    assert p["etap"] == pytest.approx(1e-3)
-    for name in ("na", "m3", "vos", "r3", "ginl"):
-        assert p[name] == p0[name]
+def test_shapes_read_and_garbled_fail(tmp_path):
+    data = pop.read_shapes(SHAPES)
+    assert set(data["cov"]) == set(pop.SHAPE_GROUPS)
+    assert data["cov"]["pair"][0, 0] == pytest.approx(4e-6)
+    assert data["ginl_sigma"] == pytest.approx(0.036)
+    raw = json.loads(SHAPES.read_text())
+    with pytest.raises(FileNotFoundError):
+        pop.read_shapes(tmp_path / "none.json")
+    (tmp_path / "garbled.json").write_text(SHAPES.read_text()[:200])
+    with pytest.raises(ValueError, match="not JSON"):
+        pop.read_shapes(tmp_path / "garbled.json")
+    cases = {
+        "no_taps": lambda d: d["groups"].pop("taps"),
+        "asymmetric": lambda d: d["groups"]["legs"]["cov"][0].__setitem__(1, 1.0),
+        "text": lambda d: d["groups"]["amp"].__setitem__("cov", "none"),
+        "negative": lambda d: d["groups"]["rest"].__setitem__("cov", [[-1e-6, 0, 0], [0, 1e-12, 0], [0, 0, 1e-6]]),
+        "ginl": lambda d: d.__setitem__("ginl_sigma", "3.6%"),
+    }
+    for name, spoil in cases.items():
+        bad = json.loads(json.dumps(raw))
+        spoil(bad)
+        (tmp_path / f"{name}.json").write_text(json.dumps(bad))
+        with pytest.raises(ValueError):
+            pop.read_shapes(tmp_path / f"{name}.json")
+
+
+def test_coefficients_follow_each_covariance():
+    shapes = {"cov": {g: np.diag([1e-6, 4e-12, 9e-8]) for g in pop.SHAPE_GROUPS}}
+    z = {g: np.array([[1.0, -2.0, 0.5]]) for g in pop.SHAPE_GROUPS}
+    z["curv"] = np.array([0.0])
+    c = pop.coefficients(z, shapes)
+    # a diagonal covariance: each coefficient is its draw times its sigma
+    assert c["taps"][0] == pytest.approx([1e-3, -4e-6, 1.5e-4])
+    twice = pop.coefficients(z, shapes, {"taps": 2.0})
+    assert twice["taps"][0] == pytest.approx(2 * c["taps"][0])
+    assert twice["pair"][0] == pytest.approx(c["pair"][0])
     with pytest.raises(ValueError, match="unknown groups"):
-        pop.die_params(p0, [0.0] * 6, {"pair": 1e-3})
-    with pytest.raises(ValueError, match="draws"):
-        pop.die_params(p0, [0.0] * 5, {})
+        pop.coefficients(z, shapes, {"nokit": 2.0})
 
 
-def test_draws_repeat_with_the_seed():
-    a = pop.draw(np.random.default_rng(1), 4)
-    b = pop.draw(np.random.default_rng(1), 4)
-    assert a.shape == (4, len(pop.DRAWS))
-    assert np.array_equal(a, b)
-    assert not np.array_equal(a, pop.draw(np.random.default_rng(2), 4))
+def test_coefficients_draw_the_measured_covariance():
+    data = pop.read_shapes(SHAPES)
+    z = pop.draw(np.random.default_rng(5), 20000)
+    c = pop.coefficients(z, data)
+    got = np.cov(c["taps"], rowvar=False)
+    want = data["cov"]["taps"]
+    assert got[0, 0] == pytest.approx(want[0, 0], rel=0.05)
+    assert got[0, 1] / np.sqrt(got[0, 0] * got[1, 1]) == pytest.approx(-0.8, abs=0.02)
+
+
+def test_die_params_put_the_pair_apart():
+    p0 = nominal()
+    p = pop.die_params(p0, {"pair": [1e-3, 2e-6, 3e-4], "taps": [-2e-3, 1e-6, 0.0], "legs": [5e-4, 0.0, 1e-4]},
+                       ginl_factor=1.1, ostep=6.25e-4)
+    assert (p["pa"], p["pb"], p["pc"]) == pytest.approx((1e-3, 2e-6, 3e-4))
+    assert (p["ea"], p["eb"], p["ec"]) == pytest.approx((-1.5e-3, 1e-6, 1e-4))
+    assert p["ginl"] == pytest.approx(1.1 * p0["ginl"])
+    assert p["ostep"] == 6.25e-4
+    assert p["na"] == p0["na"]
+    with pytest.raises(ValueError, match="unknown groups"):
+        pop.die_params(p0, {"nokit": [0, 0, 0]})
+    with pytest.raises(ValueError, match="three finite"):
+        pop.die_params(p0, {"taps": [0, 0]})
+    with pytest.raises(ValueError, match="ginl"):
+        pop.die_params(p0, {}, ginl_factor=-1.0)
 
 
 def test_deck_has_one_card_and_source_set_a_die():
     p0 = nominal()
-    dies = [p0, dict(p0, etap=2e-4)]
+    dies = [pop.die_params(p0, {}), pop.die_params(p0, {"pair": [2e-4, 0, 0]})]
     text = pop.deck_text(dies, OSDI, 1.8)
     assert text.count(".model vrefm") == 2
-    assert "n1 vdd 0 vref1 tpin1 t0_1 t1_1 t2_1 t3_1 t4_1 m0_1 m1_1 vrefm1" in text
+    assert ("n1 vdd 0 vref1 tpin1 t0_1 t1_1 t2_1 t3_1 t4_1 m0_1 m1_1 o0_1 o1_1 o2_1 o3_1 o4_1 o5_1 ch_1 vrefm1"
+            in text)
     cards = [line for line in text.splitlines() if line.startswith(".model ")]
-    assert cards[0].startswith(".model vrefm0 vref_model ") and cards[0].count(" etap=") == 1
-    assert " etap=0.0002 " in cards[1]
-    assert "vt4_0 t4_0 0 1.8" in text  # code 16
+    assert " pa=0.0002" in cards[1] and " pa=0 " in cards[0]
+    assert "vt4_0 t4_0 0 1.8" in text  # PTAT code 16
     assert "vt0_0 t0_0 0 0" in text
-    assert "vm1_1 m1_1 0 0" in text
+    assert "vo5_1 o5_1 0 1.8" in text and "vo4_1 o4_1 0 0" in text  # output code 32
+    assert "vch_1 ch_1 0 0" in text
     assert "pre_osdi" in text
+
+
+def test_out_bits():
+    assert pop.out_bits(32) == {"o0": 0, "o1": 0, "o2": 0, "o3": 0, "o4": 0, "o5": 1}
+    assert pop.out_bits(5) == {"o0": 1, "o1": 0, "o2": 1, "o3": 0, "o4": 0, "o5": 0}
+    for bad in (64, -1):
+        with pytest.raises(ValueError):
+            pop.out_bits(bad)
+
+
+def test_band_known_answer():
+    curves = np.array([[0.75, 0.753], [0.75, 0.747]])
+    low, high = pop.band_pct(curves, 0.75)
+    sigma = np.std([0.4, -0.4], ddof=1)
+    assert low == pytest.approx(-3 * sigma)
+    assert high == pytest.approx(3 * sigma)
+    with pytest.raises(ValueError):
+        pop.band_pct([[0.75, float("nan")], [0.75, 0.75]], 0.75)
+    with pytest.raises(ValueError):
+        pop.band_pct([[0.75, 0.75]], 0.75)
 
 
 def test_spread_known_answer():
@@ -124,6 +181,9 @@ def test_tc_stats_known_answer():
     assert st["mean3"] == pytest.approx(19.0 + 3 * 14.09492, rel=1e-5)
     assert st["worst"] == (3, 40.0)
     assert st["above"] == 1
+    assert st["above_also"] == 1
+    assert pop.tc_stats(data, above=30.0, also=11.0)["above_also"] == 3
+    assert st["p90"] == pytest.approx(np.quantile(data, 0.9))
     assert pop.tc_stats(list(reversed(data)))["worst"] == (0, 40.0)
 
 
@@ -133,13 +193,6 @@ def test_histogram_counts_codes_in_order():
     for bad in (32, -1, 2.5):
         with pytest.raises(ValueError):
             pop.histogram([bad])
-
-
-def test_calibration_scales_linearly():
-    assert pop.calibrate(1e-3, 0.2, 0.1) == pytest.approx(5e-4)
-    assert pop.calibrate(1e-3, 0.05, 0.1) == pytest.approx(2e-3)
-    with pytest.raises(ValueError):
-        pop.calibrate(1e-3, 0.0, 0.1)
 
 
 def test_subset_band_of_a_constant_and_of_a_spread():
@@ -161,6 +214,16 @@ def test_trim_search_on_made_up_tables():
     assert pop.trim_codes([first, second]) == [18, 5]
 
 
+def test_search_record_counts_reads():
+    aim = tpin_aim()
+    row = aim - 0.0003 + 0.001 * (np.arange(32) - 5)
+    code, reads = pop.search_record(row)
+    assert code == 5
+    assert 5 <= reads <= 6
+    with pytest.raises(ValueError):
+        pop.search_record(row[:31])
+
+
 def test_trim_search_fails_on_a_falling_table():
     falling = 0.76 - 0.001 * np.arange(32)
     with pytest.raises(TrimError, match="die 1"):
@@ -169,44 +232,29 @@ def test_trim_search_fails_on_a_falling_table():
         pop.trim_codes([np.ones(31)])
 
 
-def test_three_dies_end_to_end(tmp_path):
+def test_small_population_end_to_end(tmp_path):
     assert OSDI.is_file(), f"{OSDI} is missing: run 'make model' (make pytest builds it first)"
     record = tmp_path / "population.md"
-    done = subprocess.run([sys.executable, "scripts/population.py", "--params", str(PARAMS), "--dies", "3",
-                           "--cal-dies", "4", "--out", str(tmp_path), "--record", str(record), "--timeout", "300"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=400)
+    done = subprocess.run([sys.executable, "scripts/population.py", "--params", str(PARAMS), "--shapes", str(SHAPES),
+                           "--dies", "12", "--scenarios", "calibrated", "--out", str(tmp_path), "--record", str(record),
+                           "--timeout", "300"], cwd=ROOT, capture_output=True, text=True, timeout=400)
     assert done.returncode == 0, done.stdout + done.stderr
-    with open(tmp_path / "population.csv") as f:
-        rows = list(csv.reader(f))
-    assert rows[0] == ["die", "untrimmed_err_pct", "code", "trimmed_err_pct", "tc_ppm"]
-    assert [r[0] for r in rows[1:]] == ["0", "1", "2"]
-    for r in rows[1:]:
-        assert 0 <= int(r[2]) <= 31
-        assert abs(float(r[3])) < 0.2
-        assert abs(float(r[3])) <= abs(float(r[1])) + 0.08
-        assert 0 < float(r[4]) < 200
     text = record.read_text()
     assert "generated by scripts/population.py" in text
     assert "come from the Verilog-A model" in text
+    for strategy in ("ptat", "output", "split", "split_chop", "split_taps", "slope_known"):
+        assert f"| {strategy}: " in text
+    rows = [line for line in text.splitlines() if line.startswith("| split: ")]
+    trimmed = rows[0].split(" | ")[8]  # trimmed at 27 degC: within the step of the output trim
+    low, high = (float(v.strip("%")) for v in trimmed.split(" to "))
+    assert -0.04 < low <= high < 0.04
 
 
 def test_end_to_end_fails_on_a_garbled_params_file(tmp_path):
     done = subprocess.run([sys.executable, "scripts/population.py", "--params",
-                           str(CASES / "population_params_garbled.json"), "--dies", "3", "--out", str(tmp_path),
-                           "--record", str(tmp_path / "r.md")], cwd=ROOT, capture_output=True, text=True,
-                          timeout=120)
+                           str(CASES / "population_params_garbled.json"), "--shapes", str(SHAPES), "--dies", "12",
+                           "--out", str(tmp_path), "--record", str(tmp_path / "r.md")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "not JSON" in done.stderr
-    assert not (tmp_path / "population.csv").exists()
-
-
-def test_spread_note_only_where_the_circuit_falls_short_of_the_groups_sum():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("population_script", ROOT / "scripts" / "population.py")
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
-    total = math.sqrt(sum(t * t for t in script.TARGETS.values()))
-    assert script.spread_note(total) == ""
-    assert script.spread_note(round(0.95 * total, 3)) == ""
-    note = script.spread_note(0.2)
-    assert "0.2%" in note and f"{total:.3f}%" in note and "model's TC spread is the wider" in note
+    assert not (tmp_path / "r.md").exists()

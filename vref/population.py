@@ -1,4 +1,9 @@
-"""A population of dies of the Verilog-A model: mismatch draws, one deck of every die, and its statistics."""
+"""A population of dies of the Verilog-A model: mismatch by each group's measured shape, every die in one deck.
+
+A die's error is drawn group by group from the covariance of (a, b, c) that the group's transistor samples
+gave (vref/shapes.py, model/shapes.json): the input pair's share goes into the model's pa, pb, pc (which the
+chopper mode turns over), every other group's into ea, eb, ec; the curvature generator's spread scales ginl.
+"""
 import json
 import math
 from collections import Counter
@@ -9,18 +14,17 @@ import numpy as np
 from vref.boxmethod import box_tc
 from vref.modelfit import MODEL_PARAMS, model_card
 from vref.ngsession import NgspiceError
+from vref.shapes import TERMS
+from vref.strategies import OUT_MID
 from vref.tempsearch import grids
-from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, TrimError, bits, err_pct, search
+from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, TrimError, bits, search
 
 TRIM_TEMP = 27.0
 TEMPS = grids()[0]  # the tc bench's fine grid: -40 to 125 degC in 5 degC steps, and 27 degC
 VREF_SANE = (0.6, 0.9)
-
-# one standard normal draw a column, per die
-DRAWS = ("e_ab", "e_3", "etap", "vos", "r3", "ginl")
-GROUPS = {"legs": ("e_ab", "e_3"), "taps": ("etap",), "amp": ("vos",), "rest": ("r3",), "curv": ("ginl",)}
-LEG_AB = math.sqrt(2.0)  # leg B over leg A
-LEG_3 = math.sqrt(1.5)  # VREF leg over the mean of A and B
+PAIR = "pair"
+SHAPE_GROUPS = ("legs", "taps", "pair", "amp", "rest")  # drawn by shape; the curvature generator scales ginl
+DIE_PARAMS = ("ostep", "ea", "eb", "ec", "pa", "pb", "pc")
 
 
 def read_params(path):
@@ -43,61 +47,139 @@ def read_params(path):
     return {name: float(value) for name, value in params.items()}
 
 
+def read_shapes(path):
+    """model/shapes.json: {group: covariance 3x3 of (a, b, c)} for the shape groups, and the ginl sigma."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such shapes file (make shapes)")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise ValueError(f"{path}: not JSON: {err}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("groups"), dict):
+        raise ValueError(f"{path}: no groups")
+    cov = {}
+    for group in SHAPE_GROUPS:
+        entry = data["groups"].get(group)
+        if not isinstance(entry, dict) or "cov" not in entry:
+            raise ValueError(f"{path}: group {group} has no covariance")
+        try:
+            c = np.asarray(entry["cov"], dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: group {group}: the covariance is not numbers") from None
+        if c.shape != (len(TERMS), len(TERMS)) or not np.all(np.isfinite(c)) or not np.allclose(c, c.T, rtol=1e-9,
+                                                                                              atol=0):
+            raise ValueError(f"{path}: group {group}: the covariance is not a finite symmetric 3x3")
+        if np.min(np.linalg.eigvalsh(c)) < -1e-12 * max(np.max(np.abs(c)), 1e-300):
+            raise ValueError(f"{path}: group {group}: the covariance is not positive semidefinite")
+        cov[group] = c
+    sigma = data.get("ginl_sigma")
+    if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not (0 <= sigma < 1):
+        raise ValueError(f"{path}: ginl_sigma is {sigma!r}")
+    return {"cov": cov, "ginl_sigma": float(sigma), "data": data}
+
+
 def draw(rng, count):
-    """Standard normal draws, one row a die, one column of DRAWS each."""
-    return rng.standard_normal((count, len(DRAWS)))
+    """Standard normal draws: {group: [count, 3]} for the shape groups, and one column for ginl."""
+    z = {g: rng.standard_normal((count, len(TERMS))) for g in SHAPE_GROUPS}
+    z["curv"] = rng.standard_normal(count)
+    return z
 
 
-def die_params(nominal, z, sigmas):
-    """One die's parameters: the nominal set moved by its draws z, each group at its sigma (absent = off)."""
-    if len(z) != len(DRAWS):
-        raise ValueError(f"{len(z)} draws for a die, not {len(DRAWS)}")
-    unknown = set(sigmas) - set(GROUPS)
+def _root(c):
+    """L with L L^T = c: Cholesky's lower triangle (a's draw alone sets a), eigenvectors where c is singular."""
+    c = np.asarray(c, dtype=float)
+    try:
+        return np.linalg.cholesky(c)
+    except np.linalg.LinAlgError:
+        w, v = np.linalg.eigh(c)
+        return v * np.sqrt(np.clip(w, 0, None))
+
+
+def coefficients(z, shapes, scale=None):
+    """{group: [count, 3]} of (a, b, c) in volts: the draws z through each group's covariance.
+
+    scale: {group: factor on its sigma} (absent groups 1); the same z serve every scale.
+    """
+    scale = scale or {}
+    unknown = set(scale) - set(SHAPE_GROUPS) - {"curv"}
     if unknown:
         raise ValueError(f"unknown groups {sorted(unknown)}")
-    d = dict(zip(DRAWS, z))
+    return {g: scale.get(g, 1.0) * (z[g] @ _root(shapes["cov"][g]).T) for g in SHAPE_GROUPS}
+
+
+def die_params(nominal, coeffs, ginl_factor=1.0, ostep=0.0):
+    """One die: the nominal set with the pair's (a, b, c) in pa, pb, pc and the rest's summed in ea, eb, ec."""
+    unknown = set(coeffs) - set(SHAPE_GROUPS)
+    if unknown:
+        raise ValueError(f"unknown groups {sorted(unknown)}")
+    for g, value in coeffs.items():
+        if len(value) != len(TERMS) or not all(math.isfinite(float(x)) for x in value):
+            raise ValueError(f"group {g}: {value!r} is not three finite coefficients")
+    if not (math.isfinite(ginl_factor) and ginl_factor >= 0):
+        raise ValueError(f"ginl factor {ginl_factor!r}")
     p = dict(nominal)
-    p.setdefault("etap", 0.0)
-    s = {g: sigmas.get(g, 0.0) for g in GROUPS}
-    p["na"] = nominal["na"] * (1 + LEG_AB * s["legs"] * d["e_ab"])
-    p["m3"] = nominal["m3"] * (1 + LEG_3 * s["legs"] * d["e_3"])
-    p["etap"] += s["taps"] * d["etap"]
-    p["vos"] = nominal["vos"] + s["amp"] * d["vos"]
-    p["r3"] = nominal["r3"] * (1 + s["rest"] * d["r3"])
-    p["ginl"] = max(0.0, nominal["ginl"] * (1 + s["curv"] * d["ginl"]))
-    if p["na"] <= 1 or p["r3"] <= 0:
-        raise ValueError(f"a draw left na at {p['na']:g} or r3 at {p['r3']:g}")
+    rest = np.zeros(len(TERMS))
+    pair = np.zeros(len(TERMS))
+    for g, value in coeffs.items():
+        if g == PAIR:
+            pair += np.asarray(value, dtype=float)
+        else:
+            rest += np.asarray(value, dtype=float)
+    p.update(ea=float(rest[0]), eb=float(rest[1]), ec=float(rest[2]),
+             pa=float(pair[0]), pb=float(pair[1]), pc=float(pair[2]), ostep=float(ostep))
+    p["ginl"] = nominal["ginl"] * ginl_factor
     return p
 
 
+def card(params, name):
+    """The die's .model card: the fitted parameters and its own mismatch and output step."""
+    extra = " ".join(f"{k}={params[k]:.10g}" for k in DIE_PARAMS if k in params)
+    return model_card(params, name) + (" " + extra if extra else "")
+
+
+PINS = [f"t{b}" for b in range(5)] + ["m0", "m1"] + [f"o{b}" for b in range(6)] + ["ch"]
+
+
 def deck_text(dies, osdi, vdd, title="cavern-vref model population"):
-    """One deck of every die: its own .model card, trim sources at code 16 and mode sources at 00."""
+    """One deck of every die: its own .model card, a source on each logic pin; PTAT code 16, output code 32,
+    mode 00, chopper off."""
     lines = [title, f"vdd vdd 0 {vdd:g}"]
-    start = bits(MID_CODE)
     for i, p in enumerate(dies):
-        lines.append(model_card(p, f"vrefm{i}"))
-        pins = " ".join(f"t{b}_{i}" for b in range(5))
-        lines.append(f"n{i} vdd 0 vref{i} tpin{i} {pins} m0_{i} m1_{i} vrefm{i}")
+        lines.append(card(p, f"vrefm{i}"))
+        pins = " ".join(f"{pin}_{i}" for pin in PINS)
+        lines.append(f"n{i} vdd 0 vref{i} tpin{i} {pins} vrefm{i}")
         lines.append(f"rtp{i} tpin{i} 0 {TESTER_LOAD:g}")
-        lines += [f"vt{b}_{i} t{b}_{i} 0 {start[f'b{b}'] * vdd:g}" for b in range(5)]
-        lines += [f"vm0_{i} m0_{i} 0 0", f"vm1_{i} m1_{i} 0 0"]
+        levels = start_levels(vdd)
+        lines += [f"v{pin}_{i} {pin}_{i} 0 {levels[pin]:g}" for pin in PINS]
     lines += [".control", f"pre_osdi {Path(osdi).resolve()}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def start_levels(vdd):
+    levels = {pin: 0.0 for pin in PINS}
+    for b, level in bits(MID_CODE).items():
+        levels[f"t{b[1]}"] = level * vdd
+    levels["o5"] = vdd  # output code 32
+    return levels
+
+
+def out_bits(code):
+    if not 0 <= code < 64:
+        raise ValueError(f"output code {code} is outside 0..63")
+    return {f"o{b}": (code >> b) & 1 for b in range(6)}
+
+
 class Dies:
-    """Every die in one ngspice circuit; trim and mode sources altered between operating points."""
+    """Every die in one ngspice circuit; logic sources altered between operating points."""
 
     def __init__(self, session, folder, dies, osdi, vdd, name="dies"):
         self.session, self.vdd, self.count = session, vdd, len(dies)
         deck = Path(folder) / f"{name}.sp"
         deck.write_text(deck_text(dies, osdi, vdd))
         session.load(str(deck))
-        self.levels = {}  # source name: volts now
-        for i in range(self.count):
-            for b, level in bits(MID_CODE).items():
-                self.levels[f"vt{b[1]}_{i}"] = level * vdd
-            self.levels[f"vm0_{i}"] = self.levels[f"vm1_{i}"] = 0.0
+        start = start_levels(vdd)
+        self.levels = {f"v{pin}_{i}": start[pin] for i in range(self.count) for pin in PINS}
         self.ops = 0
 
     def close(self):
@@ -109,12 +191,25 @@ class Dies:
             self.session.command(f"alter {name} {volts:g}")
             self.levels[name] = volts
 
+    def _each(self, values, what):
+        values = list(values)
+        if len(values) != self.count:
+            raise ValueError(f"{len(values)} {what} for {self.count} dies")
+        return values
+
     def set_codes(self, codes):
-        if len(codes) != self.count:
-            raise ValueError(f"{len(codes)} codes for {self.count} dies")
-        for i, code in enumerate(codes):
+        for i, code in enumerate(self._each(codes, "PTAT codes")):
             for b, level in bits(int(code)).items():
                 self._set(f"vt{b[1]}_{i}", level * self.vdd)
+
+    def set_out_codes(self, codes):
+        for i, code in enumerate(self._each(codes, "output codes")):
+            for pin, level in out_bits(int(code)).items():
+                self._set(f"v{pin}_{i}", level * self.vdd)
+
+    def set_chop(self, on):
+        for i in range(self.count):
+            self._set(f"vch_{i}", self.vdd if on else 0.0)
 
     def set_mode(self, mode):
         if mode not in ("00", "01", "10", "11"):
@@ -132,27 +227,35 @@ class Dies:
         tpin = np.array([self.session.vector(f"tpin{i}")[0] for i in range(self.count)])
         self.session.command("destroy all")
         low, high = VREF_SANE
-        bad = np.flatnonzero((vref < low) | (vref > high))
+        bad = np.flatnonzero(~np.isfinite(vref) | (vref < low) | (vref > high))
         if bad.size:
             raise NgspiceError(f"die {bad[0]}: VREF {vref[bad[0]]:.4f} V at {temp:g} degC, "
                                f"outside {low:g} to {high:g} V")
         return vref, tpin
 
+    def read(self, codes, out_codes, chop=False, temp=TRIM_TEMP):
+        """TPIN in mode 11 at these codes: what the tester reads."""
+        self.set_mode("11")
+        self.set_chop(chop)
+        self.set_codes(codes)
+        self.set_out_codes(out_codes)
+        return self.op(temp)[1]
 
-def untrimmed(dies):
-    """VREF's error in % at code 16, mode 00, 27 degC."""
-    dies.set_mode("00")
-    dies.set_codes([MID_CODE] * dies.count)
-    return err_pct(dies.op(TRIM_TEMP)[0])
+    def curves(self, codes, out_codes, temps=TEMPS):
+        """VREF [die, temp] in mode 00 at these codes, chopper off."""
+        self.set_mode("00")
+        self.set_chop(False)
+        self.set_codes(codes)
+        self.set_out_codes(out_codes)
+        return np.array([self.op(t)[0] for t in temps]).T
 
 
-def tpin_table(dies):
-    """TPIN of every die at every code in mode 11 at 27 degC: array [die, code]."""
-    dies.set_mode("11")
+def tpin_table(dies, out_codes=None):
+    """TPIN of every die at every PTAT code in mode 11 at 27 degC: array [die, code]."""
+    out_codes = [OUT_MID] * dies.count if out_codes is None else out_codes
     table = np.empty((dies.count, CODES))
     for code in range(CODES):
-        dies.set_codes([code] * dies.count)
-        table[:, code] = dies.op(TRIM_TEMP)[1]
+        table[:, code] = dies.read([code] * dies.count, out_codes)
     return table
 
 
@@ -167,16 +270,6 @@ def trim_codes(table):
         except TrimError as err:
             raise TrimError(f"die {die}: {err}") from None
     return codes
-
-
-def trimmed(dies, codes, temps=TEMPS):
-    """(error % at 27 degC, box TC ppm/degC, VREF [die, temp]) at each die's code in mode 00."""
-    dies.set_mode("00")
-    dies.set_codes(codes)
-    err = err_pct(dies.op(TRIM_TEMP)[0])
-    curves = np.array([dies.op(t)[0] for t in temps]).T
-    tc = np.array([box_tc(temps, curve).tc_ppm for curve in curves])
-    return err, tc, curves
 
 
 def values(data, least=2):
@@ -207,36 +300,57 @@ def worst(data):
     return i, float(v[i])
 
 
-def tc_stats(data, above=30.0):
-    """Median, mean + 3 sigma, (die, worst), and the count above `above`."""
+def tc_stats(data, above=30.0, also=15.0):
+    """Median, 90th percentile, mean + 3 sigma, (die, worst), and the counts above `above` and `also`."""
     v = values(data)
     mean, sigma = spread(v)
-    return {"median": float(np.median(v)), "mean3": mean + 3 * sigma, "worst": worst(v),
-            "above": int(np.sum(v > above))}
+    return {"median": float(np.median(v)), "p90": float(np.quantile(v, 0.9)), "mean3": mean + 3 * sigma,
+            "worst": worst(v), "above": int(np.sum(v > above)), "above_also": int(np.sum(v > also))}
 
 
-def histogram(codes):
+def band_pct(curves, target):
+    """(low, high): the lowest mean - 3 sigma and the highest mean + 3 sigma over temperature of VREF's error, %."""
+    c = np.asarray(curves, dtype=float)
+    if c.ndim != 2 or c.shape[0] < 2 or not np.all(np.isfinite(c)):
+        raise ValueError("curves must be [die, temperature] of finite values, two dies or more")
+    err = (c / target - 1) * 100
+    mean, sigma = err.mean(axis=0), err.std(axis=0, ddof=1)
+    return float(np.min(mean - 3 * sigma)), float(np.max(mean + 3 * sigma))
+
+
+def box_tcs(curves, temps=TEMPS):
+    return np.array([box_tc(temps, curve).tc_ppm for curve in curves])
+
+
+def histogram(codes, count=CODES):
     """{code: dies} for the codes used, in code order."""
     counted = Counter()
     for code in codes:
-        if isinstance(code, bool) or int(code) != code or not 0 <= code < CODES:
-            raise ValueError(f"{code!r} is not a trim code 0..{CODES - 1}")
+        if isinstance(code, bool) or int(code) != code or not 0 <= code < count:
+            raise ValueError(f"{code!r} is not a code 0..{count - 1}")
         counted[int(code)] += 1
     return dict(sorted(counted.items()))
 
 
-def calibrate(trial, measured, target):
-    """The sigma that gives `target`, from a run at `trial` that gave `measured` (linear)."""
-    if not (math.isfinite(measured) and measured > 0):
-        raise ValueError(f"the trial run's sigma is {measured!r}: the group moves nothing")
-    return trial * target / measured
-
-
 def subset_band(data, size, stat, rng, count=2000, share=0.9):
-    """The central `share` of stat over `count` random subsets of `size` values (drawn without replacement)."""
-    v = values(data)
-    if not 2 <= size <= v.size:
-        raise ValueError(f"subsets of {size} from {v.size} values")
-    got = [stat(v[rng.choice(v.size, size, replace=False)]) for _ in range(count)]
+    """The central `share` of stat over `count` random subsets of `size` rows (drawn without replacement).
+
+    data: values, or rows (one a die) that stat takes whole."""
+    v = np.asarray(data, dtype=float)
+    if v.ndim == 1:
+        v = values(v)
+    if not 2 <= size <= len(v):
+        raise ValueError(f"subsets of {size} from {len(v)} values")
+    got = [stat(v[rng.choice(len(v), size, replace=False)]) for _ in range(count)]
     low, high = np.quantile(got, [(1 - share) / 2, (1 + share) / 2])
     return float(low), float(high)
+
+
+
+
+def search_record(row):
+    """(code, readings taken) of the production search on one die's table of TPIN readings."""
+    if len(row) != CODES:
+        raise ValueError(f"{len(row)} readings, not {CODES}")
+    result = search(read=lambda code: row[code])
+    return result.code, len(result.record)
