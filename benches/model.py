@@ -303,7 +303,8 @@ def model_deck(card, osdi, vdd, code, mode, temps, out):
 vdd vdd 0 {vdd}
 {sources}vm0 m0 0 {m0 * vdd:g}
 vm1 m1 0 {m1 * vdd:g}
-n1 vdd 0 vref tpin {pins} m0 m1 vrefm
+* the output trim under study at its mid code 32 (OTRIM5 high) and the chopper off: the circuit has neither
+n1 vdd 0 vref tpin {pins} m0 m1 0 0 0 0 0 vdd 0 vrefm
 rtp tpin 0 {TESTER_LOAD:g}
 .control
 pre_osdi {osdi}
