@@ -58,10 +58,12 @@ sim: models model layout
 
 # mismatch in one group of devices at a time over the locked seeds (outside CI): each group's sigma of the
 # untrimmed error and of the TC after trim, and each sample's curve before and after its trim (tc_shape)
+# (make sensitivity SENSITIVITY_GROUPS=rest_bjt,rest_r1r3,rest_trim,rest_mirror: the parts of 'rest')
 SENSITIVITY_JOBS ?= 4
+SENSITIVITY_GROUPS ?= legs,taps,pair,amp,curv,rest,all
 sensitivity: models layout
 	$(PYTHON) scripts/sensitivity.py --config runs/tc.toml --bench tc_shape -j $(SENSITIVITY_JOBS) \
-		--figures untrimmed_err_pct,untrimmed_tc_ppm,tc_ppm
+		--groups $(SENSITIVITY_GROUPS) --figures untrimmed_err_pct,untrimmed_tc_ppm,tc_ppm
 	signoff sim runs/tc.toml tc_shape --corner tt --schematic --samples 0 --out build/sensitivity/nominal
 
 # every die's TC after its own trim on a fresh draw of samples that no other run uses (outside CI)

@@ -193,6 +193,7 @@ def summarise(curves, codes, out_codes, untrimmed, reads, tables):
     out_pct = (np.array(out_codes) - st.OUT_MID) * tables.ostep * 100
     slopes = (curves[:, -1] - curves[:, 0]) * 1e3
     return {"tc": pop.tc_stats(tcs, TC_HIGH, TC_ALSO), "tcs": tcs, "band": pop.band_pct(curves, TARGET),
+            "codes": np.array(codes), "out_codes": np.array(out_codes), "trimmed_pct": trimmed,
             "trimmed": (float(np.min(trimmed)), float(np.max(trimmed))),
             "within": pop.share_within(trimmed, SPEC_PCT),
             "ptat_span": (float(np.min(ptat_pct)), float(np.max(ptat_pct))),
@@ -225,6 +226,19 @@ def regression_check(res, seed):
             "p90": pop.subset_band(res["tcs"], n, lambda v: float(np.quantile(v, 0.9)), rng, count=1000),
         }
     return {"k": full[0], "r": full[1], "res": full[2], "sigma": float(np.std(y, ddof=1)), "bands": bands}
+
+
+def write_csv(path, per):
+    """One row a die: the untrimmed error, then each strategy's codes, trimmed error and TC."""
+    names = list(per)
+    untrimmed = per[names[0]]["untrimmed"]
+    with open(path, "w") as f:
+        f.write("die,untrimmed_err_pct," + ",".join(f"{s}_code,{s}_out_code,{s}_trimmed_err_pct,{s}_tc_ppm"
+                                                     for s in names) + "\n")
+        for i, value in enumerate(untrimmed):
+            f.write(f"{i},{value:.6f}," + ",".join(
+                f"{per[s]['codes'][i]},{per[s]['out_codes'][i]},{per[s]['trimmed_pct'][i]:.6f},{per[s]['tcs'][i]:.4f}"
+                for s in names) + "\n")
 
 
 def git_state():
@@ -285,6 +299,7 @@ def main(argv=None):
             results[name], _ = run_scenario(session, out, nominal, data, z, (factor, area), gains, tables, osdi,
                                             args.vdd, name)
             checks[name] = regression_check(results[name]["ptat"], args.seed)
+            write_csv(out / f"population_{name}.csv", results[name])
             clock.lap(f"scenario {name}")
         record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_of(data), clock, commit,
                changed)

@@ -85,11 +85,11 @@ def main():
     args = parser.parse_args()
     wanted = args.figures.split(",")
     rows = []
-    (ROOT / "build" / "sensitivity").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "sensitivity" / "COMMIT").write_text(describe() + "\n")
+    made_on = describe()
     for group in args.groups.split(","):
         out = ROOT / "build" / "sensitivity" / group
         kept = prepare(group, out)
+        (out / "COMMIT").write_text(made_on + "\n")
         command = ["signoff", "sim", args.config, args.bench, "--corner", "tt", "--schematic",
                    "--samples", str(args.samples)]
         if args.jobs:

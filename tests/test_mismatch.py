@@ -50,3 +50,16 @@ def test_rest_is_what_no_group_holds():
 def test_unknown_group_fails():
     with pytest.raises(ValueError):
         restrict(NETLIST, "nokit_group")
+
+
+@pytest.mark.parametrize("part, cell, name, inside", [
+    ("rest_bjt", "vref_bjt", "q1", True), ("rest_bjt", "vref_res", "r1_1", False),
+    ("rest_r1r3", "vref_res", "r1_1", True), ("rest_r1r3", "vref_res", "r3_2", True),
+    ("rest_r1r3", "vref_res", "r2ba_3", False), ("rest_trim", "vref_trim", "rt0", True),
+    ("rest_mirror", "vref_mirror", "mgc", True), ("rest_mirror", "vref_mirror", "mpa", False),
+    ("rest_mirror", "vref_mirror", "rda_1", False),
+])
+def test_parts_of_rest_lie_inside_rest(part, cell, name, inside):
+    assert in_group(part, cell, name) is inside
+    if inside:
+        assert in_group("rest", cell, name)

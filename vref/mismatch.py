@@ -19,12 +19,23 @@ GROUPS = {
 }
 
 
+# parts of 'rest', to find which of its devices tilt the curve
+REST_PARTS = {
+    "rest_bjt": lambda cell, name: cell == "vref_bjt",
+    "rest_r1r3": lambda cell, name: cell == "vref_res" and not name.startswith("r2"),
+    "rest_trim": lambda cell, name: cell == "vref_trim",
+    "rest_mirror": lambda cell, name: cell == "vref_mirror" and not GROUPS["legs"](cell, name),
+}
+
+
 def in_group(group, cell, name):
-    """True if the device belongs to the group; 'rest' is every device of no other group."""
+    """True if the device belongs to the group; 'rest' is every device of no other group, rest_* a part of it."""
     if group == "rest":
         return not any(test(cell, name) for test in GROUPS.values())
+    if group in REST_PARTS:
+        return REST_PARTS[group](cell, name)
     if group not in GROUPS:
-        raise ValueError(f"unknown group {group!r}: {', '.join(list(GROUPS) + ['rest'])}")
+        raise ValueError(f"unknown group {group!r}: {', '.join(list(GROUPS) + ['rest'] + list(REST_PARTS))}")
     return GROUPS[group](cell, name)
 
 
