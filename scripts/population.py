@@ -40,7 +40,7 @@ PARAMS = "build/population/model/spec/model/tt/vref_model.json"
 SHAPES = "model/shapes.json"
 OSTEP = 0.000625  # 0.0625% a step: 64 codes span -2.0 to +1.94%
 UPPER = 1.28  # the 95% upper bound of a sigma from 30 samples (chi-squared, 29 degrees of freedom)
-AREA = 4.0  # the taps' and the pair's area in the scenario with more area: sigma / 2
+AREA = 4.0  # more area: four times a group's area halves its sigma
 TC_HIGH, TC_ALSO = 30.0, 15.0
 SPEC_PCT = 0.2
 # design review, DC3: 64 fresh transistor dies at tt, trimmed at 27 degC as production does
@@ -50,20 +50,24 @@ REVIEW = {"count": 64, "slope_per_pct_mv": -5.4, "slope_r": -0.87, "slope_residu
 STRATEGIES = {
     # name: (what it is, the parts it reads apart, whether the PTAT code moves, reads beside the mid-code one)
     "ptat": ("the specified PTAT trim alone, searched bit by bit (today)", None, True, 0),
-    "output": ("an output trim alone; the PTAT code stays at the nominal die's", {"rest": "all"}, False, 1),
-    "split": ("both trims, the split from the one reading", {"rest": "all"}, True, 1),
-    "split_chop": ("both, with a second reading: the pair's offset through a chopper", {"rest": "others",
+    "output": ("an output trim alone; the PTAT code stays at the nominal die's", {"lumped": "all"}, False, 1),
+    "split": ("both trims, the split from the one reading", {"lumped": "all"}, True, 1),
+    "split_chop": ("both, with a second reading: the pair's offset through a chopper", {"lumped": "others",
                                                                                          "pair": ["pair"]}, True, 2),
-    "split_taps": ("both, with the taps' share known (a bound: no circuit reads it)", {"rest": "others",
+    "split_taps": ("both, with the taps' share known (a bound: no circuit reads it)", {"lumped": "others",
                                                                                        "taps": ["taps"]}, True, 1),
     "slope_known": ("both, with each die's whole slope known (a bound)", None, True, 1),
 }
 SCENARIOS = {
-    # name: (what, sigma factor on every group, extra factor on the taps and the pair)
-    "calibrated": ("every group at its measured sigma", 1.0, 1.0),
-    "upper": (f"every group at its 95% upper bound (x{UPPER})", UPPER, 1.0),
-    "area": (f"taps and pair at {AREA:g} times the area, measured sigma", 1.0, 1 / math.sqrt(AREA)),
-    "area_upper": (f"taps and pair at {AREA:g} times the area, upper bound", UPPER, 1 / math.sqrt(AREA)),
+    # name: (what, sigma factor on every group, the groups given AREA times their area)
+    "calibrated": ("every group at its measured sigma", 1.0, ()),
+    "upper": (f"every group at its 95% upper bound (x{UPPER})", UPPER, ()),
+    "pnp": (f"the PNPs at {AREA:g} times their units (Q1 of 4, Q2 of 32), measured sigma", 1.0, ("rest_bjt",)),
+    "pnp_upper": (f"the PNPs at {AREA:g} times their units, upper bound", UPPER, ("rest_bjt",)),
+    "pnp_taps_pair": (f"the PNPs, the taps and the pair at {AREA:g} times their area, measured sigma", 1.0,
+                      ("rest_bjt", "taps", "pair")),
+    "pnp_taps_pair_upper": (f"the PNPs, the taps and the pair at {AREA:g} times their area, upper bound", UPPER,
+                            ("rest_bjt", "taps", "pair")),
 }
 
 
@@ -85,9 +89,9 @@ class Clock:
 def parts_of(spec):
     """{part: [groups]} of a strategy's reading."""
     out = {}
-    named = [g for key, value in spec.items() if key != "rest" for g in value]
+    named = [g for key, value in spec.items() if key != "lumped" for g in value]
     for key, value in spec.items():
-        if key == "rest":
+        if key == "lumped":
             out[key] = [g for g in pop.SHAPE_GROUPS if g not in named] if value in ("all", "others") else value
         else:
             out[key] = list(value)
@@ -118,7 +122,8 @@ def replay(session, folder, nominal, data, osdi, vdd):
     sets, dies = [], []
     for group, entry in list(data["groups"].items()) + [("fresh", data["fresh"])]:
         for s in entry["samples"]:
-            target = group if group in pop.SHAPE_GROUPS else "rest"
+            # a group that is not drawn by itself (rest, all, the curvature generator, the fresh dies) goes in ea, eb, ec
+            target = group if group in pop.SHAPE_GROUPS else "legs"
             dies.append(pop.die_params(nominal, {target: s["coeffs"]}, ostep=OSTEP))
             sets.append((group, s))
     circuit = pop.Dies(session, folder, dies, osdi, vdd, name="replay")
@@ -132,9 +137,14 @@ def replay(session, folder, nominal, data, osdi, vdd):
     return out
 
 
+def factors_of(factor, larger):
+    """{group: sigma factor}: every group's, with the larger groups' sigma shrunk by the area."""
+    return {g: factor / (math.sqrt(AREA) if g in larger else 1.0) for g in pop.SHAPE_GROUPS}
+
+
 def run_scenario(session, folder, nominal, shapes_data, z, scale, gains, tables, osdi, vdd, name):
     """Every strategy on one scenario's dies: {strategy: result}, and the draws' coefficients."""
-    factors = {g: scale[0] * (scale[1] if g in ("taps", "pair") else 1.0) for g in pop.SHAPE_GROUPS}
+    factors = factors_of(*scale)
     coeffs = pop.coefficients(z, shapes_data, factors)
     count = len(z["curv"])
     ginl = np.clip(1 + scale[0] * shapes_data["ginl_sigma"] * z["curv"], 0, None)
@@ -193,7 +203,7 @@ def summarise(curves, codes, out_codes, untrimmed, reads, tables):
     out_pct = (np.array(out_codes) - st.OUT_MID) * tables.ostep * 100
     slopes = (curves[:, -1] - curves[:, 0]) * 1e3
     return {"tc": pop.tc_stats(tcs, TC_HIGH, TC_ALSO), "tcs": tcs, "band": pop.band_pct(curves, TARGET),
-            "codes": np.array(codes), "out_codes": np.array(out_codes), "trimmed_pct": trimmed,
+            "die_codes": np.array(codes), "die_out_codes": np.array(out_codes), "trimmed_pct": trimmed,
             "trimmed": (float(np.min(trimmed)), float(np.max(trimmed))),
             "within": pop.share_within(trimmed, SPEC_PCT),
             "ptat_span": (float(np.min(ptat_pct)), float(np.max(ptat_pct))),
@@ -237,7 +247,8 @@ def write_csv(path, per):
                                                      for s in names) + "\n")
         for i, value in enumerate(untrimmed):
             f.write(f"{i},{value:.6f}," + ",".join(
-                f"{per[s]['codes'][i]},{per[s]['out_codes'][i]},{per[s]['trimmed_pct'][i]:.6f},{per[s]['tcs'][i]:.4f}"
+                f"{per[s]['die_codes'][i]},{per[s]['die_out_codes'][i]},{per[s]['trimmed_pct'][i]:.6f},"
+                f"{per[s]['tcs'][i]:.4f}"
                 for s in names) + "\n")
 
 
@@ -290,13 +301,13 @@ def main(argv=None):
         z = pop.draw(np.random.default_rng(args.seed), args.dies)
         results, checks = {}, {}
         for name in scenarios:
-            _, factor, area = SCENARIOS[name]
-            # production's gains are design constants: from the measured shapes of the design the scenario builds
-            design = {"cov": {g: data["cov"][g] * (area ** 2 if g in ("taps", "pair") else 1.0)
-                              for g in pop.SHAPE_GROUPS}}
-            gains = {s: st.slope_gains(design["cov"], parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items()
-                     if spec}
-            results[name], _ = run_scenario(session, out, nominal, data, z, (factor, area), gains, tables, osdi,
+            _, factor, larger = SCENARIOS[name]
+            # production's gains are design constants: from the measured shapes of the design the scenario builds,
+            # each group at its measured sigma (not at the upper bound, which production does not know)
+            design = factors_of(1.0, larger)
+            cov = {g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS}
+            gains = {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
+            results[name], _ = run_scenario(session, out, nominal, data, z, (factor, larger), gains, tables, osdi,
                                             args.vdd, name)
             checks[name] = regression_check(results[name]["ptat"], args.seed)
             write_csv(out / f"population_{name}.csv", results[name])

@@ -23,6 +23,7 @@ from vref import shapes  # noqa: E402
 from vref.boxmethod import read_curve  # noqa: E402
 
 GROUPS = ("legs", "taps", "pair", "amp", "curv", "rest", "all")
+PARTS = ("rest_bjt", "rest_r1r3", "rest_trim", "rest_mirror")  # parts of rest, shown but not drawn
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 NEEDED = ("untrimmed_err_pct", "code", "tc_ppm", "untrimmed_tc_ppm")
 # the curvature generator's spread, as a share of ginl: its lift at 125 degC has sigma 0.148 mV of 4.13 mV
@@ -113,13 +114,13 @@ def main(argv=None):
     base = ROOT / args.sensitivity
     try:
         made_on = {}
-        for name, path in (("sensitivity", base / "COMMIT"), ("fresh", ROOT / "build" / "fresh.commit")):
+        for name, path in [(g, base / g / "COMMIT") for g in GROUPS + PARTS] + [("fresh", ROOT / "build" / "fresh.commit")]:
             if not path.is_file():
                 raise ValueError(f"{path} is missing: the run that made it did not record its commit")
             made_on[name] = path.read_text().strip()
         nominal, nominal_figures = nominal_curve(base / "nominal" / "spec" / "tc_shape" / "tt")
         groups = {}
-        for group in GROUPS:
+        for group in GROUPS + PARTS:
             folder = next((base / group / "build" / "signoff").glob("*/spec/tc_shape"), None)
             if folder is None:
                 raise ValueError(f"{base / group}: no tc_shape run")
@@ -142,7 +143,7 @@ def main(argv=None):
     data = {
         "generated_by": "scripts/shapes.py from the tc_shape runs of make sensitivity and make fresh; "
                         "edit the script, not this file",
-        "commit": made_on["sensitivity"], "fresh_commit": made_on["fresh"], "head_when_written": git_head(),
+        "commit": made_on["legs"], "made_on": made_on, "head_when_written": git_head(),
         "terms": "e(T) = a + b (T - T0) + c kappa(T), volts; kappa = (T/T0) ln(T/T0) - (T/T0 - 1); T0 = 27 degC",
         "nominal": {"view": "schematics", "code": int(nominal_figures["code"]), "tc_ppm": nominal_figures["tc_ppm"],
                     "untrimmed_err_pct": nominal_figures["untrimmed_err_pct"]},

@@ -64,7 +64,7 @@ def test_shapes_read_and_garbled_fail(tmp_path):
         "no_taps": lambda d: d["groups"].pop("taps"),
         "asymmetric": lambda d: d["groups"]["legs"]["cov"][0].__setitem__(1, 1.0),
         "text": lambda d: d["groups"]["amp"].__setitem__("cov", "none"),
-        "negative": lambda d: d["groups"]["rest"].__setitem__("cov", [[-1e-6, 0, 0], [0, 1e-12, 0], [0, 0, 1e-6]]),
+        "negative": lambda d: d["groups"]["rest_bjt"].__setitem__("cov", [[-1e-6, 0, 0], [0, 1e-12, 0], [0, 0, 1e-6]]),
         "ginl": lambda d: d.__setitem__("ginl_sigma", "3.6%"),
     }
     for name, spoil in cases.items():
@@ -244,6 +244,14 @@ def test_small_population_end_to_end(tmp_path):
     assert "come from the Verilog-A model" in text
     for strategy in ("ptat", "output", "split", "split_chop", "split_taps", "slope_known"):
         assert f"| {strategy}: " in text
+    with open(tmp_path / "population_calibrated.csv") as f:
+        table = list(csv.DictReader(f))
+    assert [row["die"] for row in table] == [str(i) for i in range(12)]
+    for row in table:
+        assert 0 <= int(row["split_code"]) <= 31 and 0 <= int(row["split_out_code"]) <= 63
+        assert int(row["ptat_out_code"]) == 32 and int(row["output_code"]) == int(table[0]["output_code"])
+        assert abs(float(row["split_trimmed_err_pct"])) < 0.04
+        assert 0 < float(row["ptat_tc_ppm"]) < 200
     rows = [line for line in text.splitlines() if line.startswith("| split: ")]
     trimmed = rows[0].split(" | ")[8]  # trimmed at 27 degC: within the step of the output trim
     low, high = (float(v.strip("%")) for v in trimmed.split(" to "))

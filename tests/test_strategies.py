@@ -22,19 +22,19 @@ def cov(var_a, cov_ab):
 
 def test_slope_gains_known_answer():
     covariances = {"taps": cov(4.0, -2.0), "pair": cov(1.0, 0.5), "legs": cov(3.0, -1.0)}
-    gains = st.slope_gains(covariances, {"rest": ["taps", "legs"], "pair": ["pair"]})
-    assert gains["rest"] == pytest.approx(-3.0 / 7.0)
+    gains = st.slope_gains(covariances, {"lumped": ["taps", "legs"], "pair": ["pair"]})
+    assert gains["lumped"] == pytest.approx(-3.0 / 7.0)
     assert gains["pair"] == pytest.approx(0.5)
     with pytest.raises(ValueError, match="two parts"):
-        st.slope_gains(covariances, {"rest": ["taps"], "pair": ["taps"]})
+        st.slope_gains(covariances, {"lumped": ["taps"], "pair": ["taps"]})
     with pytest.raises(ValueError, match="no covariance"):
-        st.slope_gains(covariances, {"rest": ["amp"]})
+        st.slope_gains(covariances, {"lumped": ["amp"]})
     with pytest.raises(ValueError, match="does not vary"):
-        st.slope_gains({"taps": cov(0.0, 0.0)}, {"rest": ["taps"]})
+        st.slope_gains({"taps": cov(0.0, 0.0)}, {"lumped": ["taps"]})
 
 
 def test_estimate_slope_splits_the_known_share():
-    gains = {"rest": -2.0, "pair": 0.5}
+    gains = {"lumped": -2.0, "pair": 0.5}
     assert st.estimate_slope(1.0, {}, gains) == pytest.approx(-2.0)
     assert st.estimate_slope(1.0, {"pair": 0.4}, gains) == pytest.approx(-2.0 * 0.6 + 0.5 * 0.4)
     with pytest.raises(ValueError):
@@ -63,7 +63,7 @@ def test_ptat_code_nearest():
 
 def test_choose_known_answer():
     t = tables()
-    gains = {"rest": -0.002}
+    gains = {"lumped": -0.002}
     # 1 mV above the mid code's VREF: slope estimated -2 uV/K, so PTAT code 18; VREF 0.753 V there, 6.4 steps high
     assert st.choose(0.751, {}, t, gains) == (18, 26)
     # 1 mV below: code 14, VREF 0.747 V there
@@ -84,7 +84,7 @@ def test_tables_garbled_fail():
     with pytest.raises(ValueError, match="out of range"):
         st.check_tables(tables(ostep=0.5))
     with pytest.raises(ValueError, match="positive voltage"):
-        st.choose(float("nan"), {}, tables(), {"rest": 0.0})
+        st.choose(float("nan"), {}, tables(), {"lumped": 0.0})
 
 
 def test_aim_slope_cancels_a_linear_curve_and_keeps_a_bow_balanced():

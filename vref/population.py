@@ -23,7 +23,9 @@ TRIM_TEMP = 27.0
 TEMPS = grids()[0]  # the tc bench's fine grid: -40 to 125 degC in 5 degC steps, and 27 degC
 VREF_SANE = (0.6, 0.9)
 PAIR = "pair"
-SHAPE_GROUPS = ("legs", "taps", "pair", "amp", "rest")  # drawn by shape; the curvature generator scales ginl
+# drawn by shape; the curvature generator scales ginl. 'rest' is drawn by its parts: the PNPs, R1 and R3, the
+# trim's segments and the mirror's other devices; the start-up, the mux and the bias (its remainder) are left out
+SHAPE_GROUPS = ("legs", "taps", "pair", "amp", "rest_bjt", "rest_r1r3", "rest_trim", "rest_mirror")
 DIE_PARAMS = ("ostep", "ea", "eb", "ec", "pa", "pb", "pc")
 
 

@@ -52,7 +52,8 @@ def slope_gains(covariances, parts):
     """{part: db/da} for each part of the reading: the regression of the slope b on the error a at 27 degC.
 
     covariances: {group: 3x3 covariance of (a, b, c)}; parts: {part: [groups]}, each group in one part.
-    A part is what the tester can tell apart: the whole reading, or the pair's share through a chopper.
+    A part is what the tester can tell apart: 'lumped', what one reading sums, or the pair's share through a
+    chopper.
     """
     seen = [g for groups in parts.values() for g in groups]
     if len(seen) != len(set(seen)):
@@ -73,13 +74,13 @@ def slope_gains(covariances, parts):
 def estimate_slope(error, known, gains):
     """b estimated from the error a at 27 degC (volts) and the known shares {part: volts} of it.
 
-    The part 'rest' takes what the known shares leave of a.
+    The part 'lumped' takes what the known shares leave of a.
     """
     unknown = set(known) - set(gains)
-    if unknown or "rest" not in gains:
-        raise ValueError(f"no gain for {sorted(unknown) or ['rest']}")
-    rest = error - sum(known.values())
-    return gains["rest"] * rest + sum(gains[k] * v for k, v in known.items())
+    if unknown or "lumped" not in gains:
+        raise ValueError(f"no gain for {sorted(unknown) or ['lumped']}")
+    lumped = error - sum(known.values())
+    return gains["lumped"] * lumped + sum(gains[k] * v for k, v in known.items())
 
 
 def out_scale(code, ostep):
