@@ -106,9 +106,10 @@ review-crossings: models layout
 	signoff sim runs/crossings.toml amp curv mux startup op loop -j 3 --out build/review/crossings
 
 # trim strategies over 1000 dies of the model, each group's mismatch by its measured shape (outside CI)
+POPULATION_JOBS ?= 4
 population: models layout model
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/population/model
-	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json
+	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json -j $(POPULATION_JOBS)
 
 # the register through the stock flow on sky130hd at 50 MHz: build/flow
 flow:

@@ -14,6 +14,7 @@ replayed one by one on the model with today's trim, which checks the shapes die 
 import argparse
 import faulthandler
 import math
+import multiprocessing
 import os
 import shlex
 import subprocess
@@ -40,7 +41,6 @@ PARAMS = "build/population/model/spec/model/tt/vref_model.json"
 SHAPES = "model/shapes.json"
 OSTEP = 0.000625  # 0.0625% a step: 64 codes span -2.0 to +1.94%
 UPPER = 1.28  # the 95% upper bound of a sigma from 30 samples (chi-squared, 29 degrees of freedom)
-AREA = 4.0  # more area: four times a group's area halves its sigma
 TC_HIGH, TC_ALSO = 30.0, 15.0
 SPEC_PCT = 0.2
 # design review, DC3: 64 fresh transistor dies at tt, trimmed at 27 degC as production does
@@ -59,15 +59,17 @@ STRATEGIES = {
     "slope_known": ("both, with each die's whole slope known (a bound)", None, True, 1),
 }
 SCENARIOS = {
-    # name: (what, sigma factor on every group, the groups given AREA times their area)
-    "calibrated": ("every group at its measured sigma", 1.0, ()),
-    "upper": (f"every group at its 95% upper bound (x{UPPER})", UPPER, ()),
-    "pnp": (f"the PNPs at {AREA:g} times their units (Q1 of 4, Q2 of 32), measured sigma", 1.0, ("rest_bjt",)),
-    "pnp_upper": (f"the PNPs at {AREA:g} times their units, upper bound", UPPER, ("rest_bjt",)),
-    "pnp_taps_pair": (f"the PNPs, the taps and the pair at {AREA:g} times their area, measured sigma", 1.0,
-                      ("rest_bjt", "taps", "pair")),
-    "pnp_taps_pair_upper": (f"the PNPs, the taps and the pair at {AREA:g} times their area, upper bound", UPPER,
-                            ("rest_bjt", "taps", "pair")),
+    # name: (what, sigma factor on every group, {group: its area's factor})
+    "calibrated": ("every group at its measured sigma", 1.0, {}),
+    "upper": (f"every group at its 95% upper bound (x{UPPER})", UPPER, {}),
+    "pnp": ("the PNPs at 4 times their units (Q1 of 4, Q2 of 32), measured sigma", 1.0, {"rest_bjt": 4}),
+    "pnp_upper": ("the PNPs at 4 times their units, upper bound", UPPER, {"rest_bjt": 4}),
+    "pnp_taps_pair_upper": ("the PNPs, the taps and the pair at 4 times their area, upper bound", UPPER,
+                            {"rest_bjt": 4, "taps": 4, "pair": 4}),
+    "pnp9": ("the PNPs at 9 times their units (Q1 of 9, Q2 of 72), measured sigma", 1.0, {"rest_bjt": 9}),
+    "pnp9_upper": ("the PNPs at 9 times their units, upper bound", UPPER, {"rest_bjt": 9}),
+    "pnp9_amp_upper": ("the PNPs at 9 times their units and the amplifier's other devices at 4 times their area, "
+                       "upper bound", UPPER, {"rest_bjt": 9, "amp": 4}),
 }
 
 
@@ -138,8 +140,9 @@ def replay(session, folder, nominal, data, osdi, vdd):
 
 
 def factors_of(factor, larger):
-    """{group: sigma factor}: every group's, with the larger groups' sigma shrunk by the area."""
-    return {g: factor / (math.sqrt(AREA) if g in larger else 1.0) for g in pop.SHAPE_GROUPS}
+    """{group: sigma factor}: every group's, each larger group's sigma shrunk by the root of its area factor."""
+    larger = dict(larger)
+    return {g: factor / math.sqrt(larger.get(g, 1.0)) for g in pop.SHAPE_GROUPS}
 
 
 def run_scenario(session, folder, nominal, shapes_data, z, scale, gains, tables, osdi, vdd, name):
@@ -252,6 +255,26 @@ def write_csv(path, per):
                 for s in names) + "\n")
 
 
+def scenario_job(job):
+    """One scenario in its own ngspice session: (name, results, regression check)."""
+    name, params, shapes_path, seed, count, osdi, vdd, out, tables = job
+    nominal = pop.read_params(params)
+    data = pop.read_shapes(shapes_path)
+    z = pop.draw(np.random.default_rng(seed), count)
+    _, factor, larger = SCENARIOS[name]
+    # production's gains are design constants: from the measured shapes of the design the scenario builds, each
+    # group at its measured sigma (not at the upper bound, which production does not know)
+    design = factors_of(1.0, larger)
+    cov = {g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS}
+    gains = {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
+    started = time.monotonic()
+    session = Session(log_path=Path(out) / f"ngspice_{name}.log")
+    results, _ = run_scenario(session, Path(out), nominal, data, z, (factor, larger), gains, tables, osdi, vdd, name)
+    write_csv(Path(out) / f"population_{name}.csv", results)
+    print(f"scenario {name}: {time.monotonic() - started:.1f} s", flush=True)
+    return name, results, regression_check(results["ptat"], seed)
+
+
 def git_state():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
@@ -273,6 +296,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", default="docs/population.md")
     parser.add_argument("--timeout", type=float, default=5400, help="seconds before the run is stopped as failed")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="scenarios run at once, one process and core each")
     args = parser.parse_args(argv)
     args.command = shlex.join(["python3", "scripts/population.py", *(sys.argv[1:] if argv is None else argv)])
     if args.dies < 10:
@@ -298,20 +322,17 @@ def main(argv=None):
         replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd)
         if replayed:
             clock.lap("replay of the transistor samples")
-        z = pop.draw(np.random.default_rng(args.seed), args.dies)
-        results, checks = {}, {}
-        for name in scenarios:
-            _, factor, larger = SCENARIOS[name]
-            # production's gains are design constants: from the measured shapes of the design the scenario builds,
-            # each group at its measured sigma (not at the upper bound, which production does not know)
-            design = factors_of(1.0, larger)
-            cov = {g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS}
-            gains = {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
-            results[name], _ = run_scenario(session, out, nominal, data, z, (factor, larger), gains, tables, osdi,
-                                            args.vdd, name)
-            checks[name] = regression_check(results[name]["ptat"], args.seed)
-            write_csv(out / f"population_{name}.csv", results[name])
-            clock.lap(f"scenario {name}")
+        jobs = [(name, args.params, args.shapes, args.seed, args.dies, str(osdi), args.vdd, str(out), tables)
+                for name in scenarios]
+        if args.jobs > 1:
+            # one process a scenario, each with its own ngspice; spawned, so that none inherits this one's
+            with multiprocessing.get_context("spawn").Pool(min(args.jobs, len(jobs))) as workers:
+                done = workers.map(scenario_job, jobs)
+        else:
+            done = [scenario_job(job) for job in jobs]
+        results = {name: res for name, res, _ in done}
+        checks = {name: check for name, _, check in done}
+        clock.lap(f"{len(scenarios)} scenarios of {args.dies} dies, {min(args.jobs, len(jobs))} at a time")
         record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_of(data), clock, commit,
                changed)
     except (NgspiceError, TrimError, ValueError, FileNotFoundError, RuntimeError) as err:
@@ -395,38 +416,11 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
             lines.append(f"| {group} | {len(rows)} | {np.mean(diff):+.2f}, {diff[np.argmax(np.abs(diff))]:+.2f} "
                          f"ppm/degC | {off} of {len(rows)} |")
         lines.append("")
-    lines += [
-        "## The model against the transistors: today's trim",
-        "",
-        "The slope after today's trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
-        "one reading can use. The bands hold 90% of 1,000 random subsets of the population's dies of that size.",
-        "",
-        "| figure | model, 1,000 dies | band of 30 | band of 64 | band of 100 | transistors: design review DC3, "
-        "64 fresh dies | transistors: make fresh, 100 dies | transistors: locked 30 |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    c = checks["calibrated"]
-    a = data["groups"]["all"]
-    res = results["calibrated"]["ptat"]
-    for label, key, rkey, unit in (("slope per % of untrimmed error", "k", "slope_per_pct_mv", "mV"),
-                                   ("correlation r", "r", "slope_r", ""),
-                                   ("residual sigma of the slope", "res", "slope_residual_mv", "mV"),
-                                   ("sigma of the slope", "sigma", "slope_sigma_mv", "mV")):
-        b = c["bands"]
-        lines.append(f"| {label} | {c[key]:+.2f} {unit} | {fmt_band(b, 30, key, 2)} | {fmt_band(b, 64, key, 2)} | "
-                     f"{fmt_band(b, 100, key, 2)} | {REVIEW[rkey]:+.2f} | {f[rkey]:+.2f} | {a[rkey]:+.2f} |")
-    b = c["bands"]
-    lines.append(f"| TC above 30 ppm/degC | {res['tc']['above']} of {args.dies} | {fmt_band(b, 30, 'above', 0)} | "
-                 f"{fmt_band(b, 64, 'above', 0)} | {fmt_band(b, 100, 'above', 0)} | {REVIEW['tc_above_30']} | "
-                 f"{f['tc_above_30']} | {a['tc_above_30']} |")
-    lines.append(f"| TC above 15 ppm/degC | {res['tc']['above_also']} of {args.dies} | "
-                 f"{fmt_band(b, 30, 'above_also', 0)} | {fmt_band(b, 64, 'above_also', 0)} | "
-                 f"{fmt_band(b, 100, 'above_also', 0)} | | {f['tc_above_15']} | {a['tc_above_15']} |")
-    lines.append(f"| TC median | {res['tc']['median']:.1f} | {fmt_band(b, 30, 'median')} | {fmt_band(b, 64, 'median')} "
-                 f"| {fmt_band(b, 100, 'median')} | {REVIEW['tc_median']} | | |")
-    lines.append(f"| TC 90th percentile | {res['tc']['p90']:.1f} | {fmt_band(b, 30, 'p90')} | {fmt_band(b, 64, 'p90')} "
-                 f"| {fmt_band(b, 100, 'p90')} | | | |")
-    lines += ["", *verdicts(c, f, a), ""]
+    if "calibrated" not in checks:
+        lines += ["## The model against the transistors: today's trim", "",
+                  "Not run: the comparison takes the scenario 'calibrated', which this run left out.", ""]
+    else:
+        lines += against(args, data, results, checks, f)
     lines += [
         "## Strategies",
         "",
@@ -466,6 +460,44 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "1,000 dies is about the 1-in-1,000 die.",
     ]
     Path(args.record).write_text("\n".join(lines) + "\n")
+
+
+def against(args, data, results, checks, f):
+    """The comparison of the calibrated scenario's today's trim with the transistor runs: lines."""
+    lines = []
+    lines += [
+        "## The model against the transistors: today's trim",
+        "",
+        "The slope after today's trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
+        "one reading can use. The bands hold 90% of 1,000 random subsets of the population's dies of that size.",
+        "",
+        "| figure | model, 1,000 dies | band of 30 | band of 64 | band of 100 | transistors: design review DC3, "
+        "64 fresh dies | transistors: make fresh, 100 dies | transistors: locked 30 |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    c = checks["calibrated"]
+    a = data["groups"]["all"]
+    res = results["calibrated"]["ptat"]
+    for label, key, rkey, unit in (("slope per % of untrimmed error", "k", "slope_per_pct_mv", "mV"),
+                                   ("correlation r", "r", "slope_r", ""),
+                                   ("residual sigma of the slope", "res", "slope_residual_mv", "mV"),
+                                   ("sigma of the slope", "sigma", "slope_sigma_mv", "mV")):
+        b = c["bands"]
+        lines.append(f"| {label} | {c[key]:+.2f} {unit} | {fmt_band(b, 30, key, 2)} | {fmt_band(b, 64, key, 2)} | "
+                     f"{fmt_band(b, 100, key, 2)} | {REVIEW[rkey]:+.2f} | {f[rkey]:+.2f} | {a[rkey]:+.2f} |")
+    b = c["bands"]
+    lines.append(f"| TC above 30 ppm/degC | {res['tc']['above']} of {args.dies} | {fmt_band(b, 30, 'above', 0)} | "
+                 f"{fmt_band(b, 64, 'above', 0)} | {fmt_band(b, 100, 'above', 0)} | {REVIEW['tc_above_30']} | "
+                 f"{f['tc_above_30']} | {a['tc_above_30']} |")
+    lines.append(f"| TC above 15 ppm/degC | {res['tc']['above_also']} of {args.dies} | "
+                 f"{fmt_band(b, 30, 'above_also', 0)} | {fmt_band(b, 64, 'above_also', 0)} | "
+                 f"{fmt_band(b, 100, 'above_also', 0)} | | {f['tc_above_15']} | {a['tc_above_15']} |")
+    lines.append(f"| TC median | {res['tc']['median']:.1f} | {fmt_band(b, 30, 'median')} | {fmt_band(b, 64, 'median')} "
+                 f"| {fmt_band(b, 100, 'median')} | {REVIEW['tc_median']} | | |")
+    lines.append(f"| TC 90th percentile | {res['tc']['p90']:.1f} | {fmt_band(b, 30, 'p90')} | {fmt_band(b, 64, 'p90')} "
+                 f"| {fmt_band(b, 100, 'p90')} | | | |")
+    lines += ["", *verdicts(c, f, a), ""]
+    return lines
 
 
 def verdicts(c, fresh, locked):

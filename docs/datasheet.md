@@ -178,9 +178,9 @@ The production tester trims each die once at 27 °C:
 
 ## Model
 
-`model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model). It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
+`model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model), at the supply's two ends (row model_vdd) and on TPIN in mode 01 (row model_tpin01). It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
 
-`make population` runs the production trim on the model over 1,000 dies whose parameters spread as the transistor mismatch runs measured (mirror legs, tap dividers, amplifier offset, R3 and the correction's slope, each with its σ from the sensitivity target and the review of the PTAT cell). The record, with its commit and its comparison with the 30-sample transistor runs, is `docs/population.md`.
+It also carries, for the population, a die's mismatch by its shape, an output trim and a chopper mode that the circuit does not have yet (held at their neutral settings when it is fitted and compared). `make population` compares trim strategies on the model over 1,000 dies, each die's error drawn group by group from the shape that the group's transistor samples gave (`make sensitivity`, `make shapes`). The record, with its commit, its comparison with the transistor runs and the strategy chosen, is `docs/population.md`.
 
 ## Register
 
