@@ -5,7 +5,7 @@ PYTHON ?= python3
 B ?= op
 C ?= tt
 
-.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity fresh shapes sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
+.PHONY: all setup models model layout flow run test pytest signoff pending sim plots docs population sensitivity fresh shapes centring sensitivity-op tc-grid-check dr3 review review-startup review-curv review-crossings clean
 
 all: run
 
@@ -92,6 +92,11 @@ tc-grid-check: models layout
 dr3: models layout
 	signoff sim runs/tc.toml tc_code --corner tt,slow_cold,fast_hot --samples 0 --at code=0,15,16,31 -j 6 --out build/dr3_tc
 	signoff sim $(CONFIG) codes --corner slow_cold --at temp=27,125 -j 2 --out build/dr3_codes
+
+# the circuit without mismatch at fixed PTAT codes around the trim's: which code gives the least TC (outside CI)
+centring: models layout
+	signoff sim runs/tc.toml tc_code --corner tt,slow_cold,fast_hot --samples 0 --at code=15,17,18,19 -j 8 \
+		--out build/centring
 
 # review runs outside CI: start-up over mismatch, the knee's spread and MNL at +-3 sigma, crossed corners
 review: review-startup review-curv review-crossings

@@ -6,7 +6,7 @@
 temperature  VREF against temperature after the 27 degC trim at each corner (tc bench's tc.csv)
 trim         VREF against the trim code at tt, 27 degC (codes bench's log)
 model        the Verilog-A model against the transistors at each corner (model bench's model.csv)
-population   the trim population on the model, error before and after trim (build/population/population.csv)
+population   TC after trim over the model's population, today's trim and the strategy chosen (build/population/)
 layout       each drawn leaf from build/gds (scripts/layout_png.py)
 
 Each title names its run (commit, bench, corners) and its source. Every plot's input must be there:
@@ -36,6 +36,8 @@ CORNERS = [("tt", "tt, 1.8 V"), ("slow_cold", "ss, 1.62 V"), ("fast_hot", "ff, 1
 CODES_LINE = re.compile(r"^VREF by code \(V\): (.*)$", re.M)
 MAX_BYTES = 150_000
 NAMES = ["temperature", "trim", "model", "population", "layout"]
+# the population's strategy and scenario chosen (scripts/population.py, CHOICE)
+CHOSEN = ("output", "pnp9")
 
 _spec = importlib.util.spec_from_file_location("docs", ROOT / "scripts" / "docs.py")
 docs = importlib.util.module_from_spec(_spec)
@@ -183,21 +185,24 @@ def plot_model(ctx):
 
 
 def plot_population(ctx):
-    columns = ["die", "untrimmed_err_pct", "code", "trimmed_err_pct", "tc_ppm"]
-    table = read_table(ctx.population, columns)
-    dies = len(table["die"])
-    words = f"{dies} dies, trim search on the Verilog-A model (source: model); {ctx.population}, commit {ctx.commit}"
-    fig, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.4), dpi=100)
-    fig.suptitle("VREF's error over the trim population", fontsize=11)
-    fig.text(0.5, 0.86, textwrap.fill(words, 100), ha="center", fontsize=7)
-    left.hist(table["untrimmed_err_pct"], bins=20, color="0.6")
-    left.set_xlabel("error before trim (%)")
-    left.set_ylabel("dies")
-    right.hist(table["trimmed_err_pct"], bins=20)
-    right.set_xlabel("error after trim (%)")
-    for axis in (left, right):
-        axis.grid(True, alpha=0.3)
-        axis.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(5))
+    """TC after trim over the model's population: today's PTAT trim against the strategy chosen in its design."""
+    today = read_table(ctx.population / "population_calibrated.csv", ["die", "ptat_tc_ppm"])
+    chosen = read_table(ctx.population / f"population_{CHOSEN[1]}.csv", ["die", f"{CHOSEN[0]}_tc_ppm"])
+    dies = len(today["die"])
+    words = (f"{dies} dies of the Verilog-A model each, every group at its measured sigma (source: model); "
+             f"{ctx.population}/population_calibrated.csv and population_{CHOSEN[1]}.csv, commit {ctx.commit}")
+    fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    fig.suptitle("TC after one trim at 27 degC over the model's population", fontsize=11)
+    fig.text(0.5, 0.87, textwrap.fill(words, 110), ha="center", fontsize=7)
+    bins = [2 * i for i in range(0, 41)]
+    axis.hist(today["ptat_tc_ppm"], bins=bins, color="0.6", label="PTAT trim alone, today's circuit")
+    axis.hist(chosen[f"{CHOSEN[0]}_tc_ppm"], bins=bins, alpha=0.7,
+              label="output trim, PNP array of nine times the units")
+    axis.axvline(30, color="k", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("box TC after trim (ppm/degC)")
+    axis.set_ylabel("dies")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0, 1, 0.85))
     ctx.save(fig, "vref_population")
 
@@ -240,7 +245,7 @@ PLOTS = {"temperature": plot_temperature, "trim": plot_trim, "model": plot_model
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff", help="folder holding vref/ and vref_layout/")
-    parser.add_argument("--population", default="build/population/population.csv")
+    parser.add_argument("--population", default="build/population")
     parser.add_argument("--out", default="docs/img")
     parser.add_argument("--only", action="append", choices=NAMES, help="draw this plot alone (repeatable)")
     args = parser.parse_args(argv)

@@ -73,6 +73,32 @@ SCENARIOS = {
 }
 
 
+# the strategy chosen, and the scenarios at measured sigma and at the upper bound of the design chosen
+CHOICE = ("output", "pnp9", "pnp9_upper")
+CHOICE_REASONS = [
+    "Why: each die's error splits into what one reading at 27 degC sees (a, the value) and a slope b that it "
+    "mostly does not. The specified PTAT trim, searched for the value, turns a into slope. An output trim takes a "
+    "out without touching the slope, and frees the PTAT code to stay where the circuit without mismatch has its "
+    "least TC. What is left is each die's own slope, and its largest part comes from the PNPs (rest_bjt above: "
+    "sigma of b 7.1 uV/K with no correlation to a), which no reading at 27 degC tells: the kit's PNP mismatch moves "
+    "each unit's saturation current, its XTI and its beta, which tilt and bow the curve about 27 degC. Only more units "
+    "shrink it; the PNP array is small, so nine times its units costs little area. Splitting the correction between "
+    "the two trims from the one reading, a chopper's reading of the pair's offset, or even an ideal reading of the "
+    "taps' share lower the count above 15 ppm/degC but not the worst die, because the PTAT trim moves the slope in "
+    "steps of about 4 ppm/degC and a wrong guess costs a whole step; they cost a regression calibrated on the model, "
+    "a third reading, or a mode that BP1 of the design review shows to be hazardous. The chopper is therefore not "
+    "built.",
+    "",
+    "How far the model's own curve can be trusted here: the model's die without mismatch has its least TC at PTAT "
+    "code 18 (4.85 ppm/degC); the circuit without mismatch has it at code 17, 6.82 / 8.27 / 6.78 ppm/degC at tt / "
+    "slow_cold / fast_hot, and 8.68 / 10.13 / 7.62 at code 18 (make centring, commit c297eca, drawn leaves "
+    "extracted), because the model falls about 0.5 mV below the circuit at 125 degC (row model). Production takes "
+    "the PTAT code from the circuit's table, so on silicon each TC above may be up to about 2 ppm/degC higher; the "
+    "PNP array of nine times the units keeps the worst die at the upper bound under 30 ppm/degC with that added, "
+    "where four times the units (28.1 ppm/degC) would not.",
+]
+
+
 class Clock:
     def __init__(self):
         self.start = self.last = time.monotonic()
@@ -255,8 +281,8 @@ def write_csv(path, per):
                 for s in names) + "\n")
 
 
-def scenario_job(job):
-    """One scenario in its own ngspice session: (name, results, regression check)."""
+def scenario_job(job, session=None):
+    """One scenario, in its own ngspice session unless one is given: (name, results, regression check)."""
     name, params, shapes_path, seed, count, osdi, vdd, out, tables = job
     nominal = pop.read_params(params)
     data = pop.read_shapes(shapes_path)
@@ -268,7 +294,7 @@ def scenario_job(job):
     cov = {g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS}
     gains = {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
     started = time.monotonic()
-    session = Session(log_path=Path(out) / f"ngspice_{name}.log")
+    session = session or Session(log_path=Path(out) / f"ngspice_{name}.log")
     results, _ = run_scenario(session, Path(out), nominal, data, z, (factor, larger), gains, tables, osdi, vdd, name)
     write_csv(Path(out) / f"population_{name}.csv", results)
     print(f"scenario {name}: {time.monotonic() - started:.1f} s", flush=True)
@@ -329,7 +355,7 @@ def main(argv=None):
             with multiprocessing.get_context("spawn").Pool(min(args.jobs, len(jobs))) as workers:
                 done = workers.map(scenario_job, jobs)
         else:
-            done = [scenario_job(job) for job in jobs]
+            done = [scenario_job(job, session) for job in jobs]
         results = {name: res for name, res, _ in done}
         checks = {name: check for name, _, check in done}
         clock.lap(f"{len(scenarios)} scenarios of {args.dies} dies, {min(args.jobs, len(jobs))} at a time")
@@ -458,8 +484,45 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "once at the mid codes (and once more with the chopper on), then once at the codes computed, which sets "
         "the output code exactly. The PTAT and output spans are the range the population's dies used, which for "
         "1,000 dies is about the 1-in-1,000 die.",
+        "",
+        *choice(results),
     ]
     Path(args.record).write_text("\n".join(lines) + "\n")
+
+
+def figure_line(r):
+    t = r["tc"]
+    return (f"{t['above']} of {len(r['tcs'])} above 30 and {t['above_also']} above 15 ppm/degC, median {t['median']:.1f}, "
+            f"90th percentile {t['p90']:.1f}, worst {t['worst'][1]:.1f}, mean + 3 sigma {t['mean3']:.1f} ppm/degC; "
+            f"VREF over temperature within {r['band'][0]:+.3f} to {r['band'][1]:+.3f}% (3 sigma); after the trim "
+            f"{r['trimmed'][0]:+.3f} to {r['trimmed'][1]:+.3f}% at 27 degC; output trim used "
+            f"{r['out_span'][0]:+.2f} to {r['out_span'][1]:+.2f}%")
+
+
+def choice(results):
+    """The strategy and design chosen, with their predicted figures, where the run holds their scenarios."""
+    strategy, measured, upper = CHOICE
+    if measured not in results or upper not in results:
+        return ["## The choice", "", f"Not stated: this run left out the scenarios {measured} and {upper}."]
+    at, up = results[measured][strategy], results[upper][strategy]
+    lines = [
+        "## The choice",
+        "",
+        f"Strategy '{strategy}' ({STRATEGIES[strategy][0]}), with the design of scenarios '{measured}' and '{upper}': "
+        f"{SCENARIOS[measured][0]}.",
+        "",
+        f"- Predicted with every group at its measured sigma: {figure_line(at)}.",
+        f"- Predicted with every group at its 95% upper bound: {figure_line(up)}.",
+        f"- The tester reads TPIN {at['reads'][1]} times a die in mode 11 at 27 degC, against up to "
+        f"{results[measured]['ptat']['reads'][1]} for the bit-by-bit search on the same dies (six at most).",
+    ]
+    for other in ("split", "split_chop", "split_taps"):
+        if other in results[upper]:
+            o = results[upper][other]["tc"]
+            lines.append(f"- '{other}' at the upper bound: {o['above']} above 30, {o['above_also']} above 15, worst "
+                         f"{o['worst'][1]:.1f}, mean + 3 sigma {o['mean3']:.1f} ppm/degC.")
+    lines += ["", *CHOICE_REASONS]
+    return lines
 
 
 def against(args, data, results, checks, f):

@@ -266,3 +266,17 @@ def test_end_to_end_fails_on_a_garbled_params_file(tmp_path):
     assert done.returncode != 0
     assert "not JSON" in done.stderr
     assert not (tmp_path / "r.md").exists()
+
+
+def test_the_plot_shows_the_strategy_the_record_chooses():
+    import importlib.util
+    loaded = {}
+    for name in ("population", "plots"):
+        spec = importlib.util.spec_from_file_location(f"script_{name}", ROOT / "scripts" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        loaded[name] = module
+    strategy, measured, upper = loaded["population"].CHOICE
+    assert loaded["plots"].CHOSEN == (strategy, measured)
+    assert strategy in loaded["population"].STRATEGIES
+    assert {measured, upper} <= set(loaded["population"].SCENARIOS)
