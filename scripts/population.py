@@ -91,7 +91,7 @@ CHOICE_REASONS = [
     "",
     "How far the model's own curve can be trusted here: the model's die without mismatch has its least TC at PTAT "
     "code 18 (4.85 ppm/degC); the circuit without mismatch has it at code 17, 6.82 / 8.27 / 6.78 ppm/degC at tt / "
-    "slow_cold / fast_hot, and 8.68 / 10.13 / 7.62 at code 18 (make centring, commit c297eca, drawn leaves "
+    "slow_cold / fast_hot, and 8.68 / 10.13 / 7.62 at code 18 (make centring on commit c297eca, its tree differing only in scripts/population.py; drawn leaves "
     "extracted), because the model falls about 0.5 mV below the circuit at 125 degC (row model). Production takes "
     "the PTAT code from the circuit's table, so on silicon each TC above may be up to about 2 ppm/degC higher; the "
     "PNP array of nine times the units keeps the worst die at the upper bound under 30 ppm/degC with that added, "
