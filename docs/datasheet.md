@@ -174,7 +174,7 @@ The production tester trims each die once at 27 °C:
 4. Read each code after 300 µs from power-up. R3 charges TPIN's 60 pF with a 19 µs time constant, after a start-up that brings VREF within 0.1 mV in up to about 80 µs (slow_cold; power-ups with the resistors' temperature coefficient restored, schematics).
 5. Return to mode 00 and hold the code in the logic that drives TRIM4..TRIM0.
 
-`vref/trimsearch.py` is this search. The `trim` bench runs it on the whole circuit at every corner and on each of the 30 samples.
+`vref/trimsearch.py` is this search. The `trim` bench runs it on the whole circuit at every corner and on each of the 30 samples. The value it leaves is within ±0.2% on every sample, but the TC after it is not held on every die: on 100 fresh mismatch samples at tt (`make fresh`, seed 2026, commit b265739, drawn leaves extracted) 14 dies are above 30 ppm/°C (median 16.2, worst 65.0 ppm/°C), because the search spends the PTAT trim on the value and so turns every error that is not PTAT-shaped into slope. The trim chosen for the next circuit, an output trim that takes the value with the PTAT code held at its least-TC code and a PNP array of nine times the units, is in docs/population.md; it is not built yet.
 
 ## Model
 
@@ -200,8 +200,8 @@ VREF against the trim code at tt, 1.8 V, 27 °C (`codes` bench of the same run).
 
 The model against the whole circuit after the same trim, at each corner (`model` bench of the sign-off run).
 
-![the trim population after trim](img/vref_population.png)
+![TC after trim over the model's population](img/vref_population.png)
 
-VREF's error after trim and the TC over the model's population of 1,000 dies (`make population`).
+The box TC after one trim at 27 °C over the model's population of 1,000 dies, each group's mismatch drawn by its measured shape at its measured σ: today's circuit with the PTAT trim alone, and the trim chosen for the next circuit (an output trim, the PTAT code at its least-TC code, the PNP array at nine times its units), which is not built yet (`make population`, docs/population.md).
 
 The plots are drawn by `scripts/plots.py` (`make plots`) from the sign-off run's results and the population's record; each names its run in its title.

@@ -34,8 +34,8 @@ The plan was reviewed three times, the first whole circuit once, and the drawn c
 | RV2 the knee's spread comes from the PTAT cell | medium | the cell resized (vref_curv): mirror units on SU of two lvt w = 1, l = 20 in series (40 µm², was 16), the forcing amplifier's pair 256 µm² a side (was 64), its loads one mirror unit each, its tail two units (100 nA), R1 and R4 of 4.4 times the unit area at the same resistance; SU carries 2.5 times the gate area (1,360 µm²) | `make review-curv`: `curvdelta` with mismatch in vref_curv only over the 30 locked seeds at tt (schematics), and MNL's threshold at ±3σ | on the resized cell (commit f73f943, schematics): the lift at 125 °C has σ 0.148 mV (3.79 to 4.38 mV, nominal 4.13 mV, none outside the rows' band), about 1.1 ppm/°C of TC, under the 2 ppm/°C at which the finding asks for a resize; before it, on the circuit of commit 6214308, σ 0.55 mV (2.94 to 5.59 mV). MNL at +3σ / -3σ: lift 4.068 / 4.186 mV, tc 11.05 / 10.45 ppm/°C. The price is the PTAT node's settling after power-up, 100 to 123 µs against about 30 µs (a copy of the `startup` deck that follows PTAT; the rows read it at 195 µs or later, see the design failures) | this table |
 | RV3 plain decks accept a false-high PTAT node | high | every deck and the command benches withhold their figure unless PTAT lies between 0.1 and 0.6 V | the guard in every deck; row start_ptat_max (startup.ptat_v ≤ 0.6 V) at all nine points | met in the signoff run (0.451 V at most). Note that a deck's `meas` lines print ptat_v before its guard, so start_ptat gets a value from a withheld run too; it still fails that row when the cell is dead or false-high | signoff run |
 | RV4 the records do not match the netlist | medium | the design failures now say what the netlist held (R3/R2 was 0.625 by drawn length until the array was drawn, 0.6263 since); the mismatch split is the project's own sensitivity target on the locked seeds | `make sensitivity-op` (below) | recorded below, commit 6214308 | this table, docs/failures.md |
-| RV5 a single PTAT trim turns every other error into slope | high | mirror legs of 800 µm² over about 0.3 V of xhigh_po degeneration, so a leg's error follows a resistor ratio; R2 and the degeneration resistors at four times one string's area | stretch row tc_mismatch (30 samples after each sample's trim) | the legs' share of the TC's σ is 2.3 ppm/°C (`make sensitivity`, commit dc24ae4, Mismatch sensitivity below); with every group, 3 of the 30 samples are still above 30 ppm/°C, which design review DC3 takes up | signoff run, this table |
-| PR1 the TC budget under mismatch did not close | medium | the budget's split as in RV5 | sensitivity target | both parts are below: σ of the TC after trim 8.4 ppm/°C with every group, under the budget's 9, but 3 of the 30 samples above 30 ppm/°C (DC3, open) | this table |
+| RV5 a single PTAT trim turns every other error into slope | high | mirror legs of 800 µm² over about 0.3 V of xhigh_po degeneration, so a leg's error follows a resistor ratio; R2 and the degeneration resistors at four times one string's area | stretch row tc_mismatch (30 samples after each sample's trim) | the legs' share of the TC's σ is 2.7 ppm/°C (`make sensitivity`, commit b265739, Mismatch sensitivity below; 2.3 on commit dc24ae4); with every group, 4 of the 30 samples are still above 30 ppm/°C, which design review DC3 takes up | signoff run, this table |
+| PR1 the TC budget under mismatch did not close | medium | the budget's split as in RV5 | sensitivity target | σ of the TC after trim 8.6 ppm/°C with every group (`make sensitivity`, commit b265739; 8.4 on commit dc24ae4), under the budget's 9, but 4 of the 30 samples above 30 ppm/°C (DC3, open) | this table |
 | PR2 R2 needs far more area than planned | medium | R2 of each node is two parallel strings of sixteen 5.73 µm × 184 µm units, four times one string's area (about 67,000 µm² for both nodes) | sensitivity target, group taps | σ 0.11% of VREF from the taps (below) | this table |
 | PR3 the larger pair and R2 break the phase margin | medium | Miller 4 pF with a 400 kΩ nulling resistor (zero near 100 kHz); R2's and the degeneration's poly capacitance taken into the loop | `loop` at every corner and temperature on the extraction; a pair of twice the area (9,600 µm² a side with 29 pF tap capacitors) was tried on the schematic and not taken: PSRR fell to 42.6 dB at slow_cold, -40 °C and settling to 100.5 µs | met in the signoff run | signoff run, this table |
 | PR4 the kit's PNP cell fails DRC at its own pitch | medium | a pitch of 6.44 µm, where the collector rings merge; 6.71 µm is clean in Magic but fails KLayout's psdm.1 at 72 places; base and collector strapped on li1 and met1; the cell's own labels deleted after copying | DRC and LVS of vref_bjt (`signoff run signoff/vref_layout.toml`) | DRC clean in both decks, LVS matched | signoff run |
@@ -43,13 +43,13 @@ The plan was reviewed three times, the first whole circuit once, and the drawn c
 
 ## Review of the drawn core and the model (DC1 to DC9)
 
-DC3 is not repaired yet; it stands open with the trim that corrects each error by its shape, and so do the findings on the plan beyond the specification (below).
+DC3 is not repaired yet: the trim that corrects each error by its shape is chosen on the model's population (docs/population.md, and the plan-beyond findings below) and is built in transistors next.
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
 | DC1 CI fails on a fresh machine: the tests load the plot script, whose modules requirements.txt did not install | high | `requirements.txt` holds every module that the code CI runs imports (numpy, pytest, klayout, matplotlib, Pillow); `make plots` installs the same file | `.ci/run` on a clean clone with an empty HOME and a fresh virtual environment holding only what `.ci/run` installs | met: on commit ccfdc26, `.ci/run` in a fresh virtual environment (no numpy, matplotlib or Pillow before it ran) and an empty HOME installed them, ran pytest (368 passed) and both sign-off runs, and exited 0 | README (Sign-off) |
 | DC2 the start-up releases with 2 to 3 σ of margin | high | the reference vs at a quarter of the start-up's bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); each comparator a 32 µm² weak-inversion nfet_01v8_lvt pair with 40 µm² strong-inversion pfet_01v8_lvt loads, input offset σ 1.52 to 1.66 mV from the kit's coefficients; the kicks driven from the rails through a level shifter and an inverter, the GP kick four times longer | `startup_offset`: the whole circuit from the dead state with +10 mV (6 σ at the worst corner) in series with both comparators' reference inputs, rows settle_offset, start_ptat_offset and kick_off_offset at every corner and -40, 27, 125 °C; `startup` prints the four kicks (node A, GP, SU, IB precharge) and row kick_off reads the largest; `make review-startup` | least margin 68 mV for node A and 71 mV for PSNS over vs at ff, 1.98 V, -40 °C (45 and 47 σ), 68 to 137 mV at the nine points; with the offset: settle 25.5 to 42.6 µs, largest kick 0.009 nA; without it: settle 26.0 to 42.2 µs, largest kick 0.009 nA (`signoff sim` at the nine points, commit 79c651d, core extracted). The offset deck bites: +80 mV on node A's comparator leaves 169 µA of kick on and VREF at 0.823 V. `make review-startup` (schematics, commit 79c651d): all 90 samples start, settle 18.8 to 45.3 µs, largest kick 0.0099 nA; idd 21.90 µA at tt | signoff run, this table, docs/failures.md |
-| DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | open: a trim that corrects each error by its shape, chosen on the model population and shown on transistors | TC of every die after its trim on ≥ 100 fresh transistor samples and ≥ 1,000 model dies (not built yet) | `make sensitivity` on commit dc24ae4 confirms the finding on the locked seeds: 3 of 30 samples above 30 ppm/°C, σ of the TC 8.4 ppm/°C (Mismatch sensitivity below) | this table |
+| DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | open: chosen on the model, not built: an output trim of ±2% in 64 steps that takes the value at 27 °C, the PTAT code held at the circuit's least-TC code, and the PNP array at nine times its units (docs/population.md, The choice) | TC of every die after its trim on ≥ 100 fresh transistor samples (`make fresh`) and on 1,000 model dies (`make population`) | confirmed on transistors: `make fresh` (100 samples of seed 2026, tt, commit b265739, drawn leaves extracted) leaves 14 dies above 30 ppm/°C and 54 above 15, median 16.2, 90th percentile 34.4, worst 65.0, mean + 3σ 51.8, slope after trim −5.18 mV per % of untrimmed error (r = −0.82); `make sensitivity` (b265739, locked 30, schematics) 4 of 30 above 30 with every group. On the model (`make population`, commit in docs/population.md): today's trim 164 of 1,000 above 30; the choice 0 of 1,000 at the measured σ (worst 19.9 ppm/°C) and at the 95% upper bound (worst 24.6) | docs/population.md, this table, docs/failures.md |
 | DC7 the model's supply term and PTAT shape | medium | kline from the mirror, amplifier and correction blocks at the supply's two ends, 1.62 and 1.98 V, at every corner, in place of the corner's supply ±10% (1.458 V at slow_cold, 2.178 V at fast_hot); the PTAT node vp0 · (T/T0) · (1 + vptc · dT + vptc2 · dT²) (model/vref.va, fit_ptat in vref/modelfit.py) | the `model` bench also compares the model with the whole circuit at the trimmed code in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd, ≤ 1 mV) and on TPIN in mode 01 into the tester's 100 MΩ (row model_tpin01, ≤ 1 mV), over the 15 °C grid; `signoff sim signoff/vref.toml model --corner C --samples 0` at tt, slow_cold and fast_hot on commit 0866684 (drawn leaves extracted) | met at the three corners: model_vdd 0.568 / 0.728 / 0.530 mV and model_tpin01 0.081 / 0.118 / 0.060 mV at tt / slow_cold / fast_hot, model 0.514 / 0.565 / 0.530 mV (0.470 / 0.522 / 0.483 on commit b265739). kline 1.32e-4 / 1.34e-4 / 1.40e-4 V/V (was 1.32e-4 / 1.29e-3 / 8.09e-5): from 1.62 to 1.98 V at 27 °C the model's VREF rises 0.047 / 0.048 / 0.050 mV and the circuit's 0.093 / 0.095 / 0.093 mV (the old fit's 0.47 mV at slow_cold). The PTAT node's fit is within 0.036 to 0.069 mV of the block (−0.5 to +0.9 mV with the straight shape); the old fits against the same circuit runs give model_tpin01 0.878 / 0.808 / 0.960 mV, worst at −40 °C. The rise of model and model_vdd is error that the old fits hid: the straight shape's +0.8 to +0.9 mV at 125 °C lifted the model's correction there, and at slow_cold the old kline lifted the model's 1.98 V curve by 0.4 mV. What remains is a fall of the model below the circuit above 95 °C, −0.51 to −0.57 mV at 125 °C in mode 00 at every corner; in mode 11, the correction off, it is −0.37 mV at tt (a development copy of the bench on commit 0866684, not kept), so most of it is in the core, not in the supply term or the PTAT node; and the circuit's line grows from 0.07 mV at −40 °C to 0.24 mV at 125 °C (tt), which a constant kline cannot follow (the blocks at tt show the same growth, 0.19 mV, 0.07 to 0.09 mV under the circuit at every temperature) | this table, signoff run |
 | DC4 the PTAT cell's forcing loop is not shown stable | medium | none needed in the circuit | `curvloop`: Middlebrook's probe at SU in a copy of vref_curv (tests/test_curvloop_copy.py fails if the copy drifts from the leaf), row curv_phase_margin (≥ 55°) at every corner and -40, 27, 125 °C | met: 83.06 to 84.44° at 7.34 to 8.82 kHz, 31.5 to 33.6 dB of loop gain (`signoff sim` at the nine points, commit 45d7bba, core extracted) | signoff run |
 | DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
@@ -59,15 +59,15 @@ DC3 is not repaired yet; it stands open with the trim that corrects each error b
 
 ## Review of the plan beyond the specification (BP1 to BP5)
 
-These findings concern the trim by shape, which is not built yet; each stands open with the test that the review names.
+These findings concern the trim by shape. It is chosen on the model's population (docs/population.md, `make population`, with `make sensitivity`, `make fresh` and `make shapes` before it) and is built in transistors next.
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
-| BP1 swapping the amplifier's inputs alone turns the core into a latch | high | a chopper that swaps the pair's gates and drains together, if the population shows that reading the pair's offset pays | `loop` at every corner in that mode, and a transient into the mode and back at slow_cold, -40 °C and fast_hot, 125 °C | open, not built | this table |
-| BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape fitted from its per-sample curves onto 1, T and VBE(T); the population accepted only where its one-reading regression matches the transistors' | that comparison in the population record | open, not run | this table |
-| BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | judged with every group's σ at its upper bound, with 100 fresh dies checking the model's bands; the locked-seed row kept as a guard | the population record and the fresh transistor dies | open, not run | this table |
-| BP4 the output trim's span and place | medium | ±2%, segments at R3's VSS end with NMOS switches, bodies on VSS | `psrr`, `line` and `tc` at both extreme codes | open, not built | this table |
-| BP5 the new trim's reads against CI's processor time | medium | codes computed from fitted step tables, no more reads than today's, one trim a sample serving its bench | CI's processor time | open; today's CI takes 142.7 processor minutes (commit ccfdc26, DC9) | this table |
+| BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but the same worst die, 27.6 against 24.6 ppm/°C for the output trim alone), so no mode swaps the pair | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built; the model's CHOP pin stays only for the population | docs/population.md |
+| BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's regression is 4 to 16% shallower than the transistors'. Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
+| BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every strategy judged with every group's σ at its measured value and at its 95% upper bound (×1.28); 100 fresh transistor dies check the model's bands; the locked-seed row is kept as a guard only (to be built) | `make population` (scenarios at both σ); `make fresh` against the model's band of 100 dies | with today's trim the model's band of 100 dies holds 11 to 22 above 30 ppm/°C and 44 to 60 above 15; `make fresh` gives 14 and 54, inside; its median 16.2 and 90th percentile 34.4 against the model's 13.5 to 18.0 and 30.4 to 40.0, inside. The choice is judged at the upper bound: 0 of 1,000 above 30, worst 24.6 ppm/°C | docs/population.md, this table |
+| BP4 the output trim's span and place | medium | ±2% in 64 steps of 0.0625% (chosen); segments at R3's VSS end with NMOS switches, bodies on VSS (to be built) | `psrr`, `line` and `tc` at both extreme codes (to be built); the span each die uses on the model | on the model the chosen design uses −1.88 to +1.00% at the upper bound, centred near −0.4% because the PTAT code held for the least TC sits 0.27% above code 16 and the circuit without mismatch already reads +0.14% there; the circuit's R3 can be re-centred by that much when it is built. Place not built | docs/population.md, this table |
+| BP5 the new trim's reads against CI's processor time | medium | the output code computed from one reading at the mid codes and a step table, then one more reading at the code computed (vref/strategies.py): two readings a die against up to six for the bit-by-bit search | the reads column of the strategies' table; CI's processor time once the trim is built | two reads a die on the model; CI's processor time is recorded in the README (Sign-off) for this commit; the trim itself is built next | docs/population.md, README |
 
 ## Planted faults
 
@@ -96,19 +96,23 @@ Each is a patch that signoff applies to a copy of the tree; the first lines of e
 
 The draws of a seed depend on the order of the devices in the netlist, so a group's σ moves between runs by about the 13% standard error of a 30-sample σ and more: on commit 6214308, before the amplifier's wake-up and the PTAT cell's resize, the same target gave legs 0.153%, taps 0.112%, pair 0.318%, rest of the amplifier 0.110%, curvature 0.006%, rest 0.138%; an intermediate circuit between commits a09ca7c and 2e080b5 gave the pair 0.209% and the taps 0.136%. The circuit before the mirror was degenerated (the circuit of commit bc79568) gave legs 1.08%, taps 0.29%, pair 0.22%, rest of the amplifier 0.13%, rest 0.12%, all 1.20%. With every group at once the 30 seeds give 0.254%, under the groups' quadrature sum of 0.411%; each run draws its own values (see above), and the gap is wider than a 30-sample σ's error alone explains. The trim population (docs/population.md) is calibrated to the groups above.
 
-The TC part, `make sensitivity` on commit dc24ae4 (the `tc` bench for each group over the same 30 seeds, 210 runs, schematics, patched R): the untrimmed error at mid code and the box TC after each sample's own trim at 27 °C. Every sample gave its figures. The circuit of the TC path is the one of commit e572d42; the start-up's resize that followed changes no device that carries current once the kicks are off.
+The TC part, `make sensitivity` on commit b265739 (the `tc_shape` bench of runs/tc.toml for each group over the same 30 seeds, 210 runs, schematics, patched R; files that the bench does not read changed in the working tree while the later groups were copied): each sample's curve at mid code, then its trim at 27 °C and its curve at its code; the untrimmed error, the box TC of the untrimmed curve and the box TC after the sample's own trim. Every sample gave its figures. The parts of 'rest' ran after it on commit 15a4b6b (`make sensitivity SENSITIVITY_GROUPS=rest_bjt,rest_r1r3,rest_trim,rest_mirror`, 120 runs; one file that the bench does not read changed).
 
-| group | σ of the untrimmed error | mean TC | σ of the TC | lowest | highest |
-|---|---|---|---|---|---|
-| legs | 0.122% | 10.31 ppm/°C | 2.28 ppm/°C | 7.30 | 15.25 |
-| taps | 0.144% | 12.55 | 5.90 | 7.16 | 30.32 |
-| pair | 0.296% | 12.85 | 4.44 | 6.90 | 24.16 |
-| rest of the amplifier | 0.127% | 11.07 | 3.70 | 6.52 | 21.60 |
-| curvature generator | 0.001% | 10.71 | 0.87 | 9.00 | 12.56 |
-| rest | 0.131% | 13.59 | 5.56 | 7.22 | 24.77 |
-| all | 0.321% | 15.71 | 8.38 | 6.82 | 38.61 |
+| group | devices with mismatch | σ of the untrimmed error | σ of the untrimmed TC | mean TC after trim | σ of the TC after trim | lowest | highest |
+|---|---|---|---|---|---|---|---|
+| legs | 30 | 0.148% | 0.96 ppm/°C | 10.63 ppm/°C | 2.71 ppm/°C | 7.32 | 18.50 |
+| taps | 64 | 0.125% | 1.47 | 11.74 | 4.26 | 6.97 | 22.12 |
+| pair | 16 | 0.296% | 0.02 | 12.85 | 4.45 | 6.89 | 24.18 |
+| rest of the amplifier | 79 | 0.127% | 1.66 | 11.08 | 3.71 | 6.51 | 21.62 |
+| curvature generator | 114 | 0.001% | 0.80 | 10.74 | 0.89 | 9.19 | 12.62 |
+| rest | 138 | 0.103% | 3.71 | 13.51 | 4.81 | 7.68 | 24.64 |
+| of which the PNPs | 25 | 0.073% | 3.64 | 13.34 | 4.69 | 7.93 | 23.80 |
+| of which R1 and R3 | 12 | 0.075% | 0.82 | 10.93 | 1.42 | 8.57 | 14.30 |
+| of which the trim's segments | 10 | 0.036% | 0.59 | 10.91 | 0.59 | 9.96 | 12.15 |
+| of which the mirror's other devices | 13 | 0.000% | 0.05 | 10.71 | 0.06 | 10.56 | 10.82 |
+| all | all | 0.345% | 3.83 | 17.19 | 8.63 | 8.45 | 41.75 |
 
-With every group at once, 3 of the 30 samples are above 30 ppm/°C (30.22, 33.80 and 38.61), so the main figure does not yet hold on every die (design review DC3, open). Per unit of untrimmed error the taps and the rest tilt the curve most (5.9 and 5.6 ppm/°C of TC σ for 0.14% and 0.13% of untrimmed σ, against 4.4 for the pair's 0.30%), so a second trim knob or more area must reach them as well as the pair. The nominal TC at tt is 10.7 ppm/°C.
+With every group at once, 4 of the 30 samples are above 30 ppm/°C. The same target on commit dc24ae4 (the `tc` bench, which has no untrimmed curve) gave σ of the TC after trim of 2.28 (legs), 5.90 (taps), 4.44 (pair), 3.70 (rest of the amplifier), 0.87 (curvature), 5.56 (rest) and 8.38 ppm/°C (all), 3 of 30 above 30; the circuit of the TC path is the same, and the two runs draw different values for some groups (taps 0.144 and 0.125% untrimmed), which is the spread of a 30-sample σ and the order of the draws. The PNPs carry almost all of 'rest': their mismatch tilts the curve (σ of the untrimmed TC 3.64 ppm/°C) while it barely moves the value at 27 °C, which is what no trim at 27 °C can read; each sample's shape is in docs/population.md. The nominal TC at tt is 10.7 ppm/°C.
 
 ## Crossings
 
