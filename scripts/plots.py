@@ -48,21 +48,23 @@ class Missing(Exception):
     """An input of a plot is absent or unreadable."""
 
 
-def read_table(path, columns):
-    """{column: [float]} of a csv with exactly these columns; missing, empty or garbled fails."""
+def read_table(path, columns, among=False):
+    """{column: [float]} of a csv with exactly these columns (among: these among others); missing, empty or
+    garbled fails."""
     if not path.is_file():
         raise Missing(f"{path} is missing")
     with open(path, newline="") as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != columns:
-        raise Missing(f"{path}: the header is not {','.join(columns)}")
+    if not rows or (rows[0] != columns and not (among and set(columns) <= set(rows[0]))):
+        raise Missing(f"{path}: the header is not {','.join(columns)}" + (" or lacks one" if among else ""))
     if len(rows) < 2:
         raise Missing(f"{path} holds no points")
     table = {column: [] for column in columns}
+    where = [rows[0].index(column) for column in columns]
     for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(columns):
-            raise Missing(f"{path}:{number}: {len(row)} fields, not {len(columns)}")
-        for column, text in zip(columns, row):
+        if len(row) != len(rows[0]):
+            raise Missing(f"{path}:{number}: {len(row)} fields, not {len(rows[0])}")
+        for column, text in zip(columns, [row[i] for i in where]):
             try:
                 value = float(text)
             except ValueError:
@@ -186,11 +188,16 @@ def plot_model(ctx):
 
 def plot_population(ctx):
     """TC after trim over the model's population: today's PTAT trim against the strategy chosen in its design."""
-    today = read_table(ctx.population / "population_calibrated.csv", ["die", "ptat_tc_ppm"])
-    chosen = read_table(ctx.population / f"population_{CHOSEN[1]}.csv", ["die", f"{CHOSEN[0]}_tc_ppm"])
+    today = read_table(ctx.population / "population_calibrated.csv", ["die", "ptat_tc_ppm"], among=True)
+    chosen = read_table(ctx.population / f"population_{CHOSEN[1]}.csv", ["die", f"{CHOSEN[0]}_tc_ppm"], among=True)
     dies = len(today["die"])
+    record = ROOT / "docs" / "population.md"
+    made = re.search(r"^- commit (\w+)", record.read_text(), re.M) if record.is_file() else None
+    if made is None:
+        raise Missing(f"{record} names no commit for the population's run")
     words = (f"{dies} dies of the Verilog-A model each, every group at its measured sigma (source: model); "
-             f"{ctx.population}/population_calibrated.csv and population_{CHOSEN[1]}.csv, commit {ctx.commit}")
+             f"{ctx.population}/population_calibrated.csv and population_{CHOSEN[1]}.csv, make population on commit "
+             f"{made.group(1)} (docs/population.md)")
     fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     fig.suptitle("TC after one trim at 27 degC over the model's population", fontsize=11)
     fig.text(0.5, 0.87, textwrap.fill(words, 110), ha="center", fontsize=7)

@@ -310,6 +310,19 @@ def test_plot_table_missing_or_garbled_fails(tmp_path, text, said):
         plots.read_table(tmp_path / "model.csv", MODEL)
 
 
+def test_plot_table_takes_its_columns_among_others(tmp_path):
+    (tmp_path / "dies.csv").write_text("die,x_code,x_tc_ppm,y_tc_ppm\n0,15,12.5,8.0\n1,16,31.0,9.5\n")
+    table = plots.read_table(tmp_path / "dies.csv", ["die", "y_tc_ppm"], among=True)
+    assert table == {"die": [0.0, 1.0], "y_tc_ppm": [8.0, 9.5]}
+    with pytest.raises(plots.Missing, match="header"):
+        plots.read_table(tmp_path / "dies.csv", ["die", "y_tc_ppm"])
+    with pytest.raises(plots.Missing, match="lacks one"):
+        plots.read_table(tmp_path / "dies.csv", ["die", "z_tc_ppm"], among=True)
+    (tmp_path / "short.csv").write_text("die,x_tc_ppm,y_tc_ppm\n0,12.5\n")
+    with pytest.raises(plots.Missing, match="2 fields, not 3"):
+        plots.read_table(tmp_path / "short.csv", ["die", "y_tc_ppm"], among=True)
+
+
 def test_code_curve(tmp_path):
     log = tmp_path / "command.log"
     line = ", ".join(f"{c}:{0.735 + c * 1e-3:.4f}" for c in range(32))

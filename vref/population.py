@@ -29,15 +29,20 @@ SHAPE_GROUPS = ("legs", "taps", "pair", "amp", "rest_bjt", "rest_r1r3", "rest_tr
 DIE_PARAMS = ("ostep", "ea", "eb", "ec", "pa", "pb", "pc")
 
 
-def read_params(path):
-    """The fitted model parameters: a JSON dict holding every model parameter as a finite number."""
+def _json(path, what):
+    """The JSON a file holds; a missing file or one that is not JSON fails."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such parameter file")
+        raise FileNotFoundError(f"{path}: no such {what}")
     try:
-        params = json.loads(path.read_text())
+        return path, json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise ValueError(f"{path}: not JSON: {err}") from None
+
+
+def read_params(path):
+    """The fitted model parameters: a JSON dict holding every model parameter as a finite number."""
+    path, params = _json(path, "parameter file")
     if not isinstance(params, dict):
         raise ValueError(f"{path}: not a dict of parameters")
     missing = [name for name in MODEL_PARAMS if name not in params]
@@ -51,13 +56,7 @@ def read_params(path):
 
 def read_shapes(path):
     """model/shapes.json: {group: covariance 3x3 of (a, b, c)} for the shape groups, and the ginl sigma."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such shapes file (make shapes)")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise ValueError(f"{path}: not JSON: {err}") from None
+    path, data = _json(path, "shapes file (make shapes)")
     if not isinstance(data, dict) or not isinstance(data.get("groups"), dict):
         raise ValueError(f"{path}: no groups")
     cov = {}
