@@ -55,7 +55,7 @@ DC3 is not repaired yet: the trim that corrects each error by its shape is chose
 | DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
 | DC6 records that the netlist does not support | medium | the datasheet places the degeneration resistors in vref_mirror, outside the drawn array; vref_start's comments, the datasheet and this table give the reference's share of Q1's current, the branches and their current (five branches, 0.49 µA at tt) and the margins; `scripts/docs.py` takes each block's words from its netlist's title line and each row's label from its about line, so no second copy can drift | tests/test_docs.py (title lines of every leaf, a missing title or about line fails); the generated tables from the sign-off run of the commit named in them | the tables in the README and the datasheet come from the sign-off run of commit ccfdc26, made on a clean clone with no local changes; tests/test_docs.py passes (64 cases) | README, docs/datasheet.md |
 | DC8 the register is timed cold only | medium | the flow's corners are ss at -40 °C and 1.60 V, ss at 100 °C and 1.60 V (the kit's hottest slow view) and ff at -40 °C and 1.95 V; the flow bench times each view alone and holds the slow rows to the worse ss view | `flow` (rows slack_setup_slow, slack_hold_slow, slack_setup_fast, slack_hold_fast, route); tests/test_flow.py (the worse view picked in both orders, a missing or garbled hot report fails) | met: setup 13.243 / 13.563 / 15.058 ns and hold 0.954 / 0.947 / 0.260 ns at ss cold / ss hot / ff, no routing violation (`make flow` and `signoff sim` of flow, commit 33b1bd9) | signoff run |
-| DC9 CI would not land on a two-core machine | high | the `tc` bench reads its temperature curve from one DC sweep of temperature (every 5 °C, each point solved from its neighbour) and 27 °C as an operating point, in place of 17 to 22 operating points each solved by gmin stepping on the extracted resistor array, and takes its first reading from the running state (the `trim` bench keeps each sample's power-up from zero); in every command bench the later operating points of a sample start from the node voltages of its first running reading as nodesets, at reltol 1e-6, about 1 s a point against 8 s of gmin stepping | processor time of `.ci/run` on a clean clone; `make tc-grid-check` compares the sweep with operating points on the whole grid | `.ci/run` on a clean clone of commit ccfdc26 took 142.7 processor minutes (24.5 minutes on 8 cores), and on commit cf3d21c 132.2 (20.1 minutes), against about 263 on commit e572d42, with every sample, corner and row kept and the rows of this review added. In that run a `tc` sample took 33 to 74 s (median 46 s) and a `trim` sample 35 to 82 s (median 48 s, most of it the power-up), against about 160 and 52 s on commit 16615d2. `make tc-grid-check` on commit ccfdc26 (drawn leaves extracted): the sweep reads within 0.26 to 0.27 µV of operating points solved from ngspice's own guess at every grid point and its box TC within 0.0017 ppm/°C, and the operating points from the nodesets within 0.06 µV and 4e-5 ppm/°C, at tt, slow_cold and fast_hot | README (Sign-off), this table |
+| DC9 CI would not land on a two-core machine | high | the `tc` bench reads its temperature curve from one DC sweep of temperature (every 5 °C, each point solved from its neighbour) and 27 °C as an operating point, in place of 17 to 22 operating points each solved by gmin stepping on the extracted resistor array, and takes its first reading from the running state (the `trim` bench keeps each sample's power-up from zero); in every command bench the later operating points of a sample start from the node voltages of its first running reading as nodesets, at reltol 1e-6, about 1 s a point against 8 s of gmin stepping | processor time of `.ci/run` on a clean clone; `make tc-grid-check` compares the sweep with operating points on the whole grid | `.ci/run` on a clean clone of commit ccfdc26 took 142.7 processor minutes (24.5 minutes on 8 cores), on commit cf3d21c 132.2 (20.1 minutes) and on commit 9431222 124.6 (18.8 minutes), against about 263 on commit e572d42, with every sample, corner and row kept and the rows of this review added. In that run a `tc` sample took 33 to 74 s (median 46 s) and a `trim` sample 35 to 82 s (median 48 s, most of it the power-up), against about 160 and 52 s on commit 16615d2. `make tc-grid-check` on commit ccfdc26 (drawn leaves extracted): the sweep reads within 0.26 to 0.27 µV of operating points solved from ngspice's own guess at every grid point and its box TC within 0.0017 ppm/°C, and the operating points from the nodesets within 0.06 µV and 4e-5 ppm/°C, at tt, slow_cold and fast_hot | README (Sign-off), this table |
 
 ## Review of the plan beyond the specification (BP1 to BP5)
 
@@ -67,7 +67,7 @@ These findings concern the trim by shape. It is chosen on the model's population
 | BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's regression is 4 to 16% shallower than the transistors'. Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
 | BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every strategy judged with every group's σ at its measured value and at its 95% upper bound (×1.28); 100 fresh transistor dies check the model's bands; the locked-seed row is kept as a guard only (to be built) | `make population` (scenarios at both σ); `make fresh` against the model's band of 100 dies | with today's trim the model's band of 100 dies holds 11 to 22 above 30 ppm/°C and 44 to 60 above 15; `make fresh` gives 14 and 54, inside; its median 16.2 and 90th percentile 34.4 against the model's 13.5 to 18.0 and 30.4 to 40.0, inside. The choice is judged at the upper bound: 0 of 1,000 above 30, worst 24.6 ppm/°C | docs/population.md, this table |
 | BP4 the output trim's span and place | medium | ±2% in 64 steps of 0.0625% (chosen); segments at R3's VSS end with NMOS switches, bodies on VSS (to be built) | `psrr`, `line` and `tc` at both extreme codes (to be built); the span each die uses on the model | on the model the chosen design uses −1.88 to +1.00% at the upper bound, centred near −0.4% because the PTAT code held for the least TC sits 0.27% above code 16 and the circuit without mismatch already reads +0.14% there; the circuit's R3 can be re-centred by that much when it is built. Place not built | docs/population.md, this table |
-| BP5 the new trim's reads against CI's processor time | medium | the output code computed from one reading at the mid codes and a step table, then one more reading at the code computed (vref/strategies.py): two readings a die against up to six for the bit-by-bit search | the reads column of the strategies' table; CI's processor time once the trim is built | two reads a die on the model; CI's processor time is recorded in the README (Sign-off) for this commit; the trim itself is built next | docs/population.md, README |
+| BP5 the new trim's reads against CI's processor time | medium | the output code computed from one reading at the mid codes and a step table, then one more reading at the code computed (vref/strategies.py): two readings a die against up to six for the bit-by-bit search | the reads column of the strategies' table; CI's processor time once the trim is built | two reads a die on the model, against up to six; `.ci/run` on a clean clone of commit 9431222 took 124.6 processor minutes (18.8 minutes on 8 cores), with the `model` bench's two new comparisons; the trim itself, and the CI time it costs, come with the circuit | docs/population.md, README |
 
 ## Planted faults
 
