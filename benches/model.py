@@ -254,9 +254,8 @@ bkick su 0 i = 0.5u/(1+exp((v(psns)-0.45)/0.005))
     if np.min(psns) < 0.3:
         raise RuntimeError(f"the PTAT cell did not start: its emitter at {np.min(psns):.3f} V")
     params["vp0"], params["vptc"], params["vptc2"] = fit.fit_ptat(temps, vptat, TNOM)
-    dt = np.asarray(temps) - TNOM
-    shape = (np.asarray(temps) + fit.CELSIUS0) / (TNOM + fit.CELSIUS0) * (1 + params["vptc"] * dt + params["vptc2"] * dt ** 2)
-    print(f"fit: PTAT node within {np.max(np.abs(params['vp0'] * shape - vptat)) * 1e3:.3f} mV", flush=True)
+    fitted = fit.ptat(temps, params["vp0"], params["vptc"], params["vptc2"], TNOM)
+    print(f"fit: PTAT node within {np.max(np.abs(fitted - vptat)) * 1e3:.3f} mV", flush=True)
     knee = fit.fit_knee(vptat, inl)
     params.update(vknee=knee["vknee"], wknee=knee["wknee"], ginl=knee["ginl"])
     params["rptat"] = float(np.mean((runs["curv_load"][1] - vptat) / 10e-9))
@@ -427,6 +426,7 @@ def write_table(path, header, columns):
         f.write(header + "\n")
         for t, *values in zip(*columns):
             f.write(f"{t:g}," + ",".join(f"{v:.7f}" for v in values) + "\n")
+
 
 if __name__ == "__main__":
     main(body)

@@ -291,8 +291,7 @@ def scenario_job(job, session=None):
     # production's gains are design constants: from the measured shapes of the design the scenario builds, each
     # group at its measured sigma (not at the upper bound, which production does not know)
     design = factors_of(1.0, larger)
-    cov = {g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS}
-    gains = {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
+    gains = gains_for({g: data["cov"][g] * design[g] ** 2 for g in pop.SHAPE_GROUPS})
     started = time.monotonic()
     session = session or Session(log_path=Path(out) / f"ngspice_{name}.log")
     results, _ = run_scenario(session, Path(out), nominal, data, z, (factor, larger), gains, tables, osdi, vdd, name)
@@ -359,8 +358,8 @@ def main(argv=None):
         results = {name: res for name, res, _ in done}
         checks = {name: check for name, _, check in done}
         clock.lap(f"{len(scenarios)} scenarios of {args.dies} dies, {min(args.jobs, len(jobs))} at a time")
-        record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_of(data), clock, commit,
-               changed)
+        record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_for(data["cov"]), clock,
+               commit, changed)
     except (NgspiceError, TrimError, ValueError, FileNotFoundError, RuntimeError) as err:
         print(f"population failed: {err}", file=sys.stderr, flush=True)
         return 1
@@ -368,8 +367,9 @@ def main(argv=None):
     return 0
 
 
-def gains_of(data):
-    return {s: st.slope_gains(data["cov"], parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
+def gains_for(cov):
+    """{strategy: {part: db/da}} of the strategies that split a reading, from the groups' covariances."""
+    return {s: st.slope_gains(cov, parts_of(spec)) for s, (_, spec, _, _) in STRATEGIES.items() if spec}
 
 
 def fmt_band(bands, n, key, digits=1):

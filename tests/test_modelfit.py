@@ -222,3 +222,10 @@ def test_supply_slopes_come_from_the_supply_range_at_every_corner(vdd):
     assert params["vptc2"] == pytest.approx(-5.5e-7, rel=1e-6)
     assert params["rptat"] == pytest.approx(95e3, rel=1e-6)
     assert {1.62, 1.98} <= set(blocks.supplies.values()) <= {vdd, 1.62, 1.98}
+
+
+def test_ptat_shape_is_the_models_equation():
+    assert fit.ptat([27.0], 0.34, 1e-3, -5e-7)[0] == pytest.approx(0.34)
+    # 125 degC: 0.34 (398.15 / 300.15) (1 + 0.098 - 0.004802)
+    assert fit.ptat([125.0], 0.34, 1e-3, -5e-7)[0] == pytest.approx(0.34 * 398.15 / 300.15 * 1.093198)
+    assert fit.ptat([-40.0], 0.34, 0.0, 0.0)[0] == pytest.approx(0.34 * 233.15 / 300.15)

@@ -187,14 +187,6 @@ def test_tc_stats_known_answer():
     assert pop.tc_stats(list(reversed(data)))["worst"] == (0, 40.0)
 
 
-def test_histogram_counts_codes_in_order():
-    assert pop.histogram([17, 3, 3, 16, 31]) == {3: 2, 16: 1, 17: 1, 31: 1}
-    assert list(pop.histogram(np.array([9, 2]))) == [2, 9]
-    for bad in (32, -1, 2.5):
-        with pytest.raises(ValueError):
-            pop.histogram([bad])
-
-
 def test_subset_band_of_a_constant_and_of_a_spread():
     rng = np.random.default_rng(1)
     assert pop.subset_band([2.0] * 50, 30, np.mean, rng, count=50) == (2.0, 2.0)

@@ -81,6 +81,13 @@ def fit_ptat(temps_c, volts, tnom=27.0):
     return float(a), float(b / a), float(c / a)
 
 
+def ptat(temps_c, vp0, vptc, vptc2, tnom=27.0):
+    """The PTAT node: vp0 (T/T0) (1 + vptc dT + vptc2 dT^2), as in the model."""
+    t = np.asarray(temps_c, dtype=float)
+    dt = t - tnom
+    return vp0 * (t + CELSIUS0) / (tnom + CELSIUS0) * (1 + vptc * dt + vptc2 * dt * dt)
+
+
 def knee(vptat, vknee, wknee, ginl):
     """Correction current: ginl wknee ln(1 + exp((vptat - vknee) / wknee)), as in the model."""
     x = (np.asarray(vptat, dtype=float) - vknee) / wknee

@@ -6,7 +6,6 @@ chopper mode turns over), every other group's into ea, eb, ec; the curvature gen
 """
 import json
 import math
-from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -321,16 +320,6 @@ def band_pct(curves, target):
 
 def box_tcs(curves, temps=TEMPS):
     return np.array([box_tc(temps, curve).tc_ppm for curve in curves])
-
-
-def histogram(codes, count=CODES):
-    """{code: dies} for the codes used, in code order."""
-    counted = Counter()
-    for code in codes:
-        if isinstance(code, bool) or int(code) != code or not 0 <= code < count:
-            raise ValueError(f"{code!r} is not a code 0..{count - 1}")
-        counted[int(code)] += 1
-    return dict(sorted(counted.items()))
 
 
 def subset_band(data, size, stat, rng, count=2000, share=0.9):
