@@ -179,7 +179,7 @@ ngspice turns the kit's res_xhigh_po body into a voltage-dependent source and dr
 - `signoff/vref.toml` (kind models) runs the whole-circuit and block benches in `benches/` at the corners of `signoff/vref.limits.toml` (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C), with 30 fixed-seed mismatch samples where a row asks for them. The drawn leaves are simulated from their extraction, the other leaves from their schematics.
 - `signoff/vref_layout.toml` (kind analog) holds the drawn leaves to zero DRC errors in KLayout's and Magic's decks, to an LVS match in netgen, and to one row on each leaf alone at the same corners, and runs the planted layout fault.
 
-`.ci/run` on a clean clone of commit 9431222, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 18.8 minutes on 8 cores and took 124.6 processor minutes (user 7,399 s, system 74 s, from `/usr/bin/time` around `.ci/run`, alone on the machine); 418 tests passed. On 2 cores that is about 62 minutes of work for each core, inside the 120 minutes that CI has. A clean clone of commit 8427504, before the last change to the population's readers, took 21.4 minutes and 144.5 processor minutes (user 8,586 s, system 83 s). Both configurations ended SIGNOFF OPEN in both runs: every failed item stands in `signoff/pending` (amp_idd and pair_offset). The tables above come from the sign-off run of commit 9431222. The last commit with code, a5deaae, which adds tests of the shapes script, passed the same way on a clean clone: exit 0 in 20.5 minutes, 133.1 processor minutes (user 7,906 s, system 77 s), 423 tests passed, both configurations SIGNOFF OPEN on the same two rows. On commit ccfdc26 the same took 24.5 minutes and 142.7 processor minutes, on commit cf3d21c 20.1 minutes and 132.2. Earlier records: 38.4 minutes and about 263 processor minutes on commit e572d42, 71.7 minutes on commit 57a6c47, before the command benches read operating points. `signoff run --release` on commit e572d42, with the lock compared, ended SIGNOFF PASS on `signoff/vref.toml` (spec 44 of 44, faults 3 of 3) and on `signoff/vref_layout.toml`; it has not been run on a later commit, and with two rows pending it would not pass now.
+`.ci/run` on a clean clone of commit 9431222, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 18.8 minutes on 8 cores and took 124.6 processor minutes (user 7,399 s, system 74 s, from `/usr/bin/time` around `.ci/run`, alone on the machine); 418 tests passed. On 2 cores that is about 62 minutes of work for each core, inside the 120 minutes that CI has. A clean clone of commit 8427504, before the last change to the population's readers, took 21.4 minutes and 144.5 processor minutes (user 8,586 s, system 83 s). Both configurations ended SIGNOFF OPEN in both runs: every failed item stands in `signoff/pending` (amp_idd and pair_offset). The tables above come from the sign-off run of commit 9431222. Commit a5deaae, which adds tests of the shapes script, passed the same way on a clean clone: exit 0 in 20.5 minutes, 133.1 processor minutes (user 7,906 s, system 77 s), 423 tests passed. So did the last commit with code, 5e6c3a5 (the PTAT node's shape and the slope gains each written once, unused code removed): exit 0 in 20.4 minutes, 136.6 processor minutes (user 8,118 s, system 80 s), 423 tests passed, both configurations SIGNOFF OPEN on the same two rows. On commit ccfdc26 the same took 24.5 minutes and 142.7 processor minutes, on commit cf3d21c 20.1 minutes and 132.2. Earlier records: 38.4 minutes and about 263 processor minutes on commit e572d42, 71.7 minutes on commit 57a6c47, before the command benches read operating points. `signoff run --release` on commit e572d42, with the lock compared, ended SIGNOFF PASS on `signoff/vref.toml` (spec 44 of 44, faults 3 of 3) and on `signoff/vref_layout.toml`; it has not been run on a later commit, and with two rows pending it would not pass now.
 
 Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists each unmet row with its reason and every part of the specification not built yet.
 
