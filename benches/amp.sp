@@ -10,8 +10,8 @@ error amplifier open loop: gain, gbw, supply sensitivity, pair headroom, current
 .param vstart={vdd}
 
 * vref_top with an ammeter in IBA; otherwise as in ip/vref_top.spice
-.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1
-xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
+.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5
+xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5 vref_core
 xpair d1 d2 s tb ta s vref_pair
 xamp VDD VSS tb ta gp ibaa d1 d2 s vref_amp
 xcurv VDD VSS VREF ptat en su psns vref_curv

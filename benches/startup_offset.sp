@@ -11,8 +11,8 @@ vref startup_offset: the startup ramp with +6 sigma on each start-up comparator'
 .param vos_a=10m vos_b=10m
 
 * vref_top with vref_start_os in place of vref_start; otherwise as in ip/vref_top.spice
-.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1
-xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 vref_core
+.subckt vref_top VDD VSS VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5
+xcore VDD VSS gp ta tb vbe vber VREF iba TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5 vref_core
 xpair d1 d2 s tb ta s vref_pair
 xamp VDD VSS tb ta gp iba d1 d2 s vref_amp
 xcurv VDD VSS VREF ptat en su psns vref_curv

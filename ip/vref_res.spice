@@ -1,5 +1,5 @@
 * vref_res: R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, all 5.73 um xhigh_po units interdigitated about one centre, dummies at the row ends; typed out by scripts/vref_res_netlist.py
-.subckt vref_res VA TA VB TB R1E VREF VSS
+.subckt vref_res VA TA VB TB R1E VREF R3E VSS
 
 * R1 fixed part, node B to the trim chain
 xr1_1 VB n1_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=25.59
@@ -79,13 +79,13 @@ xr2bb_22 n2bb1_9 n2bb1_10 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
 xr2bb_23 n2bb1_10 n2bb1_11 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
 xr2bb_24 n2bb1_11 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184
 
-* R3
+* R3, VREF to the output trim's segments at its VSS end
 xr3_1 VREF n3_1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_2 n3_1 n3_2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_3 n3_2 n3_3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_4 n3_3 n3_4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 xr3_5 n3_4 n3_5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
-xr3_6 n3_5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
+xr3_6 n3_5 R3E VSS sky130_fd_pr__res_xhigh_po w=5.73 l=153.64
 
 * dummies at the row ends
 xrdum_1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=184

@@ -47,14 +47,14 @@ def main():
     print("* vref_res: R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, "
           f"all {WIDTH:g} um xhigh_po units interdigitated about one centre, dummies at the row ends; "
           "typed out by scripts/vref_res_netlist.py")
-    print(".subckt vref_res VA TA VB TB R1E VREF VSS")
+    print(".subckt vref_res VA TA VB TB R1E VREF R3E VSS")
     sections = [
         ("R1 fixed part, node B to the trim chain", chain("r1", "VB", "R1E", R1_UNITS, R1_UNIT, "n1_")),
         ("R2 of node A over its tap, two strings", upper_a),
         ("R2 of node A under its tap", lower_a),
         ("R2 of node B over its tap", upper_b),
         ("R2 of node B under its tap", lower_b),
-        ("R3", chain("r3", "VREF", "VSS", R3_UNITS, R3_UNIT, "n3_")),
+        ("R3, VREF to the output trim's segments at its VSS end", chain("r3", "VREF", "R3E", R3_UNITS, R3_UNIT, "n3_")),
         ("dummies at the row ends", [f"xrdum_{i} VSS VSS VSS {MODEL} w={WIDTH:g} l={R2_UNIT:g}"
                                      for i in range(1, DUMMIES + 1)]),
     ]

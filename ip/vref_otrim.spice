@@ -1,0 +1,42 @@
+* vref_otrim: the output-scale trim, R3's six binary segments at its VSS end, each shunted through an
+* xhigh_po resistor and an NMOS switch with its body on VSS
+.subckt vref_otrim R3E VSS OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5 VDD
+
+* code up, R3 up, VREF up; a bit at 1 opens its switch and leaves its segment whole. Mid code 32
+* (OTRIM5 alone) is R3's design value, and one LSB is 0.0625% of R3 (about 0.2 kohm of 0.33 Mohm),
+* so 0..63 spans -2.0 to +1.94%. A step is a segment Rs less Rs || (Rh + Ron), Rs^2/(Rs + Rh + Ron):
+* the same xhigh_po as R3 on both sides, so a step is a fixed share of R3 at every temperature.
+* The switch's Ron enters with weight (Rs/(Rs + Rh))^2, 0.01 to 0.25 here: at about 0.1 kohm
+* and +40% from -40 to 125 C it tilts VREF by under 1 ppm/C at code 0.
+* At this end every node sits within 70 mV of VSS: a switch's gate overlap to the supply-driven
+* inverter sees a few kohm to ground, not R3 || 10 pF as it would at VREF's end (BP4).
+xs0 R3E o1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
+xh0 R3E h0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=12.4
+xs1 o1 o2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
+xh1 o1 h1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=5.5
+xs2 o2 o3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
+xh2 o2 h2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.04
+xs3 o3 o4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=9.37
+xh3 o3 h3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.30
+xs4 o4 o5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=18.7
+xh4 o4 h4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.6
+xs5 o5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.5
+xh5 o5 h5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.2
+
+* switches: a bit's inverter drives its NMOS, so a bit at 1 turns the switch off
+xsw0 OTRIM0 h0 o1 VDD VSS vref_otrim_switch
+xsw1 OTRIM1 h1 o2 VDD VSS vref_otrim_switch
+xsw2 OTRIM2 h2 o3 VDD VSS vref_otrim_switch
+xsw3 OTRIM3 h3 o4 VDD VSS vref_otrim_switch
+xsw4 OTRIM4 h4 o5 VDD VSS vref_otrim_switch
+xsw5 OTRIM5 h5 VSS VDD VSS vref_otrim_switch
+.ends vref_otrim
+
+.subckt vref_otrim_switch BIT A B VDD VSS
+* bit inverter: its output is the switch's gate
+xmin on BIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip on BIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* NMOS switch, source and drain within 70 mV of VSS and its gate at VDD when on: about 0.1 kohm
+* at ss, -40 C, 1.62 V; body on VSS
+xms A on B VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends vref_otrim_switch
