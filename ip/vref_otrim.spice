@@ -11,17 +11,17 @@
 * At this end every node sits within 70 mV of VSS: a switch's gate overlap to the supply-driven
 * inverter sees a few kohm to ground, not R3 || 10 pF as it would at VREF's end (BP4).
 xs0 R3E o1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
-xh0 R3E h0 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=12.4
+xh0 R3E h0 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=47.03
 xs1 o1 o2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
-xh1 o1 h1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=5.5
+xh1 o1 h1 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=20.42
 xs2 o2 o3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=5.73
-xh2 o2 h2 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.04
-xs3 o3 o4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=9.37
-xh3 o3 h3 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2.30
-xs4 o4 o5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=18.7
-xh4 o4 h4 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4.6
-xs5 o5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=37.5
-xh5 o5 h5 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=9.2
+xh2 o2 h2 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=7.11
+xs3 o3 o4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=10.1
+xh3 o3 h3 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=9.82
+xs4 o4 o5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=20.28
+xh4 o4 h4 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=19.99
+xs5 o5 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.66
+xh5 o5 h5 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=40.38
 
 * switches: a bit's inverter drives its NMOS, so a bit at 1 turns the switch off
 xsw0 OTRIM0 h0 o1 VDD VSS vref_otrim_switch
@@ -33,9 +33,10 @@ xsw5 OTRIM5 h5 VSS VDD VSS vref_otrim_switch
 .ends vref_otrim
 
 .subckt vref_otrim_switch BIT A B VDD VSS
-* bit inverter: its output is the switch's gate
-xmin on BIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmip on BIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* bit inverter: its output is the switch's gate, static; long channels, because a minimum one leaked
+* 0.15 uA a bit at ff, 125 C
+xmin on BIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmip on BIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NMOS switch, source and drain within 70 mV of VSS and its gate at VDD when on: about 0.1 kohm
 * at ss, -40 C, 1.62 V; body on VSS
 xms A on B VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -7,14 +7,16 @@ MODEL = "sky130_fd_pr__res_xhigh_po"
 
 # R2 of each node: two strings in parallel, each four R2A units over the tap and twelve R2B
 # units under it, so the tap sits at 12/16 and the array has four times one string's area
-R2_UNIT = 184.0
+R2_UNIT = 206.3  # with Q1 of nine units VBE sits 57 mV lower and falls about 10% faster: R2 is 12%
+# longer than with one unit, which puts the least box TC of the circuit without mismatch at PTAT code 16
 R2_STRINGS = 2
 R2A_UNITS = 4
 R2B_UNITS = 12
 
 R1_UNITS, R1_UNIT = 4, 25.59  # R1's fixed part, node B to the trim chain
-R3_UNITS, R3_UNIT = 6, 153.64  # VREF's resistor, 0.626 of R2: VREF 0.2% over target at tt, the mean of the
-# 30 locked mismatch seeds sitting 0.2% under the circuit without mismatch
+R3_UNITS, R3_UNIT = 6, 159.81  # R3's fixed part, 0.581 of R2; with the output trim's segments at their mid code
+# (about 24 kohm) VREF sits 0.2% over target at tt, PTAT code 16, the mean of the locked mismatch seeds
+# having sat 0.2% under the circuit without mismatch
 DUMMIES = 2
 
 

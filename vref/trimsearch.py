@@ -1,4 +1,19 @@
-"""Production trim search: successive approximation on the five trim bits, read on TPIN in mode 11."""
+"""The production trim at 27 degC, read on TPIN in mode 11, and the specified PTAT trim's bit-by-bit search.
+
+Production (output_trim): the PTAT code is held at PTAT_CODE, the least-TC code of the circuit without
+mismatch, and only the output-scale trim takes the value:
+
+1. Power up, load PTAT code PTAT_CODE, output code OUT_MID and mode 11 in one register load; wait MODE_WAIT.
+2. Read TPIN. The output code that puts VREF nearest its target follows from that reading and the output
+   trim's step table (OUT_WEIGHTS, each bit's share of VREF): no search.
+3. Load that code (mode stays 11); wait CODE_WAIT; read TPIN again. If the second reading and the table
+   point to another code, load it, wait and read a third time, and keep whichever of the two read nearer
+   the aim. Two reads a die, three at most, against six for the bit-by-bit search.
+4. Load mode 00 with the chosen codes, and write them to the part's one-time memory.
+
+TPIN in mode 11 is VREF through R3 into the tester's 100 Mohm, so the aim on TPIN is the target less that
+division (tpin_aim).
+"""
 import math
 from typing import NamedTuple
 
@@ -6,8 +21,18 @@ TARGET = 0.750
 BITS = 5
 CODES = 1 << BITS
 MID_CODE = 16
-R3 = 315e3  # VREF's output resistance
+R3 = 340e3  # VREF's output resistance, R3 with the output trim at its mid code
 TESTER_LOAD = 100e6  # the tester's input resistance on TPIN
+
+# the output-scale trim: six bits, code up VREF up, mid code 32 the design value
+OUT_BITS = 6
+OUT_CODES = 1 << OUT_BITS
+OUT_MID = 32
+PTAT_CODE = 16  # held: the least-TC PTAT code of the circuit without mismatch (make centring)
+# each output bit's share of VREF, bit 0 first, fitted to VREF at all 64 codes, tt, 27 degC (codes bench)
+OUT_WEIGHTS = (0.000625, 0.00125, 0.0025, 0.005, 0.01, 0.02)
+MODE_WAIT = 300e-6  # after entering mode 11: TPIN within 0.01% (row mode11_settle)
+CODE_WAIT = 200e-6  # after a code change in mode 11: ten time constants of R3 into TPIN's 60 pF (19 us)
 
 
 class TrimError(RuntimeError):
@@ -87,10 +112,93 @@ def search(read, target=TARGET, r3=R3, load=TESTER_LOAD, sane=None):
     return TrimResult(best, reader(best), aim, reader.record)
 
 
-def steps_pct(volts):
-    """Step from each code to the next, in % of the lower code's VREF; every code 0..31 must be given."""
-    if len(volts) != CODES:
-        raise ValueError(f"{len(volts)} readings given, not one for each of the {CODES} codes")
+class OutputTrim(NamedTuple):
+    ptat: int    # the PTAT code, held at PTAT_CODE
+    code: int    # the output code chosen
+    reading: float
+    aim: float
+    record: list  # every (output code, reading) in the order taken
+
+
+def out_bits(code):
+    """{'o0': ..., 'o5': ...}, each 0 or 1; o5 is OTRIM5, the MSB."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < OUT_CODES:
+        raise ValueError(f"output code {code!r} is outside 0..{OUT_CODES - 1}")
+    return {f"o{i}": (code >> i) & 1 for i in range(OUT_BITS)}
+
+
+def out_scale(code, weights=OUT_WEIGHTS):
+    """VREF at this output code over VREF at the mid code, from the step table."""
+    return 1 + sum(w * (bit - mid) for w, bit, mid in
+                   zip(weights, out_bits(code).values(), out_bits(OUT_MID).values()))
+
+
+def check_weights(weights):
+    weights = tuple(weights)
+    if len(weights) != OUT_BITS:
+        raise ValueError(f"{len(weights)} output weights given, not {OUT_BITS}")
+    for i, w in enumerate(weights):
+        if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w) or not 0 < w < 0.05:
+            raise ValueError(f"output bit {i}'s weight {w!r} is not a share of VREF between 0 and 5%")
+    return weights
+
+
+def nearest_code(reading, at, aim, weights=OUT_WEIGHTS):
+    """The output code whose predicted reading is nearest the aim, from a reading taken at output code `at`."""
+    unscaled = reading / out_scale(at, weights)
+    return min(range(OUT_CODES), key=lambda code: (abs(unscaled * out_scale(code, weights) - aim), code))
+
+
+def output_trim(read, target=TARGET, r3=R3, load=TESTER_LOAD, weights=OUT_WEIGHTS, sane=None):
+    """Production trim: read(output code) -> volts on TPIN, PTAT code held at PTAT_CODE. Returns OutputTrim.
+
+    sane: (low, high) volts a reading must lie in; default the aim +-20%.
+    """
+    weights = check_weights(weights)
+    aim = tpin_aim(target, r3, load)
+    reader = _Reader(read, sane or (0.8 * aim, 1.2 * aim))
+    first = nearest_code(reader(OUT_MID), OUT_MID, aim, weights)
+    second = nearest_code(reader(first), first, aim, weights)
+    best = first
+    if second != first:
+        best = min((first, second), key=lambda c: (abs(reader(c) - aim), c))
+    return OutputTrim(PTAT_CODE, best, reader(best), aim, reader.record)
+
+
+def fit_weights(volts):
+    """Each output bit's share of VREF, least squares over VREF at all 64 output codes (mid code 32)."""
+    if len(volts) != OUT_CODES:
+        raise ValueError(f"{len(volts)} readings given, not one for each of the {OUT_CODES} output codes")
+    values = []
+    for code, value in enumerate(volts):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ValueError(f"output code {code} read {value!r}, not a number") from None
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"output code {code} read {value}, not a positive voltage")
+        values.append(value)
+    mid = values[OUT_MID]
+    rows = [[bit - m for bit, m in zip(out_bits(c).values(), out_bits(OUT_MID).values())] for c in range(OUT_CODES)]
+    rhs = [v / mid - 1 for v in values]
+    # normal equations, 6 x 6, solved by Gaussian elimination
+    n = OUT_BITS
+    a = [[sum(r[i] * r[j] for r in rows) for j in range(n)] + [sum(r[i] * y for r, y in zip(rows, rhs))]
+         for i in range(n)]
+    for i in range(n):
+        pivot = max(range(i, n), key=lambda k: abs(a[k][i]))
+        a[i], a[pivot] = a[pivot], a[i]
+        for k in range(n):
+            if k != i:
+                f = a[k][i] / a[i][i]
+                a[k] = [x - f * y for x, y in zip(a[k], a[i])]
+    return tuple(a[i][n] / a[i][i] for i in range(n))
+
+
+def steps_pct(volts, codes=CODES):
+    """Step from each code to the next, in % of the lower code's VREF; every code 0..codes-1 must be given."""
+    if len(volts) != codes:
+        raise ValueError(f"{len(volts)} readings given, not one for each of the {codes} codes")
     values = []
     for code, value in enumerate(volts):
         try:
