@@ -5,9 +5,10 @@ core resistor array alone: tap ratios of both r2 chains, r3 against r2
 vsa va 0 0.7
 vsb vb 0 0.7
 vsr1e r1e 0 0
+vsr3e r3e 0 0
 vsref vref 0 0.75
 
-xres va ta vb tb r1e vref 0 vref_res
+xres va ta vb tb r1e vref r3e 0 vref_res
 
 .control
 set num_threads=1

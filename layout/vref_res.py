@@ -274,7 +274,8 @@ def main(spice, gds):
         add_box(top, layout, "met1", x - WIRE / 2, y1 - WIRE / 2, x + WIRE / 2, y2 + WIRE / 2)
     ring(top, layout, inner_x1, edge[1], inner_x2, edge[0])
 
-    # ports on their met2 tracks, the body net on the ring
+    # ports on their met2 tracks, the body net on the ring; a port that ends one string (R1E, R3E, which
+    # the trim chains outside this leaf continue) is a net of its own like any other, never the ring
     for port in ports:
         found = [track_y[(s, port)] for s in (0, 1) if (s, port) in track_y]
         if not found:
@@ -283,7 +284,8 @@ def main(spice, gds):
         if port == sub:
             x1, x2 = x1 + 1.5 * RING, x1 + 1.5 * RING + 2.0
         else:
-            x1, x2 = (x1 + x2) / 2 - 0.5, (x1 + x2) / 2 + 0.5
+            # 1 um of the track at its middle, or all of a one-head track (R1E, R3E: 0.8 um)
+            x1, x2 = max(x1, (x1 + x2) / 2 - 0.5), min(x2, (x1 + x2) / 2 + 0.5)
         add_pin(top, layout, "met2", port, x1, y - WIRE / 2, x2, y + WIRE / 2)
 
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
