@@ -1,4 +1,8 @@
-"""Command bench: trim at 27 degC, then VREF in mode 00 from -40 to 125 degC every 5 degC; box-method TC."""
+"""Command bench: trim at 27 degC, then VREF in mode 00 from -40 to 125 degC every 5 degC; box-method TC.
+
+With SIGNOFF_OCODE set (a row's at = {ocode = [0, 63]}), the output trim is held at that code and the PTAT
+code at production's instead of trimming: the curve at an end of the output trim.
+"""
 import os
 import sys
 
@@ -7,6 +11,7 @@ sys.path.insert(0, os.getcwd())
 from vref.boxmethod import box_tc, write_curve  # noqa: E402
 from vref.tempsearch import full_grid, grids  # noqa: E402
 from vref.topbench import TRIM_TEMP, TopBench, main, production_trim, report  # noqa: E402
+from vref.trimsearch import PTAT_CODE, Codes, out_bits  # noqa: E402
 
 
 def figures(bench, code, sweep, prefix=""):
@@ -35,11 +40,32 @@ def swept(bench, code):
     return sweep
 
 
+def held_output(env=os.environ):
+    """The output code a row holds (SIGNOFF_OCODE), or None to trim as production does."""
+    text = env.get("SIGNOFF_OCODE")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_OCODE is {text!r}, not an output code") from None
+    if value != int(value):
+        raise ValueError(f"SIGNOFF_OCODE is {text!r}, not a whole output code")
+    out_bits(int(value))
+    return int(value)
+
+
 def body():
     bench = TopBench("cavern-vref temperature bench")
-    # the trim bench powers every sample up from zero; here the first reading is the running state
-    code = production_trim(bench, power_up=False).code
-    figures(bench, code, swept(bench, code))
+    held = held_output()
+    if held is None:
+        # the trim bench powers every sample up from zero; here the first reading is the running state
+        codes = production_trim(bench, power_up=False).codes
+    else:
+        codes = Codes(PTAT_CODE, held)
+        report("code", codes.ptat)
+        report("out_code", codes.out)
+    figures(bench, codes, swept(bench, codes))
     print(bench.summary(), flush=True)
 
 

@@ -11,7 +11,7 @@ from vref.trimsearch import err_pct  # noqa: E402
 def body():
     bench = TopBench("cavern-vref trim bench")
     result = production_trim(bench)
-    trimmed = bench.running(result.code, "00", TRIM_TEMP)
+    trimmed = bench.running(result.codes, "00", TRIM_TEMP)
     report("trimmed_err_pct", err_pct(trimmed["vref"]))
     print(bench.summary(), flush=True)
 

@@ -44,7 +44,7 @@ def compare(name, curve, box, reference, reference_box):
 
 def body():
     bench = TopBench("cavern-vref temperature bench, sweep and operating points")
-    code = timed("trim", lambda: production_trim(bench, power_up=False).code)
+    code = timed("trim", lambda: production_trim(bench, power_up=False).codes)
     swept, swept_box = timed("sweep", lambda: tc_bench.figures(bench, code, tc_bench.swept(bench, code)))
     anchored, anchored_box = timed("grid", lambda: tc_bench.figures(bench, code, full_grid, prefix="grid_"))
     bench.release()

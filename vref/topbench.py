@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from vref.ngsession import NgspiceError, Session
-from vref.trimsearch import MID_CODE, TrimError, bits, err_pct, search
+from vref.trimsearch import OUT_MID, PTAT_CODE, Codes, TrimError, as_codes, bits, err_pct, output_trim
 
 STOP = 200e-6  # with the resistors' temperature coefficient restored, VREF stays within 0.1 mV from 48 to
 # 79 us at the nine points and the PTAT node settles from 100 to 123 us
@@ -220,9 +220,13 @@ class TopBench:
             self.session.alter(vdd=self.vdd)
 
     def set(self, code, mode, temp):
-        """Trim code, mode ('00'..'11') and temperature for the next analysis."""
-        levels = bits(code)
-        levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1)
+        """Trim codes, mode ('00'..'11') and temperature for the next analysis.
+
+        code: Codes(ptat, out), or a PTAT code alone with the output trim at its mid code.
+        """
+        codes = as_codes(code)
+        levels = bits(codes.ptat)
+        levels.update(m0=MODES[mode] & 1, m1=MODES[mode] >> 1, ocode=codes.out)
         self.session.alter(**levels)
         self.session.command(f"option reltol={self.reltol:g}")
         self.session.command(f"option temp={temp:g}")
@@ -389,19 +393,26 @@ def _even_step(temps):
     return step
 
 
-def production_trim(bench, temp=TRIM_TEMP, power_up=True):
-    """Print the operating values and the untrimmed error, then trim as production does; returns the TrimResult.
+UNTRIMMED = Codes(PTAT_CODE, OUT_MID)
 
+
+def production_trim(bench, temp=TRIM_TEMP, power_up=True):
+    """Print the operating values and the untrimmed error, then trim as production does; returns the OutputTrim.
+
+    The untrimmed state is the PTAT code that production holds with the output trim at its mid code.
     power_up: the first reading is a power-up from zero (else the running state as running() takes it).
     """
-    start = bench.settle(MID_CODE, "00", temp) if power_up else bench.running(MID_CODE, "00", temp)
+    start = bench.settle(UNTRIMMED, "00", temp) if power_up else bench.running(UNTRIMMED, "00", temp)
     report("vref_op_v", start["vref"])
     report("ptat_v", start["ptat"])
-    bench.check(start, MID_CODE, "00", temp)
+    bench.check(start, UNTRIMMED, "00", temp)
     report("untrimmed_err_pct", err_pct(start["vref"]))
-    result = search(lambda code: bench.running(code, "11", temp, figure="tpin")["tpin"])
-    print("trim readings on TPIN (code:volts): " + ", ".join(f"{c}:{v:.6f}" for c, v in result.record), flush=True)
-    report("code", result.code)
+    result = output_trim(lambda out: bench.running(Codes(PTAT_CODE, out), "11", temp, figure="tpin")["tpin"])
+    print("trim readings on TPIN, PTAT code {}, (output code:volts): ".format(result.ptat)
+          + ", ".join(f"{c}:{v:.6f}" for c, v in result.record), flush=True)
+    report("code", result.ptat)
+    report("out_code", result.code)
+    report("trim_reads", len(result.record))
     return result
 
 

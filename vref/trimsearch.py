@@ -57,7 +57,7 @@ def tpin_aim(target=TARGET, r3=R3, load=TESTER_LOAD):
 
 def bits(code):
     """{'b0': ..., 'b4': ...}, each 0 or 1; b4 is TRIM4, the MSB."""
-    if not 0 <= code < CODES:
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
         raise ValueError(f"trim code {code} is outside 0..{CODES - 1}")
     return {f"b{i}": (code >> i) & 1 for i in range(BITS)}
 
@@ -112,12 +112,30 @@ def search(read, target=TARGET, r3=R3, load=TESTER_LOAD, sane=None):
     return TrimResult(best, reader(best), aim, reader.record)
 
 
+class Codes(NamedTuple):
+    """Both trims' codes: the PTAT code (TRIM4..0) and the output code (OTRIM5..0)."""
+    ptat: int
+    out: int = OUT_MID
+
+
+def as_codes(code):
+    """Codes from Codes, or from a PTAT code alone with the output trim at its mid code."""
+    codes = code if isinstance(code, Codes) else Codes(code)
+    bits(codes.ptat)
+    out_bits(codes.out)
+    return codes
+
+
 class OutputTrim(NamedTuple):
     ptat: int    # the PTAT code, held at PTAT_CODE
     code: int    # the output code chosen
     reading: float
     aim: float
     record: list  # every (output code, reading) in the order taken
+
+    @property
+    def codes(self):
+        return Codes(self.ptat, self.code)
 
 
 def out_bits(code):
