@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
-// reset test of vref_ctrl: known outputs from reset on, whatever the clock and inputs do
+// reset test of vref_ctrl: known outputs from reset on, whatever the clock and inputs do; all thirteen bits
 module vref_ctrl_reset_tb;
 
   logic clk, rst_n, ld;
   logic [4:0] trim_in, trim;
   logic [1:0] tm_in, tm;
+  logic [5:0] otrim_in, otrim;
 
   int unknowns = 0;
   int failures = 0;
@@ -15,7 +16,8 @@ module vref_ctrl_reset_tb;
   bit ld_free = 1'b1;
 
   vref_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ld(ld), .trim_in(trim_in), .tm_in(tm_in), .trim(trim), .tm(tm)
+    .clk(clk), .rst_n(rst_n), .ld(ld), .trim_in(trim_in), .tm_in(tm_in), .trim(trim), .tm(tm),
+    .otrim_in(otrim_in), .otrim(otrim)
   );
 
   function automatic logic any4();
@@ -29,16 +31,16 @@ module vref_ctrl_reset_tb;
 
   task automatic sample(input string phase);
     int n = 0;
-    logic [6:0] v = {tm, trim};
-    for (int i = 0; i < 7; i++)
+    logic [12:0] v = {otrim, tm, trim};
+    for (int i = 0; i < 13; i++)
       if (v[i] === 1'bx || v[i] === 1'bz) n++;
     samples++;
     unknowns += n;
     if (n > 0)
-      $display("UNKNOWN %0t %s: %b %b", $time, phase, tm, trim);
-    else if (v !== 7'b00_10000) begin
+      $display("UNKNOWN %0t %s: %b %b %b", $time, phase, otrim, tm, trim);
+    else if (v !== 13'b100000_00_10000) begin
       failures++;
-      $display("FAIL %0t %s: %b %b, not code 16 mode 00", $time, phase, tm, trim);
+      $display("FAIL %0t %s: %b %b %b, not code 16 mode 00 output code 32", $time, phase, otrim, tm, trim);
     end
   endtask
 
@@ -46,6 +48,7 @@ module vref_ctrl_reset_tb;
   always #7 if (wild) begin
     for (int i = 0; i < 5; i++) trim_in[i] = any4();
     for (int i = 0; i < 2; i++) tm_in[i] = any4();
+    for (int i = 0; i < 6; i++) otrim_in[i] = any4();
     if (ld_free) ld = any4();
   end
 

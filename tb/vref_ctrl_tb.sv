@@ -14,6 +14,9 @@ module vref_ctrl_tb;
   logic rst_n, ld;
   logic [4:0] trim_in, trim;
   logic [1:0] tm_in, tm;
+  logic [5:0] otrim_in, otrim;  // the output trim: the behavioural reference has none, so its bits are checked as bits
+
+  localparam logic [5:0] OTRIM_MID = 6'd32;
 
   int failures = 0;
   int checks = 0;
@@ -23,7 +26,8 @@ module vref_ctrl_tb;
   always #10 clk = ~clk;  // 50 MHz
 
   vref_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .ld(ld), .trim_in(trim_in), .tm_in(tm_in), .trim(trim), .tm(tm)
+    .clk(clk), .rst_n(rst_n), .ld(ld), .trim_in(trim_in), .tm_in(tm_in), .trim(trim), .tm(tm),
+    .otrim_in(otrim_in), .otrim(otrim)
   );
 
   // each case twice: behind the register, and on the bench's own pins for brute force
@@ -137,10 +141,10 @@ module vref_ctrl_tb;
     ld_edge = ld;
   end
 
-  always @(trim or tm)
+  always @(trim or tm or otrim)
     if (armed)
       check($realtime == t_edge && ld_edge === 1'b1,
-            $sformatf("outputs moved to %b %b off a load edge", tm, trim));
+            $sformatf("outputs moved to %b %b %b off a load edge", otrim, tm, trim));
 
   task automatic check_follow(input int c, input int m, input string what);
     for (int k = 0; k < CASES; k++) begin
@@ -153,48 +157,55 @@ module vref_ctrl_tb;
     end
   endtask
 
-  task automatic load(input logic [4:0] c, input logic [1:0] m);
+  task automatic load(input logic [4:0] c, input logic [1:0] m, input logic [5:0] o = OTRIM_MID);
     @(negedge clk);
     trim_in = c;
     tm_in = m;
+    otrim_in = o;
     ld = 1'b1;
     @(posedge clk);
     #1;
-    check(trim === c && tm === m, $sformatf("loaded %b %b, holds %b %b", m, c, tm, trim));
+    check(trim === c && tm === m && otrim === o,
+          $sformatf("loaded %b %b %b, holds %b %b %b", o, m, c, otrim, tm, trim));
     @(negedge clk);
     ld = 1'b0;
   endtask
 
-  task automatic hold(input logic [4:0] c, input logic [1:0] m);
-    logic [6:0] was;
+  task automatic hold(input logic [4:0] c, input logic [1:0] m, input logic [5:0] o);
+    logic [12:0] was;
     real v [CASES];
     real t [CASES];
     @(negedge clk);
-    was = {tm, trim};
+    was = {otrim, tm, trim};
     for (int k = 0; k < CASES; k++) begin
       v[k] = vref_of(k, 1'b0);
       t[k] = tpin_of(k, 1'b0);
     end
     trim_in = c;
     tm_in = m;
+    otrim_in = o;
     ld = 1'b0;
     repeat (2) @(posedge clk);
     #1;
-    check({tm, trim} === was, $sformatf("moved from %b to %b %b with ld low", was, tm, trim));
+    check({otrim, tm, trim} === was, $sformatf("moved from %b to %b %b %b with ld low", was, otrim, tm, trim));
     for (int k = 0; k < CASES; k++)
       check(same(vref_of(k, 1'b0), v[k]) && same(tpin_of(k, 1'b0), t[k]),
             $sformatf("%s: model moved with ld low", case_name(k)));
   endtask
 
+  // every code in every mode, and every output code twice; the output code is 37 times the step's
+  // number, modulo 64, so that no output bit copies a trim or mode bit
   task automatic sweep();
     for (int m = 0; m < 4; m++)
       for (int c = 0; c < 32; c++) begin
-        // from the complement, so that every bit moves on the load
-        load(~c[4:0], ~m[1:0]);
-        hold(c[4:0], m[1:0]);
-        load(c[4:0], m[1:0]);
+        logic [5:0] o;
+        o = 6'((37 * (32 * m + c)) % 64);
+        // from the complement, so that all thirteen bits move on the load
+        load(~c[4:0], ~m[1:0], ~o);
+        hold(c[4:0], m[1:0], o);
+        load(c[4:0], m[1:0], o);
         check_follow(c, m, "load");
-        hold(~c[4:0], ~m[1:0]);
+        hold(~c[4:0], ~m[1:0], ~o);
       end
   endtask
 
@@ -209,10 +220,12 @@ module vref_ctrl_tb;
     @(negedge clk);
     trim_in = code[4:0];
     tm_in = 2'b11;
+    otrim_in = OTRIM_MID;
     ld = 1'b1;
     @(posedge clk);
     #1;
-    check(trim === code[4:0] && tm === 2'b11, $sformatf("search loaded code %0d, holds %b %b", code, tm, trim));
+    check(trim === code[4:0] && tm === 2'b11 && otrim === OTRIM_MID,
+          $sformatf("search loaded code %0d, holds %b %b %b", code, otrim, tm, trim));
     v = tpin_of(k, 1'b0);
     @(negedge clk);
     ld = 1'b0;
@@ -302,12 +315,14 @@ module vref_ctrl_tb;
     ld = 1'b0;
     trim_in = '0;
     tm_in = '0;
+    otrim_in = '0;
     brute_force();
     check_model();
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     @(negedge clk);
-    check(trim === 5'd16 && tm === 2'b00, $sformatf("after reset %b %b, not code 16 mode 00", tm, trim));
+    check(trim === 5'd16 && tm === 2'b00 && otrim === OTRIM_MID,
+          $sformatf("after reset %b %b %b, not code 16 mode 00 output code 32", otrim, tm, trim));
     check_follow(16, 0, "after reset");
     check(vref_of(0, 1'b0) / TARGET - 1 <= MID_TOL && 1 - vref_of(0, 1'b0) / TARGET <= MID_TOL,
           $sformatf("model vref %g at mid code, beyond 0.5%% of %.3f V", vref_of(0, 1'b0), TARGET));

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -8,14 +10,14 @@ spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).reso
 logic = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(logic)
 
-CTRL = """FAIL 200 ns: after reset 00 01111, not code 16 mode 00
+CTRL = """FAIL 200 ns: after reset 100000 00 01111, not code 16 mode 00 output code 32
 nominal: search code 16, nearest code 16
-tb/vref_ctrl_tb.sv:314: $finish called at 21880000 (1ps)
-checks: 4093
+tb/vref_ctrl_tb.sv:333: $finish called at 21880000 (1ps)
+checks: 4094
 failures = 3
 """
 
-RESET = """UNKNOWN 5 ns reset, clock unknown: 00 x1111
+RESET = """UNKNOWN 5 ns reset, clock unknown: 1x0000 00 x1111
 unknowns = 7
 failures = 5
 """
@@ -95,3 +97,53 @@ def test_bench_prints_no_figure_when_a_line_is_missing(tmp_path, monkeypatch, ca
     out = capsys.readouterr().out
     assert "no figures" in out
     assert "failures =" not in out and "unknowns =" not in out
+
+
+# the register's thirteen bits in the Icarus benches: the register as written passes, and a register
+# whose output trim is wrong fails the self-checking bench or the reset test
+ROOT = Path(__file__).resolve().parent.parent
+RTL = (ROOT / logic.RTL).read_text()
+OTRIM_WRONG = {
+    "resets to code 0": ("otrim <= OTRIM_MID;", "otrim <= '0;"),
+    "not reset": ("otrim <= OTRIM_MID;", ""),
+    "loads without ld": ("otrim <= otrim_in;\n    end", "end\n    if (rst_n) otrim <= otrim_in;"),
+    "low bits from the trim code": ("otrim <= otrim_in;", "otrim <= {otrim_in[5], trim_in};"),
+    "bits rotated": ("otrim <= otrim_in;", "otrim <= {otrim_in[4:0], otrim_in[5]};"),
+}
+
+
+def test_the_output_trim_follows_the_specified_ports():
+    ports = re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+),?\s*$", RTL, re.MULTILINE)
+    assert [(name, int(msb or 0) + 1) for msb, name in ports] == [
+        ("clk", 1), ("rst_n", 1), ("ld", 1), ("trim_in", 5), ("tm_in", 2), ("trim", 5), ("tm", 2),
+        ("otrim_in", 6), ("otrim", 6)]
+
+
+def bench_counts(tmp_path, rtl_text):
+    rtl = tmp_path / "vref_ctrl.sv"
+    rtl.write_text(rtl_text)
+    counts = {}
+    for name, (sources, names) in logic.BENCHES.items():
+        image = tmp_path / f"{name}.vvp"
+        files = [str(rtl) if s == logic.RTL else str(ROOT / s) for s in sources]
+        logic.run(["iverilog", "-g2012", "-o", str(image), *files], logic.COMPILE_S, tmp_path / f"{name}_c.log")
+        out, _ = logic.run(["vvp", "-n", str(image)], logic.RUN_S, tmp_path / f"{name}.log")
+        counts[name] = logic.figures(out, names)
+    return logic.totals(counts["ctrl"], counts["reset"], [])
+
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+
+@needs_icarus
+def test_the_register_passes_both_benches(tmp_path):
+    assert bench_counts(tmp_path, RTL) == {"failures": 0, "unknowns": 0}
+
+
+@needs_icarus
+@pytest.mark.parametrize("wrong", sorted(OTRIM_WRONG))
+def test_a_wrong_output_trim_fails_a_bench(tmp_path, wrong):
+    old, new = OTRIM_WRONG[wrong]
+    assert RTL.count(old) == 1
+    found = bench_counts(tmp_path, RTL.replace(old, new))
+    assert found["failures"] > 0 or found["unknowns"] > 0
