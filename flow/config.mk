@@ -25,7 +25,7 @@ export SETUP_SLACK_MARGIN = 0.2
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(VREF_FLOW)/post_cts.tcl
 
-# seven flops: a small core, loose enough to route
+# thirteen flops: a small core, loose enough to route
 export CORE_UTILIZATION = 20
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
