@@ -260,24 +260,52 @@ def test_missing_results_fail_the_bench(tmp_path, monkeypatch):
 
 # the register bench's measures
 
-def test_inputs_spell_code_and_mode_bit_by_bit():
-    assert ctrl.inputs(22, 2, "a") == {"a0": 0, "a1": 1, "a2": 1, "a3": 0, "a4": 1, "am0": 0, "am1": 1}
+def test_inputs_spell_code_mode_and_output_code_bit_by_bit():
+    assert ctrl.inputs(22, 2, 37, "a") == {"a0": 0, "a1": 1, "a2": 1, "a3": 0, "a4": 1, "am0": 0, "am1": 1,
+                                           "ao0": 1, "ao1": 0, "ao2": 1, "ao3": 0, "ao4": 0, "ao5": 1}
+    assert set(ctrl.inputs(0, 0, 0, "c")) == {f"c{i}" for i in range(5)} | {"cm0", "cm1"} | {f"co{i}" for i in range(6)}
+
+
+def test_every_fixture_level_is_set_and_the_loads_are_the_benchs_codes():
+    text = (ROOT / "benches" / "fixture_ctrl.spice").read_text()
+    for side, (code, mode, out) in {"a": (ctrl.LOAD_CODE, ctrl.LOAD_MODE, ctrl.OUT_CODE),
+                                    "b": (ctrl.LOAD_CODE, ctrl.LOAD_MODE, ctrl.OUT_MID),
+                                    "c": (ctrl.LOAD_CODE, ctrl.LAST_MODE, ctrl.LAST_OUT)}.items():
+        for name in ctrl.inputs(code, mode, out, side):
+            assert f" {name}=" in text
+    # the output code's load moves the output bits alone, so the VREF it moves is theirs
+    a = ctrl.inputs(ctrl.LOAD_CODE, ctrl.LOAD_MODE, ctrl.OUT_CODE, "")
+    b = ctrl.inputs(ctrl.LOAD_CODE, ctrl.LOAD_MODE, ctrl.OUT_MID, "")
+    assert {k for k in a if a[k] != b[k]} == {f"o{i}" for i in range(5)}
+    assert ctrl.OUT_MID == 32 and ctrl.OUT_CODE > ctrl.OUT_MID
+    # every output bit is read at both rails over the bench's checks
+    outs = (ctrl.OUT_MID, ctrl.OUT_CODE, ctrl.OUT_MID, ctrl.LAST_OUT)
+    assert all({(o >> i) & 1 for o in outs} == {0, 1} for i in range(6))
+    assert set(ctrl.TIMES) >= {"tload", "tdata", "tout", "tdata2", "tmode"}
+    order = [ctrl.TIMES[k] for k in ("tidle", "tload", "tdata", "tout", "tdata2", "tmode")] + [ctrl.STOP]
+    assert order == sorted(order)
 
 
 def test_bits_wrong_counts_each_pin_off_its_rail():
     vdd = 1.8
-    code16 = [0.0, 0.0, 0.0, 0.0, 1.8, 0.0, 0.0]
-    assert ctrl.bits_wrong(code16, vdd, 16, 0) == 0
-    assert ctrl.bits_wrong(code16, vdd, 31, 3) == 6
-    assert ctrl.bits_wrong(code16, vdd, 8, 0) == 2  # a swapped bit costs two
+    code16 = [0.0, 0.0, 0.0, 0.0, 1.8, 0.0, 0.0] + [0.0] * 5 + [1.8]
+    assert ctrl.bits_wrong(code16, vdd, 16, 0, 32) == 0
+    assert ctrl.bits_wrong(code16, vdd, 31, 3, 32) == 6
+    assert ctrl.bits_wrong(code16, vdd, 8, 0, 32) == 2  # a swapped bit costs two
+    assert ctrl.bits_wrong(code16, vdd, 16, 0, 63) == 5
+    assert ctrl.bits_wrong(code16, vdd, 16, 0, 0) == 1
+    assert ctrl.bits_wrong(code16, vdd, 16, 0, 1) == 2  # the output code's bits reversed
     # within 10% of the rail: 0.17 V is a 0, 1.63 V is a 1; 0.19 V and 1.61 V are neither
-    assert ctrl.bits_wrong([0.17, 0.0, 0.0, 0.0, 1.63, 0.0, 0.0], vdd, 16, 0) == 0
-    assert ctrl.bits_wrong([0.19, 0.0, 0.0, 0.0, 1.61, 0.0, 0.0], vdd, 16, 0) == 2
-    assert ctrl.bits_wrong([0.19, 0.0, 0.0, 0.0, 1.61, 0.0, 0.0], vdd, 17, 0) == 2
+    assert ctrl.bits_wrong([0.17, 0.0, 0.0, 0.0, 1.63, 0.0, 0.0] + [0.17] * 5 + [1.63], vdd, 16, 0, 32) == 0
+    assert ctrl.bits_wrong([0.19, 0.0, 0.0, 0.0, 1.61, 0.0, 0.0] + [0.0] * 6, vdd, 16, 0, 0) == 2
+    assert ctrl.bits_wrong([0.19, 0.0, 0.0, 0.0, 1.61, 0.0, 0.0] + [0.0] * 6, vdd, 17, 0, 0) == 2
+    assert ctrl.bits_wrong(code16[:7] + [0.0] * 5 + [1.61], vdd, 16, 0, 32) == 1
     with pytest.raises(ValueError):
-        ctrl.bits_wrong(code16[:6], vdd, 16, 0)
+        ctrl.bits_wrong(code16[:7], vdd, 16, 0, 32)
     with pytest.raises(ValueError):
-        ctrl.bits_wrong(code16, 0.0, 16, 0)
+        ctrl.bits_wrong(code16[:12], vdd, 16, 0, 32)
+    with pytest.raises(ValueError):
+        ctrl.bits_wrong(code16, 0.0, 16, 0, 32)
 
 
 def test_up_pct_is_after_against_before():
@@ -308,10 +336,49 @@ def test_at_reads_between_points_and_not_outside():
         ctrl.at(w, "vref", 2.5)
 
 
+def instance_pins(text, name):
+    """An instance's words, its continuation lines joined."""
+    lines = text.split(f"\n{name} ")[1].split("\n")
+    words = lines[0].split()
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
 def test_the_fixture_instance_follows_the_port_order():
     text = (ROOT / "benches" / "fixture_ctrl.spice").read_text()
-    line = text.split("\nxctrl ")[1].split("\n+ ")
-    pins = (line[0] + " " + line[1].split("\n")[0]).split()
+    pins = instance_pins(text, "xctrl")
     assert pins[-1] == "vref_ctrl" and pins[-3:-1] == ["VDD", "0"]
     expect = [p.replace("[", "").replace("]", "") for p in ctrl.PORTS]
     assert [p.lower() for p in pins[:-3]] == expect
+
+
+def test_the_registers_outputs_drive_the_reference_pins_of_the_same_name():
+    text = (ROOT / "benches" / "fixture_ctrl.spice").read_text()
+    register = dict(zip(ctrl.PORTS, instance_pins(text, "xctrl")))
+    top = (ROOT / "ip" / "vref_top.spice").read_text()
+    ports = instance_pins(top.replace(".subckt vref_top", "\nxtop"), "xtop")
+    dut = dict(zip(ports, instance_pins(text, "xdut")))
+    assert len(dut) == len(ports) == 17
+    for bus, pin, width in (("trim", "TRIM", 5), ("tm", "TM", 2), ("otrim", "OTRIM", 6)):
+        for i in range(width):
+            assert register[f"{bus}[{i}]"] == dut[f"{pin}{i}"] == f"{pin}{i}"
+    # and the bench reads those pins in the order that bits_wrong takes them
+    assert ctrl.PINS == [f"trim{i}" for i in range(5)] + ["tm0", "tm1"] + [f"otrim{i}" for i in range(6)]
+
+
+def test_the_flows_port_order_becomes_the_fixtures():
+    # the flow writes the ports in its own order; the bench's conversion puts them in the fixture's
+    ports = "clk ld rst_n otrim otrim_in tm tm_in trim trim_in"
+    decl = (" input clk;\n input ld;\n input rst_n;\n output [5:0] otrim;\n input [5:0] otrim_in;\n"
+            " output [1:0] tm;\n input [1:0] tm_in;\n output [4:0] trim;\n input [4:0] trim_in;\n")
+    flops = "".join(f" sky130_fd_sc_hd__dfrtp_1 r{i} (.CLK(clk), .D(otrim_in[{i}]), .RESET_B(rst_n), .Q(otrim[{i}]));\n"
+                    for i in range(6))
+    netlist = f"module vref_ctrl ({', '.join(ports.split())});\n{decl}{flops}endmodule\n"
+    cells = ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n"
+    text, _, _ = ctrl.convert(ctrl.parse(netlist, ctrl.DESIGN), ctrl.cell_pins(cells), ctrl.PORTS)
+    head = text.splitlines()[0].split()
+    assert head[:2] == [".subckt", "vref_ctrl"]
+    assert head[2:] == [p.replace("[", "_").replace("]", "") for p in ctrl.PORTS] + ["VDD", "VSS"]
