@@ -2,7 +2,7 @@
 
 cavern-vref is a trimmable, curvature-corrected bandgap voltage reference for SKY130 (sky130A), meant for automotive and industrial sensor-interface chips whose converters need a full-scale reference that holds from -40 to 125 °C after one trim at 27 °C. It gives VREF = 0.750 V from a 1.62 to 1.98 V supply into 10 pF. A 5-bit trim of the PTAT resistor spans about ±2% of the output, and a test mode routes the PTAT node, a base-emitter replica or VREF itself to a test pin for the production tester.
 
-Every block is a SPICE subcircuit at transistor level on the kit's devices. The core's matched structures are drawn by klayout.db scripts (the 5×5 PNP array, the interdigitated resistor array and the common-centroid input pair), pass DRC in KLayout and Magic and LVS in netgen, and every whole-circuit row is simulated on their extraction. A small register, `vref_ctrl` (SystemVerilog), holds the trim code and the test mode in front of the pins and goes through the kit's stock OpenROAD flow. A Verilog-A model, whose parameters are fitted to the leaves at each corner, answers for VREF against temperature, supply, trim code and test mode where transistor runs are too long, such as the production trim over a population of dies.
+Every block is a SPICE subcircuit at transistor level on the kit's devices. The core's matched structures are drawn by klayout.db scripts (the 5×5 PNP array, the interdigitated resistor array and the common-centroid input pair), pass DRC in KLayout and Magic and LVS in netgen, and every whole-circuit row is simulated on their extraction. A small register, `vref_ctrl` (SystemVerilog), holds the trim code, the test mode and the output trim's code in front of the pins and goes through the kit's stock OpenROAD flow. A Verilog-A model, whose parameters are fitted to the leaves at each corner, answers for VREF against temperature, supply, trim code and test mode where transistor runs are too long, such as the production trim over a population of dies.
 
 ## Block diagram
 
@@ -140,17 +140,19 @@ The supply current is taken from a transient after start-up. The TC rows come fr
 
 ## Register
 
-`vref_ctrl` (`rtl/vref_ctrl.sv`) sits in front of TRIM4..TRIM0 and TM1, TM0. A low `rst_n` gives code 16 and mode 00 at once; a high `ld` at a rising clock edge loads all seven bits on that one edge, so the reference never sees a mixed code.
+`vref_ctrl` (`rtl/vref_ctrl.sv`) sits in front of TRIM4..TRIM0, TM1, TM0 and the output trim's OTRIM5..OTRIM0. A low `rst_n` gives code 16, mode 00 and output code 32 (OTRIM5 alone, R3 at its design value) at once; a high `ld` at a rising clock edge loads all thirteen bits on that one edge, so the reference never sees a mixed code. The output trim's ports follow the specified ones.
 
 | port | direction | function |
 |---|---|---|
 | clk | input | 50 MHz at most |
-| rst_n | input | asynchronous reset, low active: code 16, mode 00 |
+| rst_n | input | asynchronous reset, low active: code 16, mode 00, output code 32 |
 | ld | input | load strobe, sampled at the rising edge |
 | trim_in[4:0], tm_in[1:0] | input | the code and mode to load |
 | trim[4:0], tm[1:0] | output | to TRIM4..TRIM0 and TM1, TM0 |
+| otrim_in[5:0] | input | the output code to load |
+| otrim[5:0] | output | to OTRIM5..OTRIM0; code up, VREF up |
 
-`flow/run.sh` (`make flow`) takes it through the kit's stock OpenROAD flow on sky130hd at 50 MHz into `build/flow`, with three Liberty views as its corners: ss at 1.60 V and -40 °C, ss at 1.60 V and 100 °C (the kit's hottest slow view), and ff at 1.95 V and -40 °C. Three benches hold it: `logic` runs a self-checking Icarus bench around a behavioural model of the reference (`tb/`), which loads every code in every mode and runs the production trim search through the register, and a reset test that counts unknown outputs; `flow` times the routed netlist with OpenSTA at each view alone with a 5% derate, prints each view's slacks and holds the slow rows to the worse of the two ss views, and counts routing, antenna and unrouted-net violations; `ctrl` simulates the whole reference with the flow's netlist as the kit's transistors driving its pins, and loads a code and a mode through the register at each corner's process and supply, at 27 °C.
+`flow/run.sh` (`make flow`) takes it through the kit's stock OpenROAD flow on sky130hd at 50 MHz into `build/flow`, with three Liberty views as its corners: ss at 1.60 V and -40 °C, ss at 1.60 V and 100 °C (the kit's hottest slow view), and ff at 1.95 V and -40 °C. Three benches hold it: `logic` runs a self-checking Icarus bench around a behavioural model of the reference (`tb/`), which loads every code in every mode with every output code, each load from the complement so that all thirteen bits move on one edge, checks that nothing moves with `ld` low, and runs the production trim search through the register, and a reset test that counts unknown outputs among the thirteen; `flow` times the routed netlist with OpenSTA at each view alone with a 5% derate, prints each view's slacks and holds the slow rows to the worse of the two ss views, and counts routing, antenna and unrouted-net violations; `ctrl` simulates the whole reference with the flow's netlist as the kit's transistors driving its pins at each corner's process and supply, at 27 °C: it loads code 31 with output code 63, then returns the output code alone to 32, then loads mode 11 with output code 0, so that the code's share of VREF's move (row ctrl_load) and the output code's (row ctrl_otrim) are read apart and every pin is read at both rails (row ctrl_bits).
 
 ## Model
 

@@ -185,7 +185,7 @@ It also carries, for the population, a die's mismatch by its shape, an output tr
 
 ## Register
 
-`vref_ctrl` loads the trim code and the test mode on one rising clock edge while `ld` is high, and resets asynchronously to code 16 and mode 00. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. The slow rows hold at both ss views at 1.60 V, -40 °C and 100 °C (the kit's hottest slow view): setup slack 13.24 ns cold and 13.56 ns hot, hold slack 0.954 ns cold and 0.947 ns hot (`flow` bench on the routed netlist in OpenSTA, commit 33b1bd9). Loading a code moves VREF within about 35 µs, and entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs (`ctrl` bench at the three corners, 27 °C, schematic leaves with the drawn leaves extracted, tree between commits 652903a and c01596a).
+`vref_ctrl` loads the trim code, the test mode and the output trim's code (`otrim[5:0]` to OTRIM5..OTRIM0) on one rising clock edge while `ld` is high, and resets asynchronously to code 16, mode 00 and output code 32. Its inputs must meet the flow's constraint: 4 ns of input delay in a 20 ns period, which leaves the setup slack in the table. The slow rows hold at both ss views at 1.60 V, -40 °C and 100 °C (the kit's hottest slow view): setup slack 13.16 ns cold and 13.50 ns hot, hold slack 0.938 ns cold and 0.928 ns hot; at ff, setup 15.03 ns and hold 0.255 ns; no routing violation (`flow` bench on the routed netlist in OpenSTA, the thirteen-bit register of commit c827f9f). Loading a code moves VREF within about 35 µs, and entering mode 11 with the tester's 50 pF at 0 V pulls VREF down while R3 charges it, with a time constant of about 20 µs (`ctrl` bench at the three corners, 27 °C, schematic leaves with the drawn leaves extracted, tree between commits 652903a and c01596a). Through the register, output code 63 against 32 at code 31 raises VREF by 1.786 to 1.789% (`ctrl` bench, row ctrl_otrim, at tt, slow_cold and fast_hot, 27 °C, every leaf from its schematic, commit 4a047f4).
 
 ## Curves
 
