@@ -59,3 +59,12 @@ def test_a_dip_anywhere_on_the_grid_sets_the_box(tmp_path, dip):
     expected = (max(volts) - min(volts)) / (0.75 * 165) * 1e6
     assert box.tc_ppm == pytest.approx(expected, rel=1e-6)
     assert box.tc_ppm > 35.0
+
+
+def test_a_row_holds_the_output_code_or_the_bench_trims():
+    assert tc_bench.held_output({}) is None
+    assert tc_bench.held_output({"SIGNOFF_OCODE": "0"}) == 0
+    assert tc_bench.held_output({"SIGNOFF_OCODE": "63.0"}) == 63
+    for bad in ("64", "-1", "3.5", "low", "nan"):
+        with pytest.raises(ValueError):
+            tc_bench.held_output({"SIGNOFF_OCODE": bad})

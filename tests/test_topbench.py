@@ -75,12 +75,13 @@ def test_deck_includes_header_cells_levels_fixture_and_nodesets_in_order():
 
 def test_fixture_loads_and_drives_the_top_as_the_benches_need():
     lines = (Path(__file__).parent.parent / "benches" / "fixture.spice").read_text().splitlines()
-    assert "xdut VDD 0 VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1 vref_top" in lines
+    assert ("xdut VDD 0 VREF TPIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TM0 TM1 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 OTRIM5 "
+            "vref_top") in lines
     assert "rsup vsupl VDD 1" in lines
     assert "cvref VREF 0 10p" in lines
     assert {"rtpin TPIN 0 {rtp}", "ctpin TPIN 0 {ctp}"} <= set(lines)
     assert any(line.startswith(".param") and "rtp=100meg ctp=50p" in line for line in lines)
-    for pin in ["TRIM0", "TRIM4", "TM0", "TM1"]:
+    for pin in ["TRIM0", "TRIM4", "TM0", "TM1", "OTRIM0", "OTRIM5"]:
         assert any(line.endswith(f" {pin} 1k") for line in lines)
 
 
@@ -204,7 +205,7 @@ def test_a_running_operating_point_is_taken_without_a_power_up():
     point = bench.running(5, "11", 125.0, figure="tpin")
     assert (point["vref"], point["tpin"], point["ptat"]) == (0.7511, 0.7509, 0.3439)
     assert bench.powered_up == [] and (bench.ops, bench.fallbacks) == (1, 0)
-    assert session.altered == [{"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 0, "m0": 1, "m1": 1}]
+    assert session.altered == [{"b0": 1, "b1": 0, "b2": 1, "b3": 0, "b4": 0, "m0": 1, "m1": 1, "ocode": 32}]
     assert session.commands[:3] == ["option reltol=1e-06", "option temp=125", "op"]
 
 
@@ -270,7 +271,7 @@ def test_a_temperature_sweep_gives_every_point_without_operating_points():
     assert [points[t]["vref"] for t in GRID] == [0.7515, 0.7516, 0.7517, 0.7518]
     assert points[-30.0]["ptat"] == 0.29
     assert (bench.ops, bench.sweeps, bench.swept, bench.powered_up) == (0, 1, 4, [])
-    assert session.altered == [{"b0": 1, "b1": 1, "b2": 1, "b3": 1, "b4": 0, "m0": 0, "m1": 0}]
+    assert session.altered == [{"b0": 1, "b1": 1, "b2": 1, "b3": 1, "b4": 0, "m0": 0, "m1": 0, "ocode": 32}]
     sweep = session.commands.index("dc temp -40 -25 5")
     assert session.commands[sweep - 1] == "option reltol=0.0001"
     assert session.commands[-1] == "option reltol=0.001" and "op" not in session.commands

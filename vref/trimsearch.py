@@ -21,7 +21,7 @@ TARGET = 0.750
 BITS = 5
 CODES = 1 << BITS
 MID_CODE = 16
-R3 = 340e3  # VREF's output resistance, R3 with the output trim at its mid code
+R3 = 360e3  # VREF's output resistance: R3, 336 kohm, and the output trim's segments at its mid code, 24 kohm
 TESTER_LOAD = 100e6  # the tester's input resistance on TPIN
 
 # the output-scale trim: six bits, code up VREF up, mid code 32 the design value
@@ -29,8 +29,10 @@ OUT_BITS = 6
 OUT_CODES = 1 << OUT_BITS
 OUT_MID = 32
 PTAT_CODE = 16  # held: the least-TC PTAT code of the circuit without mismatch (make centring)
-# each output bit's share of VREF, bit 0 first, fitted to VREF at all 64 codes, tt, 27 degC (codes bench)
-OUT_WEIGHTS = (0.000625, 0.00125, 0.0025, 0.005, 0.01, 0.02)
+# each output bit's share of VREF, bit 0 first: fit_weights of VREF at all 64 output codes, PTAT code 16, in the
+# codes bench at tt, 27 degC (commit ff16fb3, drawn leaves extracted); the verify read takes up what the
+# table misses, and a die's own steps move by their segments' mismatch
+OUT_WEIGHTS = (0.0006167, 0.0012297, 0.0024453, 0.0049122, 0.0098608, 0.0197612)
 MODE_WAIT = 300e-6  # after entering mode 11: TPIN within 0.01% (row mode11_settle)
 CODE_WAIT = 200e-6  # after a code change in mode 11: ten time constants of R3 into TPIN's 60 pF (19 us)
 
