@@ -10,8 +10,10 @@ xrb pb nb VSS sky130_fd_pr__res_xhigh_po w=0.35 l=880
 xmnb nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference vs: own pnp at a quarter of the bias, 25 nA at tt
-* q1 / qs: 38 at tt, 29 at ff, 1.98 v, -40 c, 61 at ss, 1.62 v, -40 c
-* node a above vs: 96 mV at tt, 68 mV at ff, 1.98 v, -40 c (least)
+* q1 / qs current: 38 at tt, 29 at ff, 1.98 v, -40 c, 61 at ss, 1.62 v, -40 c; q1 is nine units,
+* so its current density over qs's is a ninth of that: 4.2, 3.2 and 6.8
+* node a above vs: VT ln of that, about 37 mV at tt and 23 mV at ff, 1.98 v, -40 c (least;
+* 96 and 68 mV while q1 was one unit)
 * dead ptat cell, kick held off: psns 164 mV or more below vs (ff, 125 c)
 * vs's own spread, xmps against xmpb: 1.5 to 2.2 mV sigma
 xmps vs pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,7 +21,7 @@ xqs VSS VSS vs sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * comparator a: kick while node a sits below vs
 * offset sigma: pair 1.37 mV, loads 2.43 mV x gm ratio 0.28 to 0.39: 1.52 to 1.66 mV
-* node a's margin: 68 mV = 45 sigma at ff, 1.98 v, -40 c; startup_offset applies 10 mV
+* node a's margin: about 23 mV = 14 sigma at ff, 1.98 v, -40 c; startup_offset applies 10 mV (6 sigma)
 xmt tail nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1 kick VBE tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2: 0.97 mV
 xm2 ld vs tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion: high gm

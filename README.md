@@ -35,7 +35,7 @@ Every block is a SPICE subcircuit at transistor level on the kit's devices. The 
 | vref_top | `ip/vref_top.spice` | the whole reference, instances only, with estimated wire loads on the nets that no drawn leaf reaches | every whole-circuit bench: `op`, `startup`, `startup_offset`, `trim`, `tc`, `codes`, `psrr`, `line`, `loop`, `curvloop`, `tpin`, `tpinvbe`, `mode11`, `curvdelta`, `model`, `ctrl`, `amp` |
 | vref_core | `ip/vref_core.spice` | current-mode (Banba) core, instances only: the mirror, the PNP array, the resistor array, the trim and the auxiliary passives | `op` (function_tt, idd), `trim` (function, spread_untrimmed, spread_trimmed), `tc` (tc, tc_mismatch), `codes` (trim_step_min, trim_step_max, trim_span_down, trim_span_up, trim_step_min_at_trim, trim_step_max_at_trim, trim_span_down_at_trim, trim_span_up_at_trim) |
 | vref_mirror | `ip/vref_mirror.spice` | cascoded lvt PMOS mirror on GP: legs A, B and VREF of 800 µm² each over about 0.3 V of degeneration, the replica and amplifier-bias legs, and the cascode bias | `loop` (phase_margin), `psrr` (psrr, psrr_stretch), `line` (line) |
-| vref_bjt (drawn) | `ip/vref_bjt.spice`, `layout/vref_bjt.py` | Q1 at the centre of a 3×3 with the eight Q2 units around it, the replica's PNP and fifteen dummies in the ring | `bjt` (dvbe_err, dvbe_sigma) |
+| vref_bjt (drawn) | `ip/vref_bjt.spice`, `layout/vref_bjt.py` | Q1 of nine units on a 3×3 lattice through a 9×9 core of Q2's 72, the replica's PNP and 39 dummies in the ring (11×11, 71 µm a side) | `bjt` (dvbe_err, dvbe_sigma) |
 | vref_res (drawn) | `ip/vref_res.spice`, `layout/vref_res.py` | R1's fixed part, R2A and R2B of both nodes (two parallel strings each) and R3, all 5.73 µm xhigh_po units interdigitated about one centre, dummies at the row ends; typed out by scripts/vref_res_netlist.py | `res` (tap_match, tap_nominal, r3_r2) |
 | vref_trim | `ip/vref_trim.spice` | R1's five trim segments, each shunted through an xhigh_po resistor and an lvt transmission gate | `codes` (trim_step_min, trim_step_max, trim_span_down, trim_span_up, trim_step_min_at_trim, trim_step_max_at_trim, trim_span_down_at_trim, trim_span_up_at_trim) |
 | vref_aux | `ip/vref_aux.spice` | the tap capacitors across R2A and the test-pin replica's R2 copy | `loop` (phase_margin), `tpinvbe` (tpin_vbe, mode10_bump) |
