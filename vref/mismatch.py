@@ -23,7 +23,7 @@ GROUPS = {
 REST_PARTS = {
     "rest_bjt": lambda cell, name: cell == "vref_bjt",
     "rest_r1r3": lambda cell, name: cell == "vref_res" and not name.startswith("r2"),
-    "rest_trim": lambda cell, name: cell == "vref_trim",
+    "rest_trim": lambda cell, name: cell in ("vref_trim", "vref_otrim"),
     "rest_mirror": lambda cell, name: cell == "vref_mirror" and not GROUPS["legs"](cell, name),
 }
 

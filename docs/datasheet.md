@@ -9,21 +9,22 @@ A current-mode (Banba) core sets one current in every leg of a cascoded PMOS mir
     I = VBE / R2 + VT · ln 8 / R1
     VREF = R3 · I + R3 · INL
 
-VBE is node A, one pnp_05v5 at the mirror current. Node B carries R1 in series with eight such PNPs, so the difference of the two base-emitter voltages across R1 is VT · ln 8. R2 shunts each node, and the error amplifier holds the two R2 taps at 3/4 of the node voltages equal. Its input pair is large (8 + 8 lvt units, 4,800 µm² a side) because its offset reaches VREF multiplied by about 10. R3/R2 is 0.626, which brings VREF down to 0.750 V. R1, R2 and R3 are 5.73 µm res_xhigh_po units in one interdigitated array (vref_res), so VREF depends on their ratios only. The legs' degeneration resistors are in vref_mirror, a schematic leaf, beside the devices they degenerate: drawn in the array they coupled the supply into the taps (see Design failures).
+VBE is node A, nine pnp_05v5 units in parallel at the mirror current. Node B carries R1 in series with 72 such units, so the difference of the two base-emitter voltages across R1 is VT · ln 8. Nine units rather than one cut the PNPs' own mismatch to a third: it tilts VREF without moving its value at 27 °C, so no trim at 27 °C can read it, and with one unit it was the largest part of the spread of TC after trim (docs/population.md). R2 shunts each node, and the error amplifier holds the two R2 taps at 3/4 of the node voltages equal. Its input pair is large (8 + 8 lvt units, 4,800 µm² a side) because its offset reaches VREF multiplied by about 10. R3 is R3's fixed part, 0.581 of R2, in series with the output trim's six segments (vref_otrim), about 24 kΩ of them at the mid code; together they bring VREF to 0.750 V. R1, R2 and R3 are 5.73 µm res_xhigh_po units in one interdigitated array (vref_res), so VREF depends on their ratios only. The legs' degeneration resistors are in vref_mirror, a schematic leaf, beside the devices they degenerate: drawn in the array they coupled the supply into the taps (see Design failures).
 
 The first-order curve falls at both ends. The curvature generator adds INL into VREF above a knee near 50 °C. A PTAT node from the generator's own PTAT cell drives an lvt NMOS against a matched replica, so the knee does not depend on the threshold. Another device starves the branch when cold. The lift at 125 °C and at 27 °C is in the table (rows curv_lift_hot and curv_lift_trim).
 
-The start-up compares node A with its own PNP, fed at a quarter of the start-up's bias: 1/38 of Q1's current at tt and 1/29 at ff, 1.98 V, -40 °C. It pulls the mirror's gate line down and lifts node A until node A has passed it. A second comparison against the same PNP releases the PTAT cell once its own emitter shows current. Running, node A sits 68 to 137 mV above the reference and PSNS 71 to 140 mV, the least at ff, 1.98 V, -40 °C; a dead PTAT cell's emitter, its kick held off, sits at least 164 mV below it. Each comparator's input offset is 1.5 to 1.7 mV σ by the kit's coefficients, so the least release margin is 45 σ, and the `startup_offset` bench shows that the circuit starts and every kick lets go with 10 mV (6 σ) on both comparators' reference inputs (rows settle_offset, start_ptat_offset, kick_off_offset). Because the degenerated legs cap the core's current while it starts, the start-up also drives a few µA into the amplifier's bias line until a long NMOS like the bias stack's sees it conduct. Once the circuit runs, the kick devices are off, and the start-up draws 0.49 µA at tt, 27 °C in five branches: its bias, the reference PNP, the two comparator tails and the bias line's detector. The levels are from the `startup` deck's end point with the nodes kept, at the nine points, schematics, commit 79c651d.
+The start-up compares node A with its own PNP, fed at a quarter of the start-up's bias: 1/38 of Q1's current at tt and 1/29 at ff, 1.98 V, -40 °C, so with Q1 of nine units its current density is 4.2 and 3.2 times the reference's. It pulls the mirror's gate line down and lifts node A until node A has passed it. A second comparison against the same PNP releases the PTAT cell once its own emitter shows current. Running, node A sits above the reference by VT · ln of that density ratio, about 37 mV at tt and 23 mV at ff, 1.98 V, -40 °C (arithmetic from the currents; 68 to 137 mV were measured while Q1 was one unit, `startup` deck, schematics, commit 79c651d). Each comparator's input offset is 1.5 to 1.7 mV σ by the kit's coefficients, so the least release margin is about 14 σ, and the `startup_offset` bench shows that the circuit starts and every kick lets go with 10 mV (6 σ) on both comparators' reference inputs at the nine points (rows settle_offset, start_ptat_offset, kick_off_offset; settle 24.7 to 43.2 µs, commit 6a98ee3, drawn leaves extracted). Because the degenerated legs cap the core's current while it starts, the start-up also drives a few µA into the amplifier's bias line until a long NMOS like the bias stack's sees it conduct. Once the circuit runs, the kick devices are off, and the start-up draws 0.49 µA at tt, 27 °C in five branches: its bias, the reference PNP, the two comparator tails and the bias line's detector (commit 79c651d).
 
 ## Pins
 
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF | output | 0.750 V into 10 pF; output resistance R3, about 0.32 MΩ |
+| VREF | output | 0.750 V into 10 pF; output resistance R3, about 0.36 MΩ |
 | TPIN | output | test pin, for a tester's 100 MΩ ∥ 50 pF |
 | TRIM4..TRIM0 | input | trim code at 0 to VDD logic levels; code 16 is mid, and VREF rises with the code |
 | TM1, TM0 | input | test mode |
+| OTRIM5..OTRIM0 | input | output trim code at 0 to VDD logic levels; code 32 is mid, VREF rises with the code, about 0.062% a step (-1.98 to +1.91% at tt, 27 °C) |
 
 | TM1 TM0 | TPIN | curvature correction |
 |---|---|---|

@@ -191,3 +191,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: on 100 fresh mismatch samples at tt (`make fresh`, seed 2026, commit b265739, drawn leaves extracted), each trimmed at 27 °C as production does, 14 dies are above 30 ppm/°C (median 16.2, worst 65.0, mean + 3σ 51.8), where the locked 30 samples give 4 (`make sensitivity`, all groups, schematics). The slope after trim follows the untrimmed error at −5.18 mV per % (r = −0.82).
 - Cause: the PTAT trim is searched for the value at 27 °C, so every error that is not PTAT-shaped becomes slope: the pair's offset is flat, the legs, the taps and the amplifier's other devices tilt against the value (b per a of −1.3 to −2.8 µV/K per mV). And the largest slope has no value at all: the PNPs' mismatch (group rest_bjt, σ of the slope 7.1 µV/K, no correlation with the value), because the kit moves each unit's saturation current, XTI and beta together and Q1 is a single unit, so no reading at 27 °C can see it. The circuit without mismatch also has its least TC at PTAT code 17 (6.8 ppm/°C at tt), not at code 15, where its value sits on target (10.7 ppm/°C) (`make centring`).
 - Fix: chosen on the model's population (`docs/population.md`), not built yet: an output trim that scales VREF (±2% in 64 steps) takes the value, the PTAT code stays at the least-TC code, and the PNP array gets nine times its units (Q1 of 9, Q2 of 72). Predicted on the model: at most 24.6 ppm/°C over 1,000 dies with every group's σ at its 95% upper bound.
+
+## Q1 of nine units put the least TC far from the mid code
+
+- Symptom: with the PNP array at nine times its units and nothing else changed, the circuit without mismatch fell 23 mV from -40 to 125 °C at PTAT code 16 (185 ppm/°C; `tc_code` at codes 4 to 28, tt, schematics, commit 5aa6405), and even code 28 gave 126 ppm/°C.
+- Cause: at a ninth of the current density, VBE sits VT ln 9 (57 mV) lower and falls about 10% faster, so R3/R2's CTAT share outweighed the PTAT term that R1 sets.
+- Fix: R2 12% longer (unit 184 to 206.3 µm), which puts the least TC at code 16 at all three corners (8.1, 9.4 and 7.8 ppm/°C at tt, slow_cold and fast_hot; codes 15 and 17 worse at each), and R3 re-centred with the output trim's segments at their mid code, VREF 0.2% over target at tt (`tc_code` at codes 15 to 17 and `op`, commit ff16fb3 before the R3 step of 0.07%).
+
+## Output trim's bit inverters leaked at ff, 125 °C
+
+- Symptom: the supply current at fast_hot, 125 °C rose by 0.15 µA for each output bit at 1 (25.69 µA at code 0, 26.56 µA at code 63; `op` at five codes, schematics, before commit ff16fb3).
+- Cause: each bit's inverter was the minimum device (l = 0.15 µm), whose off PMOS leaks that much at ff, 125 °C while its input sits at VDD.
+- Fix: the inverters are long-channel (w = 0.42, l = 1 µm); the current no longer moves with the code (25.693 µA at codes 0, 32 and 63). The PTAT trim's inverters in vref_trim are the older minimum devices and were not changed.
