@@ -56,6 +56,7 @@ def test_unknown_group_fails():
     ("rest_bjt", "vref_bjt", "q1", True), ("rest_bjt", "vref_res", "r1_1", False),
     ("rest_r1r3", "vref_res", "r1_1", True), ("rest_r1r3", "vref_res", "r3_2", True),
     ("rest_r1r3", "vref_res", "r2ba_3", False), ("rest_trim", "vref_trim", "rt0", True),
+    ("rest_trim", "vref_otrim", "s5", True), ("rest_bjt", "vref_otrim", "s5", False),
     ("rest_mirror", "vref_mirror", "mgc", True), ("rest_mirror", "vref_mirror", "mpa", False),
     ("rest_mirror", "vref_mirror", "rda_1", False),
 ])
