@@ -66,7 +66,8 @@ sensitivity: models layout
 		--groups $(SENSITIVITY_GROUPS) --figures untrimmed_err_pct,untrimmed_tc_ppm,tc_ppm
 	signoff sim runs/tc.toml tc_shape --corner tt --schematic --samples 0 --out build/sensitivity/nominal
 
-# every die's TC after its own trim on a fresh draw of samples that no other run uses (outside CI)
+# every die's TC after its own trim on a fresh draw of samples that no other run uses (outside CI): the count
+# above 30 and 15 ppm/degC, median, 90th percentile, worst, mean + 3 sigma and VREF's band (scripts/fresh.py)
 FRESH_SEED ?= 2026
 FRESH_SAMPLES ?= 100
 FRESH_JOBS ?= 3
@@ -75,6 +76,7 @@ fresh: models layout
 	git describe --always --dirty > build/fresh.commit
 	signoff sim runs/tc.toml tc_shape --corner tt --samples $(FRESH_SAMPLES) --seed $(FRESH_SEED) -j $(FRESH_JOBS) \
 		--out build/fresh
+	$(PYTHON) scripts/fresh.py --samples $(FRESH_SAMPLES)
 
 # each group's shape from the runs of make sensitivity and make fresh: model/shapes.json (generated, committed)
 shapes:

@@ -35,7 +35,7 @@ The start-up compares node A with its own PNP, fed at a quarter of the start-up'
 
 Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which the start-up senses. Mode 11 turns the correction off, which moves VREF at 27 °C by no more than row curv_lift_trim allows (±0.1 mV).
 
-Entering mode 10 with TPIN at 0 V moves VREF by 0.0098 to 0.0124 mV up to 200 µs after the return to mode 00 (row mode10_bump, ≤ 1 mV; `tpinvbe` bench at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C, commit 45d7bba, schematic leaves with the drawn leaves extracted). Entering mode 11 with TPIN at 0 V shares VREF's 10 pF with the tester's 50 pF, so VREF falls to 0.10 to 0.13 V and R3 then charges both. TPIN comes within 0.01% of its final value 150 to 206 µs after the mode's edge, and VREF 150 to 205 µs after it (`mode11` bench, the same nine points, commit and netlists; slowest at slow_cold, 125 °C). The tester waits 300 µs after selecting mode 11 before it reads TPIN (row mode11_settle). The `trim` bench reads TPIN in mode 11 as a DC operating point, which is a fully settled reading, so its results hold for a tester only after this wait.
+Entering mode 10 with TPIN at 0 V moves VREF by 0.0098 to 0.0124 mV up to 200 µs after the return to mode 00 (row mode10_bump, ≤ 1 mV; `tpinvbe` bench at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C, commit 45d7bba, schematic leaves with the drawn leaves extracted). Entering mode 11 with TPIN at 0 V shares VREF's 10 pF with the tester's 50 pF, so VREF falls to 0.10 to 0.13 V and R3 then charges both. TPIN comes within 0.01% of its final value 168 to 229 µs after the mode's edge (`mode11` bench at the nine points, commit 6a98ee3, drawn leaves extracted; slowest at slow_cold, 125 °C); with Q1 of one unit it took 150 to 206 µs and VREF 150 to 205 µs (commit 45d7bba). The tester waits 300 µs after selecting mode 11 before it reads TPIN (row mode11_settle). The `trim` bench reads TPIN in mode 11 as a DC operating point, which is a fully settled reading, so its results hold for a tester only after this wait.
 
 ## Electrical characteristics
 
@@ -168,15 +168,15 @@ The drawn leaves, from their GDS by `scripts/layout_png.py`.
 
 ## Trim
 
-The production tester trims each die once at 27 °C:
+The production tester trims each die once at 27 °C, by the output trim alone; the PTAT code stays at 16, the code at which the circuit without mismatch has its least box TC at all three corners (8.1, 9.4 and 7.8 ppm/°C at tt, slow_cold and fast_hot; codes 15 and 17 give 9.9 to 11.5; `tc_code`, schematics, commit ff16fb3):
 
-1. Select mode 11, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF, and wait 300 µs (see Pins and test modes).
-2. Aim at 0.750 V × (1 - R3 / 100 MΩ) = 0.74764 V, since R3 and the tester's input divide VREF.
-3. Set the bits from TRIM4 down, keeping a bit where TPIN then reads below the aim, and finally keep the nearer of the found code and the next one up.
-4. Read each code after 300 µs from power-up. R3 charges TPIN's 60 pF with a 19 µs time constant, after a start-up that brings VREF within 0.1 mV in up to about 80 µs (slow_cold; power-ups with the resistors' temperature coefficient restored, schematics).
-5. Return to mode 00 and hold the code in the logic that drives TRIM4..TRIM0.
+1. Power the die up and load PTAT code 16, output code 32 and mode 11 in one register load, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF. Wait 300 µs (row mode11_settle: TPIN within 0.01% of its final value after 168 to 229 µs at the nine points).
+2. Aim at 0.750 V × (1 − R3 / 100 MΩ) = 0.7473 V, since R3 (about 0.36 MΩ with the output trim at its mid code) and the tester's input divide VREF.
+3. Read TPIN. The output code whose predicted reading lies nearest the aim follows from that reading and the step table, each output bit's share of VREF (0.0617, 0.1230, 0.2445, 0.4912, 0.9861 and 1.9761% for OTRIM0 to OTRIM5, fitted to all 64 codes by the `codes` bench at tt, 27 °C).
+4. Load that output code (mode stays 11), wait 200 µs (ten time constants of R3 into TPIN's 60 pF; estimated, not simulated as a transient), and read TPIN again. If this second reading and the table point to another code, load it, wait and read a third time, and keep whichever of the two read nearer the aim.
+5. Load mode 00 with the chosen codes and hold them in the logic that drives the pins.
 
-`vref/trimsearch.py` is this search. The `trim` bench runs it on the whole circuit at every corner and on each of the 30 samples. The value it leaves is within ±0.2% on every sample, but the TC after it is not held on every die: on 100 fresh mismatch samples at tt (`make fresh`, seed 2026, commit b265739, drawn leaves extracted) 14 dies are above 30 ppm/°C (median 16.2, worst 65.0 ppm/°C), because the search spends the PTAT trim on the value and so turns every error that is not PTAT-shaped into slope. The trim chosen for the next circuit, an output trim that takes the value with the PTAT code held at its least-TC code and a PNP array of nine times the units, is in docs/population.md; it is not built yet.
+So a die takes two reads, three at most, against six for the PTAT trim's bit-by-bit search. `vref/trimsearch.py` (output_trim) is this procedure; the `trim`, `tc` and `codes` benches run it, as a DC operating point a reading (a fully settled reading, so their results hold for a tester only after the waits above). The PTAT trim keeps its specified span and steps (rows trim_step_*, trim_span_*), and its bit-by-bit search stays in the same file for the model's population.
 
 ## Model
 
