@@ -35,7 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = [("tt", "tt, 1.8 V"), ("slow_cold", "ss, 1.62 V"), ("fast_hot", "ff, 1.98 V")]
 CODES_LINE = re.compile(r"^VREF by code \(V\): (.*)$", re.M)
 MAX_BYTES = 150_000
-NAMES = ["temperature", "trim", "model", "population", "layout"]
+NAMES = ["temperature", "trim", "model", "population", "fresh", "layout"]
 # the population's strategy and scenario chosen (scripts/population.py, CHOICE)
 CHOSEN = ("output", "pnp9")
 
@@ -245,8 +245,36 @@ def plot_layout(ctx):
         raise Missing("; ".join(failed))
 
 
+def plot_fresh(ctx):
+    """Every fresh transistor die's VREF over temperature after its own trim (make fresh)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("fresh_script", ROOT / "scripts" / "fresh.py")
+    fresh = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fresh)
+    folder, commit_file = ROOT / "build" / "fresh", ROOT / "build" / "fresh.commit"
+    if not commit_file.is_file():
+        raise Missing(f"{commit_file} is missing: run make fresh")
+    try:
+        found, temps = fresh.read(folder, len(list((folder / "spec" / "tc_shape").glob("tt_sample_*"))))
+    except ValueError as error:
+        raise Missing(str(error)) from None
+    got = fresh.summarise(found)
+    words = (f"make fresh: tc_shape bench, {got['samples']} mismatch samples of a seed of the project's own, tt, "
+             f"each trimmed at 27 degC as production does; schematic, core extracted; commit "
+             f"{commit_file.read_text().strip()}. TC after trim: median {got['median']:.1f}, worst "
+             f"{got['worst']:.1f} ppm/degC, {got['above_30']} above 30")
+    fig, axis = figure("VREF of every fresh die after its own trim at 27 °C", words)
+    for _, _, _, volts in found:
+        axis.plot(temps, [(v / fresh.TARGET - 1) * 100 for v in volts], color="C0", alpha=0.25, linewidth=0.8)
+    axis.set_xlabel("temperature (°C)")
+    axis.set_ylabel("VREF against 0.750 V (%)")
+    axis.grid(True, alpha=0.3)
+    fig.tight_layout()
+    ctx.save(fig, "vref_fresh")
+
+
 PLOTS = {"temperature": plot_temperature, "trim": plot_trim, "model": plot_model, "population": plot_population,
-         "layout": plot_layout}
+         "fresh": plot_fresh, "layout": plot_layout}
 
 
 def main(argv=None):
