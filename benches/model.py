@@ -14,7 +14,8 @@ from vref import modelfit as fit  # noqa: E402
 from vref.modelfit import model_card  # noqa: E402
 from vref.tempsearch import grids  # noqa: E402
 from vref.topbench import TRIM_TEMP, TopBench, main, patch_header, production_trim, report  # noqa: E402
-from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, bits, search  # noqa: E402
+from vref.trimsearch import MID_CODE, OUT_BITS, OUT_CODES, OUT_MID, PTAT_CODE, TESTER_LOAD, Codes, as_codes, bits, \
+    out_bits, output_trim  # noqa: E402
 
 OSDI = "build/model/vref.osdi"
 TNOM = TRIM_TEMP
@@ -103,11 +104,18 @@ def columns(rows, temps):
     return np.array([rows[round(float(t), 6)] for t in temps]).T
 
 
-def resistors(blocks, params):
-    """R1 at code 0 and the share each trim bit takes off it, R2 and R3; all over temperature."""
-    circuit = f"""xr va ta vb tb r1e vref 0 vref_res
+def otrim_sources(code, vdd):
+    """A source on each output trim pin o0..o5 at this output code."""
+    return "".join(f"vo{b} o{b} 0 {level * vdd:g}\n" for b, level in enumerate(out_bits(code).values()))
+
+
+def res_circuit(vdd, out):
+    """vref_res with R1's trim segments (all bits 0) and R3's output trim segments at this output code; the
+    nodes held at their running levels."""
+    return f"""xr va ta vb tb r1e vref r3e 0 vref_res
 xt r1e eb t0 t1 t2 t3 t4 vdd 0 vref_trim
-vdd vdd 0 {blocks.vdd}
+xo r3e 0 o0 o1 o2 o3 o4 o5 vdd vref_otrim
+{otrim_sources(out, vdd)}vdd vdd 0 {vdd}
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -118,6 +126,12 @@ bvb vb 0 v = {vbe_expr()}
 beb eb 0 v = {vbe_expr()}-0.0544*(temper+273.15)/{TNOM + fit.CELSIUS0:g}
 vvr vref 0 {VREF_LEVEL}
 """
+
+
+def resistors(blocks, params):
+    """R1 at code 0 and the share each trim bit takes off it, R2 and R3 (its units in vref_res and the output
+    trim's segments at the mid code); all over temperature."""
+    circuit = res_circuit(blocks.vdd, OUT_MID)
     each = "  op\n  let r2 = v(va)/(-i(bva))\n  let r1 = (v(vb)-v(eb))/i(beb)\n  let r3 = v(vref)/(-i(vvr))\n"
     temps = blocks.temps
     r1, r2, r3 = columns(blocks.run("res", circuit, {"each": each}, ["r1", "r2", "r3"]), temps)
@@ -132,6 +146,20 @@ vvr vref 0 {VREF_LEVEL}
         if params[f"dr{bit}"] <= 0:
             raise RuntimeError(f"trim bit {bit} does not lower R1")
     _, params["drtc1"], params["drtc2"] = fit.fit_tc(temps, sum(taken), TNOM)
+
+
+def output_weights(blocks, params):
+    """Each output bit's share of R3: vref_res's R3 in series with the output trim's segments (vref_otrim), at the
+    mid code and with each bit alone toggled from it, VREF's level across; worst spread of a share over
+    temperature, relative."""
+    each = "  op\n  let r3 = v(vref)/(-i(vvr))\n"
+    temps = blocks.temps
+    (mid,) = columns(blocks.run("r3_mid", res_circuit(blocks.vdd, OUT_MID), {"each": each}, ["r3"]), temps)
+    toggled = [columns(blocks.run(f"r3_bit{b}", res_circuit(blocks.vdd, OUT_MID ^ 1 << b), {"each": each}, ["r3"]),
+                       temps)[0] for b in range(OUT_BITS)]
+    shares, spread = fit.bit_shares(temps, mid, toggled, TNOM)
+    params.update({f"ow{b}": w for b, w in enumerate(shares)})
+    return spread
 
 
 def r1_expr(params, code):
@@ -291,19 +319,21 @@ def line_coefficient(params, dm3_dvdd, dvos_dvdd, dinl_dvdd):
     return params["r3"] * leg * dm3_dvdd + dvref_dvos * dvos_dvdd + params["r3"] * dinl_dvdd
 
 
-def model_deck(card, osdi, vdd, code, mode, temps, out):
-    levels = bits(code)
+def model_deck(card, osdi, vdd, codes, mode, temps, out):
+    codes = as_codes(codes)
+    levels = bits(codes.ptat)
     m0, m1 = int(mode[1]), int(mode[0])
     pins = " ".join(f"t{b}" for b in range(5))
+    opins = " ".join(f"o{b}" for b in range(OUT_BITS))
     sources = "".join(f"vt{b} t{b} 0 {levels[f'b{b}'] * vdd:g}\n" for b in range(5))
     loop = " ".join(f"{t:g}" for t in temps)
-    return f"""cavern-vref model at code {code}, mode {mode}
+    return f"""cavern-vref model at PTAT code {codes.ptat}, output code {codes.out}, mode {mode}
 {card}
 vdd vdd 0 {vdd}
-{sources}vm0 m0 0 {m0 * vdd:g}
+{sources}{otrim_sources(codes.out, vdd)}vm0 m0 0 {m0 * vdd:g}
 vm1 m1 0 {m1 * vdd:g}
-* the output trim under study at its mid code 32 (OTRIM5 high) and the chopper off: the circuit has neither
-n1 vdd 0 vref tpin {pins} m0 m1 0 0 0 0 0 vdd 0 vrefm
+* the chopper off: the circuit has none
+n1 vdd 0 vref tpin {pins} m0 m1 {opins} 0 vrefm
 rtp tpin 0 {TESTER_LOAD:g}
 .control
 pre_osdi {osdi}
@@ -321,10 +351,11 @@ end
 """
 
 
-def run_model(folder, card, osdi, vdd, code, mode, temps):
-    """{temperature: (vref, tpin)} of the model at one supply, code and mode."""
-    name = f"model_c{code}_m{mode}_vdd{vdd:g}"
-    (folder / f"{name}.sp").write_text(model_deck(card, osdi, vdd, code, mode, temps, f"{name}.txt"))
+def run_model(folder, card, osdi, vdd, codes, mode, temps):
+    """{temperature: (vref, tpin)} of the model at one supply, codes (Codes, or a PTAT code) and mode."""
+    codes = as_codes(codes)
+    name = f"model_c{codes.ptat}_o{codes.out}_m{mode}_vdd{vdd:g}"
+    (folder / f"{name}.sp").write_text(model_deck(card, osdi, vdd, codes, mode, temps, f"{name}.txt"))
     out = folder / f"{name}.txt"
     if out.exists():
         out.unlink()
@@ -334,6 +365,12 @@ def run_model(folder, card, osdi, vdd, code, mode, temps):
     if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
         raise RuntimeError(f"the model run {name} failed; see {name}.log")
     return {t: tuple(v) for t, v in read_rows(out, 2, temps).items()}
+
+
+def model_trim(read):
+    """Production's trim on the model: read(Codes) -> TPIN in mode 11 at 27 degC; PTAT code held, the output code
+    from production's step table and a verify read (trimsearch.output_trim). Returns the OutputTrim."""
+    return output_trim(lambda out: read(Codes(PTAT_CODE, out)))
 
 
 def body():
@@ -348,6 +385,7 @@ def body():
 
     params = {"tnom": TNOM, "vdd0": vdd}
     resistors(blocks, params)
+    share_spread = output_weights(blocks, params)
     vbe_worst = transistors(blocks, params)
     dm3 = mirror(blocks, params)
     dvos = amplifier(blocks, params)
@@ -363,14 +401,21 @@ def body():
         report(f"fit_{name}", params[name])
     report("fit_vptc2", params["vptc2"])
     report("fit_q2_units", math.exp(params["nd"] * math.log(params["na"]) / params["nf"]))
+    for b in range(OUT_BITS):
+        report(f"fit_ow{b}", params[f"ow{b}"], digits=8)
+    print(f"fit: output bit shares of R3 within {share_spread * 100:.3f}% of their 27 degC value over temperature; "
+          f"codes 0 and 63 at {(fit.out_scale(0, shares_of(params)) - 1) * 100:+.3f}% and "
+          f"{(fit.out_scale(OUT_CODES - 1, shares_of(params)) - 1) * 100:+.3f}% of R3", flush=True)
 
     # the model's own trim, as production does it
-    own = search(lambda c: run_model(bench.dir, card, osdi, vdd, c, "11", [TNOM])[round(TNOM, 6)][1])
+    own = model_trim(lambda c: run_model(bench.dir, card, osdi, vdd, c, "11", [TNOM])[round(TNOM, 6)][1])
+    print("model trim readings on TPIN, PTAT code {} (output code:volts): ".format(own.ptat)
+          + ", ".join(f"{c}:{v:.6f}" for c, v in own.record), flush=True)
     report("model_trim_code", own.code)
 
-    # the whole circuit, trimmed at 27 C, then at the tc bench's coarse grid
-    code = production_trim(bench).code
-    report("model_code_less_circuit", own.code - code)
+    # the whole circuit, trimmed at 27 C as production does, then at the tc bench's coarse grid
+    code = production_trim(bench).codes
+    report("model_code_less_circuit", own.code - code.out)
     temps = grids()[1]
     coarse = grids(extra=())[1]
     points = bench.over_temperature(code, "00", coarse, extra=temps)
@@ -404,7 +449,25 @@ def body():
           f"{(ends[SUPPLY_HIGH][0][at] - ends[SUPPLY_LOW][0][at]) * 1e3:+.3f} mV, model "
           f"{(ends[SUPPLY_HIGH][1][at] - ends[SUPPLY_LOW][1][at]) * 1e3:+.3f} mV", flush=True)
     report("model_vdd_err_mv", worst * 1e3)
+
+    # the output trim's two ends at production's PTAT code, mode 00: the bit shares against the circuit's
+    ends, worst = {}, 0.0
+    for out in (0, OUT_CODES - 1):
+        held = Codes(PTAT_CODE, out)
+        points = bench.over_temperature(held, "00", coarse, extra=temps)
+        circuit = [points[t]["vref"] for t in temps]
+        model = along(run_model(bench.dir, card, osdi, vdd, held, "00", temps), temps, 0)
+        ends[out] = (circuit, model)
+        worst = max(worst, compare(temps, circuit, model, f" at output code {out}"))
+    write_table(bench.dir / "model_otrim.csv",
+                "temp_c,vref_circuit_o0_v,vref_model_o0_v,vref_circuit_o63_v,vref_model_o63_v",
+                [temps, *ends[0], *ends[OUT_CODES - 1]])
+    report("model_otrim_err_mv", worst * 1e3)
     print(bench.summary(), flush=True)
+
+
+def shares_of(params):
+    return tuple(params[f"ow{b}"] for b in range(OUT_BITS))
 
 
 def along(rows, temps, column):

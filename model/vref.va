@@ -52,8 +52,15 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   parameter real etap = 0.0;
   parameter real ktap = 0.75 from (0:1];
 
-  // output trim under study: VREF scaled by 1 + ostep (ocode - 32), ocode from OTRIM5..OTRIM0
-  parameter real ostep = 0.0;
+  // output trim: R3's six segments at its VSS end; bit k at 1 leaves segment k whole, which adds ow_k of R3
+  // (R3 at mid code 32, OTRIM5 alone). VREF and its output resistance scale by 1 + sum ow_k (bit_k - mid_k);
+  // the defaults leave the output trim out
+  parameter real ow0 = 0.0;
+  parameter real ow1 = 0.0;
+  parameter real ow2 = 0.0;
+  parameter real ow3 = 0.0;
+  parameter real ow4 = 0.0;
+  parameter real ow5 = 0.0;
 
   // a die's mismatch by its shape, e(T) = a + b (T - T0) + c kappa(T), kappa = (T/T0) ln(T/T0) - (T/T0 - 1):
   // ea, eb, ec every group's but the input pair's; pa, pb, pc the input pair's, which CHOP turns over
@@ -85,7 +92,7 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   real b0, b1, b2, b3, b4, t0, t1, sel01, sel10, sel11, en;
   real rr1, rr2, rr3, is, delta, iptat, ie1, vbe, ileg, ier, vber;
   real vptat, inl, vopen;
-  real ocode, chop, ratio, shape, edie;
+  real oscale, chop, ratio, shape, edie, rout;
 
   analog function real high;
     input v, threshold, swing;
@@ -111,9 +118,10 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
     sel10 = t1 * (1 - t0);
     sel11 = t1 * t0;
     en = 1 - sel11;
-    ocode = 32 * high(V(OTRIM5, VSS), half, vswing) + 16 * high(V(OTRIM4, VSS), half, vswing)
-            + 8 * high(V(OTRIM3, VSS), half, vswing) + 4 * high(V(OTRIM2, VSS), half, vswing)
-            + 2 * high(V(OTRIM1, VSS), half, vswing) + high(V(OTRIM0, VSS), half, vswing);
+    // R3 at this output code over R3 at the mid code: bits 0..4 are 0 at mid code, bit 5 is 1
+    oscale = 1 + ow0 * high(V(OTRIM0, VSS), half, vswing) + ow1 * high(V(OTRIM1, VSS), half, vswing)
+             + ow2 * high(V(OTRIM2, VSS), half, vswing) + ow3 * high(V(OTRIM3, VSS), half, vswing)
+             + ow4 * high(V(OTRIM4, VSS), half, vswing) + ow5 * (high(V(OTRIM5, VSS), half, vswing) - 1);
     chop = high(V(CHOP, VSS), half, vswing);
 
     // resistors
@@ -121,6 +129,7 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
           - (b0 * dr0 + b1 * dr1 + b2 * dr2 + b3 * dr3 + b4 * dr4) * (1 + drtc1 * dtemp + drtc2 * dtemp * dtemp);
     rr2 = r2 * (1 + r2tc1 * dtemp + r2tc2 * dtemp * dtemp);
     rr3 = r3 * (1 + r3tc1 * dtemp + r3tc2 * dtemp * dtemp);
+    rout = rr3 * oscale;
 
     // core: the loop holds node B delta under node A
     is = is0 * pow(temp / (tnom + `P_CELSIUS0), xti / nf) * exp(eg / (nf * vt) * (temp / (tnom + `P_CELSIUS0) - 1));
@@ -146,10 +155,9 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
     edie = ea + eb * dtemp + ec * shape + (1 - 2 * chop) * (pa + pb * dtemp + pc * shape);
 
     // VREF: the leg current and INL into R3, the die's error, all scaled by the output trim
-    vopen = (1 + ostep * (ocode - 32))
-            * (rr3 * (m3 * (1 + m3tc1 * dtemp + m3tc2 * dtemp * dtemp) * ileg + inl) + edie)
+    vopen = oscale * (rr3 * (m3 * (1 + m3tc1 * dtemp + m3tc2 * dtemp * dtemp) * ileg + inl) + edie)
             + kline * (V(VDD, VSS) - vdd0);
-    I(VREF, VSS) <+ (V(VREF, VSS) - vopen) / rr3;
+    I(VREF, VSS) <+ (V(VREF, VSS) - vopen) / rout;
 
     // TPIN: one source through its switch, else open
     I(VREF, TPIN) <+ sel11 * V(VREF, TPIN) / ron;

@@ -229,3 +229,106 @@ def test_ptat_shape_is_the_models_equation():
     # 125 degC: 0.34 (398.15 / 300.15) (1 + 0.098 - 0.004802)
     assert fit.ptat([125.0], 0.34, 1e-3, -5e-7)[0] == pytest.approx(0.34 * 398.15 / 300.15 * 1.093198)
     assert fit.ptat([-40.0], 0.34, 0.0, 0.0)[0] == pytest.approx(0.34 * 233.15 / 300.15)
+
+
+SHARES = (0.000617, 0.00123, 0.00245, 0.00492, 0.00987, 0.0198)
+
+
+def r3_at(code, t, shares=SHARES, r0=360e3, tc1=-2.4e-3, drift=0.0):
+    """R3 with the output trim at `code`: each bit's share grows by `drift` per kelvin (a switch's Ron)."""
+    scale = 1 + sum(w * (1 + drift * (t - 27)) * ((code >> k & 1) - (32 >> k & 1)) for k, w in enumerate(shares))
+    return r0 * (1 + tc1 * (t - 27)) * scale
+
+
+def test_bit_shares_return_the_shares_they_were_made_with():
+    temps = bench.BLOCK_TEMPS
+    mid = [r3_at(32, t) for t in temps]
+    toggled = [[r3_at(32 ^ 1 << k, t) for t in temps] for k in range(6)]
+    shares, spread = fit.bit_shares(temps, mid, toggled)
+    assert shares == pytest.approx(SHARES, rel=1e-9)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+    # a share that drifts 1e-4/K is taken at 27 degC and reported as spread: 98 K to 125 degC
+    drifting = [[r3_at(32 ^ 1 << k, t, drift=1e-4) for t in temps] for k in range(6)]
+    shares, spread = fit.bit_shares(temps, mid, drifting)
+    assert shares == pytest.approx(SHARES, rel=1e-6)
+    assert spread == pytest.approx(98e-4, rel=1e-3)
+
+
+def test_bit_shares_of_garbled_input_fail():
+    temps = bench.BLOCK_TEMPS
+    mid = [r3_at(32, t) for t in temps]
+    toggled = [[r3_at(32 ^ 1 << k, t) for t in temps] for k in range(6)]
+    with pytest.raises(ValueError, match="not 6"):
+        fit.bit_shares(temps, mid, toggled[:5])
+    with pytest.raises(ValueError, match="bit 5"):
+        fit.bit_shares(temps, mid, toggled[:5] + [mid])  # bit 5 toggled changes nothing
+    with pytest.raises(ValueError, match="finite"):
+        fit.bit_shares(temps, mid, toggled[:4] + [[math.nan] * len(temps)] + toggled[5:])
+    with pytest.raises(ValueError, match="unequal"):
+        fit.bit_shares(temps, mid[:-1], toggled)
+
+
+def test_out_scale_is_the_models_sum():
+    assert fit.out_scale(32, SHARES) == 1.0
+    assert fit.out_scale(0, SHARES) == pytest.approx(1 - SHARES[5])
+    assert fit.out_scale(63, SHARES) == pytest.approx(1 + sum(SHARES[:5]))
+    assert fit.out_scale(33, SHARES) == pytest.approx(1 + SHARES[0])
+    for bad in (64, -1, 3.0, True):
+        with pytest.raises(ValueError):
+            fit.out_scale(bad, SHARES)
+
+
+class R3Blocks:
+    """Stands in for bench.Blocks: R3 from the output trim's code that the circuit's sources set."""
+
+    def __init__(self, vdd=1.8):
+        self.vdd, self.temps, self.codes = vdd, list(bench.BLOCK_TEMPS), {}
+
+    def run(self, name, circuit, steps, vectors):
+        levels = dict(re.findall(r"^vo(\d) o\d 0 (\S+)$", circuit, re.M))
+        code = sum((float(levels[str(k)]) > self.vdd / 2) << k for k in range(6))
+        self.codes[name] = code
+        return {round(float(t), 6): [r3_at(code, t, drift=2e-5)] for t in self.temps}
+
+
+def test_output_weights_toggle_each_bit_from_the_mid_code():
+    blocks, params = R3Blocks(), {}
+    spread = bench.output_weights(blocks, params)
+    assert tuple(params[f"ow{k}"] for k in range(6)) == pytest.approx(SHARES, rel=1e-6)
+    assert spread == pytest.approx(98 * 2e-5, rel=1e-3)
+    assert blocks.codes == {"r3_mid": 32, "r3_bit0": 33, "r3_bit1": 34, "r3_bit2": 36, "r3_bit3": 40, "r3_bit4": 48,
+                            "r3_bit5": 0}
+
+
+def test_r3_is_measured_through_the_output_trim_at_its_mid_code():
+    text = bench.res_circuit(1.8, 32)
+    assert "xr va ta vb tb r1e vref r3e 0 vref_res" in text
+    assert "xo r3e 0 o0 o1 o2 o3 o4 o5 vdd vref_otrim" in text
+    assert "vo5 o5 0 1.8" in text and "vo0 o0 0 0" in text
+
+
+def test_model_deck_drives_both_codes():
+    text = bench.model_deck(".model vrefm vref_model", "x.osdi", 1.8, bench.Codes(16, 5), "00", [27.0], "o.txt")
+    assert "vt4 t4 0 1.8" in text and "vt0 t0 0 0" in text  # PTAT code 16
+    assert "vo0 o0 0 1.8" in text and "vo2 o2 0 1.8" in text and "vo5 o5 0 0" in text  # output code 5
+    assert "n1 vdd 0 vref tpin t0 t1 t2 t3 t4 m0 m1 o0 o1 o2 o3 o4 o5 0 vrefm" in text
+    # a PTAT code alone keeps the output trim at its mid code
+    assert "vo5 o5 0 1.8" in bench.model_deck("", "x.osdi", 1.8, 16, "11", [27.0], "o.txt")
+    with pytest.raises(ValueError):
+        bench.model_deck("", "x.osdi", 1.8, bench.Codes(16, 64), "00", [27.0], "o.txt")
+
+
+def test_model_trim_is_productions():
+    from vref.trimsearch import OUT_WEIGHTS, PTAT_CODE, out_scale, output_trim, tpin_aim
+    asked = []
+
+    def read(codes):
+        asked.append(codes)
+        return tpin_aim() * 0.9962 * out_scale(codes.out, SHARES)  # 0.38% low: about six LSB up
+
+    got = bench.model_trim(read)
+    assert {c.ptat for c in asked} == {PTAT_CODE}
+    want = output_trim(lambda out: tpin_aim() * 0.9962 * out_scale(out, SHARES), weights=OUT_WEIGHTS)
+    assert got == want
+    assert got.codes == bench.Codes(PTAT_CODE, got.code)
+    assert 37 <= got.code <= 39 and [c.out for c in asked] == [code for code, _ in got.record]

@@ -148,9 +148,47 @@ def worst_difference(reference, model):
     return float(diff[where]), where
 
 
+OUT_BITS = 6
+OUT_MID = 32  # the output trim's mid code: OTRIM5 alone
+
+
+def bit_shares(temps_c, r_mid, r_toggled, tnom=27.0):
+    """Each output bit's share of R3, ow_k, from R3 at the mid code and with bit k alone toggled from it.
+
+    r_mid: R3 over temperature at the mid code; r_toggled: [bit][temperature], bit 0 first. The share is
+    (R3 toggled / R3 at mid - 1) / (the bit's change, +1 or -1), taken at tnom from a quadratic over
+    temperature (fit_tc). Returns (shares, worst spread of a share over temperature, relative to it).
+    """
+    temps_c, r_mid = _columns(temps_c, r_mid, least=3)
+    toggled = list(r_toggled)
+    if len(toggled) != OUT_BITS:
+        raise ValueError(f"{len(toggled)} toggled bits given, not {OUT_BITS}")
+    if np.any(r_mid <= 0):
+        raise ValueError("R3 at the mid code is not positive")
+    shares, spread = [], 0.0
+    for bit, values in enumerate(toggled):
+        _, values = _columns(temps_c, values, least=3)
+        change = 1 - 2 * (OUT_MID >> bit & 1)
+        share = (values / r_mid - 1) / change
+        if not np.all(share > 0):
+            raise ValueError(f"output bit {bit}: R3 does not rise with the bit")
+        at_tnom = fit_tc(temps_c, share, tnom)[0]
+        shares.append(at_tnom)
+        spread = max(spread, float(np.max(np.abs(share / at_tnom - 1))))
+    return tuple(shares), spread
+
+
+def out_scale(code, shares):
+    """R3 (and VREF) at an output code over the mid code's, as the model takes it: 1 + sum ow_k (bit_k - mid_k)."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << OUT_BITS:
+        raise ValueError(f"output code {code!r} is outside 0..{(1 << OUT_BITS) - 1}")
+    return 1 + sum(w * ((code >> k & 1) - (OUT_MID >> k & 1)) for k, w in enumerate(shares))
+
+
 MODEL_PARAMS = ["is0", "nf", "xti", "eg", "na", "nd", "ndtc", "ndtc2", "r1", "r1tc1", "r1tc2", "dr0", "dr1", "dr2", "dr3",
                 "dr4", "drtc1", "drtc2", "r2", "r2tc1", "r2tc2", "r3", "r3tc1", "r3tc2", "m3", "m3tc1", "m3tc2",
-                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "vptc2", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom"]
+                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "vptc2", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom",
+                "ow0", "ow1", "ow2", "ow3", "ow4", "ow5"]
 
 
 def model_card(params, name="vrefm"):
