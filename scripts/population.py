@@ -3,13 +3,19 @@
 Each die's mismatch is drawn group by group from the shape each group's transistor samples gave
 (model/shapes.json, scripts/shapes.py; vref/population.py): the input pair's share apart, so that a chopper
 mode can turn it over. Every die of a scenario runs in one ngspice circuit of the model (build/model/vref.osdi).
-The tester reads TPIN in mode 11 at 27 degC; each strategy computes its codes from those readings and the
-step tables of the die without mismatch (vref/strategies.py), or, for the specified trim alone, searches the
-PTAT code bit by bit (vref/trimsearch.py). The box TC is taken in mode 00 from -40 to 125 degC every 5 degC
+The tester reads TPIN in mode 11 at 27 degC. Production's trim ('output') holds the PTAT code at
+trimsearch.PTAT_CODE and runs trimsearch.output_trim on each die, its step table the model's output bit shares
+(ow0..ow5, fitted by benches/model.py from R3 and its segments); the other strategies compute their codes from
+those readings and the step tables of the die without mismatch (vref/strategies.py), or, for the specified trim
+alone, search the PTAT code bit by bit (vref/trimsearch.py). The box TC is taken in mode 00 from -40 to 125 degC every 5 degC
 with 27 degC (the tc bench's fine grid).
 
 Draws: numpy default_rng(seed); every scenario uses the same draws, scaled. The transistor samples are also
-replayed one by one on the model with today's trim, which checks the shapes die by die.
+replayed one by one on the model with the specified trim, which checks the shapes die by die.
+
+The record leads with the final design (scenarios pnp9 and pnp9_upper, strategy 'output') and, with --fresh,
+checks a transistor run of make fresh against the model's bands for that many dies; --no-fresh leaves the check
+out and the record says so.
 """
 import argparse
 import faulthandler
@@ -34,12 +40,13 @@ from vref import population as pop  # noqa: E402
 from vref import shapes  # noqa: E402
 from vref import strategies as st  # noqa: E402
 from vref.ngsession import NgspiceError, Session  # noqa: E402
-from vref.trimsearch import TARGET, TrimError, err_pct  # noqa: E402
+from vref.trimsearch import PTAT_CODE, TARGET, TrimError, err_pct  # noqa: E402
 
 OSDI = "build/model/vref.osdi"
 PARAMS = "build/population/model/spec/model/tt/vref_model.json"
 SHAPES = "model/shapes.json"
-OSTEP = 0.000625  # 0.0625% a step: 64 codes span -2.0 to +1.94%
+FRESH = "build/fresh"
+FINAL_SIZE = 100  # the dies of a transistor run that checks the model's bands (make fresh)
 UPPER = 1.28  # the 95% upper bound of a sigma from 30 samples (chi-squared, 29 degrees of freedom)
 TC_HIGH, TC_ALSO = 30.0, 15.0
 SPEC_PCT = 0.2
@@ -49,8 +56,9 @@ REVIEW = {"count": 64, "slope_per_pct_mv": -5.4, "slope_r": -0.87, "slope_residu
 
 STRATEGIES = {
     # name: (what it is, the parts it reads apart, whether the PTAT code moves, reads beside the mid-code one)
-    "ptat": ("the specified PTAT trim alone, searched bit by bit (today)", None, True, 0),
-    "output": ("an output trim alone; the PTAT code stays at the nominal die's", {"lumped": "all"}, False, 1),
+    "ptat": ("the specified PTAT trim alone, searched bit by bit", None, True, 0),
+    "output": (f"production: the PTAT code held at {PTAT_CODE}, the output code from the step table, a verify read",
+               None, False, 1),
     "split": ("both trims, the split from the one reading", {"lumped": "all"}, True, 1),
     "split_chop": ("both, with a second reading: the pair's offset through a chopper", {"lumped": "others",
                                                                                          "pair": ["pair"]}, True, 2),
@@ -71,6 +79,14 @@ SCENARIOS = {
     "pnp9_amp_upper": ("the PNPs at 9 times their units and the amplifier's other devices at 4 times their area, "
                        "upper bound", UPPER, {"rest_bjt": 9, "amp": 4}),
 }
+# run unless --scenarios names others: the final design at both sigmas, and the one-unit array that the shapes
+# were measured on, for the check of the specified trim against the transistors
+DEFAULT_SCENARIOS = ("pnp9", "pnp9_upper", "calibrated", "upper")
+FINAL_FIGURES = (("above", "dies above 30 ppm/degC", 0), ("above_also", "dies above 15 ppm/degC", 0),
+                 ("median", "TC median, ppm/degC", 1), ("p90", "TC 90th percentile, ppm/degC", 1),
+                 ("worst", "TC worst, ppm/degC", 1), ("mean3", "TC mean + 3 sigma, ppm/degC", 1),
+                 ("band_low", "VREF over temperature, 3 sigma band, low end, %", 3),
+                 ("band_high", "VREF over temperature, 3 sigma band, high end, %", 3))
 
 
 # the strategy chosen, and the scenarios at measured sigma and at the upper bound of the design chosen
@@ -88,14 +104,6 @@ CHOICE_REASONS = [
     "steps of about 4 ppm/degC and a wrong guess costs a whole step; they cost a regression calibrated on the model, "
     "a third reading, or a mode that BP1 of the design review shows to be hazardous. The chopper is therefore not "
     "built.",
-    "",
-    "How far the model's own curve can be trusted here: the model's die without mismatch has its least TC at PTAT "
-    "code 18 (4.85 ppm/degC); the circuit without mismatch has it at code 17, 6.82 / 8.27 / 6.78 ppm/degC at tt / "
-    "slow_cold / fast_hot, and 8.68 / 10.13 / 7.62 at code 18 (make centring on commit c297eca, its tree differing only in scripts/population.py; drawn leaves "
-    "extracted), because the model falls about 0.5 mV below the circuit at 125 degC (row model). Production takes "
-    "the PTAT code from the circuit's table, so on silicon each TC above may be up to about 2 ppm/degC higher; the "
-    "PNP array of nine times the units keeps the worst die at the upper bound under 30 ppm/degC with that added, "
-    "where four times the units (28.1 ppm/degC) would not.",
 ]
 
 
@@ -128,8 +136,7 @@ def parts_of(spec):
 
 def nominal_tables(session, folder, nominal, osdi, vdd):
     """Step tables of the die without mismatch, and its curve at every PTAT code."""
-    die = dict(nominal, ostep=OSTEP)
-    dies = pop.Dies(session, folder, [die] * st.PTAT_CODES, osdi, vdd, name="nominal")
+    dies = pop.Dies(session, folder, [dict(nominal)] * st.PTAT_CODES, osdi, vdd, name="nominal")
     codes = list(range(st.PTAT_CODES))
     curves = dies.curves(codes, [st.OUT_MID] * st.PTAT_CODES)
     tpin = dies.read(codes, [st.OUT_MID] * st.PTAT_CODES)
@@ -138,21 +145,21 @@ def nominal_tables(session, folder, nominal, osdi, vdd):
     v27 = curves[:, i27]
     slope = np.array([shapes.fit(pop.TEMPS, curves[c] - curves[st.PTAT_MID])[0][1] for c in codes])
     aim = st.aim_slope(pop.TEMPS, curves[st.PTAT_MID], 0.0)
-    tables = st.Tables(v27=v27, slope=slope, aim_slope=aim, ostep=OSTEP, ratio=float(tpin[st.PTAT_MID] / v27[st.PTAT_MID]),
-                       target=TARGET)
+    tables = st.Tables(v27=v27, slope=slope, aim_slope=aim, weights=pop.weights(nominal),
+                       ratio=float(tpin[st.PTAT_MID] / v27[st.PTAT_MID]), target=TARGET)
     st.check_tables(tables)
     tcs = pop.box_tcs(curves)
     return tables, curves, tcs
 
 
 def replay(session, folder, nominal, data, osdi, vdd):
-    """Each transistor sample's own (a, b, c) on the model, trimmed as today: {set: rows}."""
+    """Each transistor sample's own (a, b, c) on the model, trimmed with the specified PTAT trim: {set: rows}."""
     sets, dies = [], []
     for group, entry in list(data["groups"].items()) + [("fresh", data["fresh"])]:
         for s in entry["samples"]:
             # a group that is not drawn by itself (rest, all, the curvature generator, the fresh dies) goes in ea, eb, ec
             target = group if group in pop.SHAPE_GROUPS else "legs"
-            dies.append(pop.die_params(nominal, {target: s["coeffs"]}, ostep=OSTEP))
+            dies.append(pop.die_params(nominal, {target: s["coeffs"]}))
             sets.append((group, s))
     circuit = pop.Dies(session, folder, dies, osdi, vdd, name="replay")
     codes = pop.trim_codes(pop.tpin_table(circuit))
@@ -177,8 +184,7 @@ def run_scenario(session, folder, nominal, shapes_data, z, scale, gains, tables,
     coeffs = pop.coefficients(z, shapes_data, factors)
     count = len(z["curv"])
     ginl = np.clip(1 + scale[0] * shapes_data["ginl_sigma"] * z["curv"], 0, None)
-    dies = [pop.die_params(nominal, {g: coeffs[g][i] for g in pop.SHAPE_GROUPS}, ginl[i], OSTEP)
-            for i in range(count)]
+    dies = [pop.die_params(nominal, {g: coeffs[g][i] for g in pop.SHAPE_GROUPS}, ginl[i]) for i in range(count)]
     circuit = pop.Dies(session, folder, dies, osdi, vdd, name=name)
     mid = [st.PTAT_MID] * count
     outs = [st.OUT_MID] * count
@@ -194,6 +200,12 @@ def run_scenario(session, folder, nominal, shapes_data, z, scale, gains, tables,
             codes = [f[0] for f in found]
             reads = np.array([f[1] for f in found], dtype=float)
             out_codes = outs
+        elif strategy == "output":
+            # production's procedure, each die through trimsearch.output_trim, every die read at once
+            trims = st.output_trims(lambda o: circuit.read([PTAT_CODE] * count, o), count, tables.weights)
+            codes = [t.ptat for t in trims]
+            out_codes = [t.code for t in trims]
+            reads = np.array([len(t.record) for t in trims], dtype=float)
         else:
             codes, out_codes = [], []
             for i in range(count):
@@ -229,7 +241,7 @@ def summarise(curves, codes, out_codes, untrimmed, reads, tables):
     i27 = pop.TEMPS.index(pop.TRIM_TEMP)
     trimmed = err_pct(curves[:, i27])
     ptat_pct = (tables.v27[np.array(codes)] / tables.v27[st.PTAT_MID] - 1) * 100
-    out_pct = (np.array(out_codes) - st.OUT_MID) * tables.ostep * 100
+    out_pct = np.array([(st.out_scale(int(o), tables.weights) - 1) * 100 for o in out_codes])
     slopes = (curves[:, -1] - curves[:, 0]) * 1e3
     return {"tc": pop.tc_stats(tcs, TC_HIGH, TC_ALSO), "tcs": tcs, "band": pop.band_pct(curves, TARGET),
             "die_codes": np.array(codes), "die_out_codes": np.array(out_codes), "trimmed_pct": trimmed,
@@ -241,11 +253,12 @@ def summarise(curves, codes, out_codes, untrimmed, reads, tables):
             "out_codes": (int(np.min(out_codes)), int(np.max(out_codes))),
             "clipped": int(np.sum((np.array(out_codes) == 0) | (np.array(out_codes) == st.OUT_CODES - 1))
                            + np.sum((np.array(codes) == 0) | (np.array(codes) == st.PTAT_CODES - 1))),
-            "reads": (float(np.mean(reads)), int(np.max(reads))), "untrimmed": untrimmed, "slopes": slopes}
+            "reads": (float(np.mean(reads)), int(np.max(reads))), "untrimmed": untrimmed, "slopes": slopes,
+            "curves": curves}
 
 
 def regression_check(res, seed):
-    """The one-reading regression of the slope after today's trim on the untrimmed error, with subset bands."""
+    """The one-reading regression of the slope after the specified PTAT trim on the untrimmed error, with subset bands."""
     x, y = res["untrimmed"], res["slopes"]
     full = shapes.regression(x, y)
     rows = np.c_[x, y]
@@ -315,7 +328,10 @@ def main(argv=None):
     parser.add_argument("--dies", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--vdd", type=float, default=1.8)
-    parser.add_argument("--scenarios", default=",".join(SCENARIOS))
+    parser.add_argument("--scenarios", default=",".join(DEFAULT_SCENARIOS), help=f"of {', '.join(SCENARIOS)}")
+    parser.add_argument("--fresh", default=FRESH, help="a transistor run of make fresh to check the final design's "
+                        "bands against (its commit in the file beside it, FRESH.commit)")
+    parser.add_argument("--no-fresh", action="store_true", help="leave the check against a transistor run out")
     parser.add_argument("--no-replay", action="store_true", help="leave out the replay of the transistor samples")
     parser.add_argument("--osdi", default=OSDI)
     parser.add_argument("--out", default="build/population")
@@ -334,6 +350,9 @@ def main(argv=None):
     try:
         nominal = pop.read_params(args.params)
         data = pop.read_shapes(args.shapes)
+        fresh = None if args.no_fresh else pop.read_fresh(args.fresh)
+        if fresh:
+            print(f"fresh run {args.fresh}: {len(fresh['tcs'])} dies, commit {fresh['commit']}", flush=True)
         osdi = Path(args.osdi)
         if not osdi.is_file():
             raise FileNotFoundError(f"{args.osdi} is missing: run 'make model'")
@@ -359,7 +378,7 @@ def main(argv=None):
         checks = {name: check for name, _, check in done}
         clock.lap(f"{len(scenarios)} scenarios of {args.dies} dies, {min(args.jobs, len(jobs))} at a time")
         record(args, data["data"], tables, nominal_tcs, replayed, results, checks, gains_for(data["cov"]), clock,
-               commit, changed)
+               commit, changed, fresh)
     except (NgspiceError, TrimError, ValueError, FileNotFoundError, RuntimeError) as err:
         print(f"population failed: {err}", file=sys.stderr, flush=True)
         return 1
@@ -384,7 +403,7 @@ def inside(value, band):
     return band[0] <= value <= band[1]
 
 
-def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, clock, commit, changed):
+def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, clock, commit, changed, fresh):
     lines = [
         "# Trim by shape: strategies on a population of the Verilog-A model",
         "",
@@ -399,14 +418,22 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         f"{data['commit']} (scripts/shapes.py)",
         f"- {args.dies} dies a scenario, seed {args.seed}, every scenario on the same draws; VDD {args.vdd:g} V; "
         f"one ngspice thread, {clock.total():.0f} s in all",
+        f"- the model's output bit shares (ow0 to ow5, `{args.params}`): "
+        + ", ".join(f"{w * 100:.4f}%" for w in tables.weights),
         "",
+        f"The shapes are those measured on commit {data['commit'].split()[0]}'s circuit, before the output trim and with Q1 of "
+        "one unit and Q2 of eight; they are not measured again on the final design. For the nine-unit PNP array "
+        "(Q1 of 9, Q2 of 72) the PNP group (rest_bjt) is drawn with its variance scaled by 1/9, its sigma by 1/3; "
+        "every other group is drawn as measured.",
+        "",
+        *final_section(args, results, fresh),
         "## Each group's shape",
         "",
         "A sample's untrimmed curve (mid code, -40 to 125 degC) less the curve without mismatch, fitted onto "
         "e(T) = a + b (T - T0) + c kappa(T), which spans 1, T and VBE(T) (vref/shapes.py). Sigmas over the "
         "locked 30 samples, one group of devices with mismatch at a time (schematics, tt).",
         "",
-        "| group | untrimmed sigma | TC after today's trim: mean, sigma, worst | sigma of a | sigma of b | "
+        "| group | untrimmed sigma | TC after the specified PTAT trim: mean, sigma, worst | sigma of a | sigma of b | "
         "sigma of c | correlation of a and b | slope after trim per % of untrimmed error | fit within |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
@@ -424,7 +451,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "review-curv), not by its fit: its error is a knee above 27 degC, which 1, T and VBE(T) do not follow.",
         "",
         f"Fresh samples (make fresh, seed of the project's own, {f['count']} samples, tt, {f['view']}): TC after "
-        f"today's trim mean {f['tc_mean']:.1f}, sigma {f['tc_sigma']:.2f}, worst {f['tc_worst']:.1f} ppm/degC, "
+        f"the specified PTAT trim mean {f['tc_mean']:.1f}, sigma {f['tc_sigma']:.2f}, worst {f['tc_worst']:.1f} ppm/degC, "
         f"{f['tc_above_30']} above 30 and {f['tc_above_15']} above 15; slope after trim {f['slope_per_pct_mv']:+.2f} "
         f"mV per % of untrimmed error, r {f['slope_r']:+.2f}, residual {f['slope_residual_mv']:.2f} mV, "
         f"slope sigma {f['slope_sigma_mv']:.2f} mV.",
@@ -432,7 +459,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
     ]
     if replayed:
         lines += ["## Replay: each transistor sample on the model", "",
-                  "Each sample's own (a, b, c) on the model die, trimmed as today (bit by bit on TPIN), TC against "
+                  "Each sample's own (a, b, c) on the model die, trimmed with the specified PTAT trim (bit by bit on TPIN), TC against "
                   "the transistors' TC after the same trim.", "",
                   "| samples | count | TC, model less transistors: mean, worst | code, model less transistors: "
                   "dies off |", "|---|---|---|---|"]
@@ -443,7 +470,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
                          f"ppm/degC | {off} of {len(rows)} |")
         lines.append("")
     if "calibrated" not in checks:
-        lines += ["## The model against the transistors: today's trim", "",
+        lines += ["## The model against the transistors: the specified PTAT trim", "",
                   "Not run: the comparison takes the scenario 'calibrated', which this run left out.", ""]
     else:
         lines += against(args, data, results, checks, f)
@@ -455,7 +482,8 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         f"{np.max(np.diff(tables.v27)) / tables.v27[st.PTAT_MID] * 100:.3f}% and its slope by "
         f"{np.min(np.diff(tables.slope)) * 165e3:.3f} to {np.max(np.diff(tables.slope)) * 165e3:.3f} mV over 165 K; "
         f"the aim slope is {tables.aim_slope * 165e3:+.3f} mV over 165 K from code {st.PTAT_MID}'s; the output trim "
-        f"steps {tables.ostep * 100:.4f}% over 64 codes. Nominal die: least TC {np.min(nominal_tcs):.2f} ppm/degC "
+        f"spans {(st.out_scale(0, tables.weights) - 1) * 100:+.3f} to "
+        f"{(st.out_scale(st.OUT_CODES - 1, tables.weights) - 1) * 100:+.3f}% over 64 codes. Nominal die: least TC {np.min(nominal_tcs):.2f} ppm/degC "
         f"at PTAT code {int(np.argmin(nominal_tcs))}.",
         "",
         "Gains of the slope estimate (b per volt of a, from the measured shapes): "
@@ -485,9 +513,76 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "the output code exactly. The PTAT and output spans are the range the population's dies used, which for "
         "1,000 dies is about the 1-in-1,000 die.",
         "",
-        *choice(results),
+        *choice(results, nominal_tcs),
     ]
     Path(args.record).write_text("\n".join(lines) + "\n")
+
+
+def final_section(args, results, fresh):
+    """The final design's figures, its 100-die bands and the transistor run's check: lines."""
+    strategy, measured, upper = CHOICE
+    lines = ["## The final design", ""]
+    if measured not in results or upper not in results:
+        return lines + [f"Not stated: this run left out the scenarios {measured} and {upper}.", ""]
+    r = results[measured][strategy]
+    size = min(FINAL_SIZE, len(r["tcs"]))
+    lines += [
+        f"Strategy '{strategy}' ({STRATEGIES[strategy][0]}), PNP array of Q1 of 9 and Q2 of 72 units, "
+        f"{args.dies} model dies in each column. TC by the box method from -40 to 125 degC after each die's trim; "
+        "VREF's band is the lowest mean - 3 sigma and the highest mean + 3 sigma of VREF's error over temperature.",
+        "",
+        f"| figure | {SCENARIOS[measured][0]} ({measured}) | {SCENARIOS[upper][0]} ({upper}) | "
+        f"{measured}: 90% band of {size} dies |",
+        "|---|---|---|---|",
+    ]
+    figures, bands = {}, {}
+    for name in (measured, upper):
+        r = results[name][strategy]
+        figures[name] = pop.final_figures(r["tcs"], r["curves"], TARGET, TC_HIGH, TC_ALSO)
+    rng = np.random.default_rng([args.seed, 5])
+    bands[size] = pop.final_bands(r["tcs"], r["curves"], TARGET, size, rng)
+    for key, label, digits in FINAL_FIGURES:
+        low, high = bands[size][key]
+        lines.append(f"| {label} | {figures[measured][key]:.{digits}f} | {figures[upper][key]:.{digits}f} | "
+                     f"{low:.{digits}f} to {high:.{digits}f} |")
+    at = results[measured][strategy]
+    lines += [
+        "",
+        f"The band holds 90% of 1,000 random subsets of {size} of the {len(r['tcs'])} dies at measured sigma: the "
+        "range a transistor run of that many dies must fall in, figure by figure, if the model holds. Output codes "
+        f"used {at['out_codes'][0]} to {at['out_codes'][1]} ({at['out_span'][0]:+.2f} to {at['out_span'][1]:+.2f}%), "
+        f"{at['clipped']} dies at an end; TPIN read {at['reads'][0]:.2f} times a die on average, {at['reads'][1]} at "
+        f"most; VREF after the trim {at['trimmed'][0]:+.3f} to {at['trimmed'][1]:+.3f}% at 27 degC.",
+        "",
+        "### Against a transistor run",
+        "",
+    ]
+    if fresh is None:
+        return lines + ["Not run: this record was made with --no-fresh, without a transistor run of make fresh to "
+                        "check the bands against.", ""]
+    n = len(fresh["tcs"])
+    if n > len(r["tcs"]):
+        raise ValueError(f"the fresh run has {n} dies, more than the model's {len(r['tcs'])}")
+    if n not in bands:
+        bands[n] = pop.final_bands(r["tcs"], r["curves"], TARGET, n, np.random.default_rng([args.seed, 6]))
+    got = pop.final_figures(fresh["tcs"], fresh["curves"], TARGET, TC_HIGH, TC_ALSO)
+    checked = pop.band_check(got, bands[n])
+    lines += [
+        f"`{args.fresh}`: {n} transistor dies of make fresh on commit {fresh['commit']}, each trimmed by production's "
+        f"trim (PTAT code {PTAT_CODE}, output codes {min(fresh['out_codes'])} to {max(fresh['out_codes'])}), "
+        f"against the model's band for {n} dies.",
+        "",
+        f"| figure | transistors, {n} dies | model's 90% band of {n} dies | inside |",
+        "|---|---|---|---|",
+    ]
+    for key, label, digits in FINAL_FIGURES:
+        value, (low, high), ok = checked[key]
+        lines.append(f"| {label} | {value:.{digits}f} | {low:.{digits}f} to {high:.{digits}f} | "
+                     f"{'yes' if ok else 'NO'} |")
+    outside = [label for key, label, _ in FINAL_FIGURES if not checked[key][2]]
+    lines += ["", f"{len(FINAL_FIGURES) - len(outside)} of {len(FINAL_FIGURES)} figures inside the model's band"
+              + (f"; outside: {', '.join(outside)}." if outside else "."), ""]
+    return lines
 
 
 def figure_line(r):
@@ -499,7 +594,7 @@ def figure_line(r):
             f"{r['out_span'][0]:+.2f} to {r['out_span'][1]:+.2f}%")
 
 
-def choice(results):
+def choice(results, nominal_tcs):
     """The strategy and design chosen, with their predicted figures, where the run holds their scenarios."""
     strategy, measured, upper = CHOICE
     if measured not in results or upper not in results:
@@ -521,17 +616,24 @@ def choice(results):
             o = results[upper][other]["tc"]
             lines.append(f"- '{other}' at the upper bound: {o['above']} above 30, {o['above_also']} above 15, worst "
                          f"{o['worst'][1]:.1f}, mean + 3 sigma {o['mean3']:.1f} ppm/degC.")
-    lines += ["", *CHOICE_REASONS]
+    lines += ["", *CHOICE_REASONS, "",
+              f"How far the model's own curve can be trusted here: the model's die without mismatch has its least TC at "
+              f"PTAT code {int(np.argmin(nominal_tcs))} ({np.min(nominal_tcs):.2f} ppm/degC) and "
+              f"{nominal_tcs[PTAT_CODE]:.2f} ppm/degC at code {PTAT_CODE}, which production holds because the circuit "
+              "without mismatch has its least TC there (make centring). The model rows hold the model within 1 mV of the "
+              "transistors at every temperature (model, model_otrim; about 0.3 to 0.5 mV at tt, worst at 125 degC), "
+              "and 0.5 mV at one end of the range alone moves a box TC by up to 4 ppm/degC (0.5 mV / 0.75 V / 165 K): "
+              "each TC above may be that much off on silicon."]
     return lines
 
 
 def against(args, data, results, checks, f):
-    """The comparison of the calibrated scenario's today's trim with the transistor runs: lines."""
+    """The comparison of the calibrated scenario's the specified PTAT trim with the transistor runs: lines."""
     lines = []
     lines += [
-        "## The model against the transistors: today's trim",
+        "## The model against the transistors: the specified PTAT trim",
         "",
-        "The slope after today's trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
+        "The slope after the specified PTAT trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
         "one reading can use. The bands hold 90% of 1,000 random subsets of the population's dies of that size.",
         "",
         "| figure | model, 1,000 dies | band of 30 | band of 64 | band of 100 | transistors: design review DC3, "

@@ -3,14 +3,16 @@ import numpy as np
 import pytest
 
 from vref import strategies as st
+from vref import trimsearch as ts
 from vref.tempsearch import grids
 
 TEMPS = np.array(grids()[0])
+BINARY = tuple(0.000625 * 2 ** k for k in range(6))  # 0.0625% an LSB
 
 
 def tables(**change):
     codes = np.arange(32)
-    base = dict(v27=0.75 + 0.001 * (codes - 16), slope=1e-6 * (codes - 16), aim_slope=0.0, ostep=0.000625,
+    base = dict(v27=0.75 + 0.001 * (codes - 16), slope=1e-6 * (codes - 16), aim_slope=0.0, weights=BINARY,
                 ratio=1.0, target=0.750)
     base.update(change)
     return st.Tables(**base)
@@ -81,8 +83,12 @@ def test_tables_garbled_fail():
         st.check_tables(tables(v27=np.ones(31)))
     with pytest.raises(ValueError, match="finite"):
         st.check_tables(tables(slope=np.r_[np.nan, 1e-6 * np.arange(31)]))
+    with pytest.raises(ValueError, match="bit 3"):
+        st.check_tables(tables(weights=BINARY[:3] + (0.5,) + BINARY[4:]))
+    with pytest.raises(ValueError, match="5 output weights"):
+        st.check_tables(tables(weights=BINARY[:5]))
     with pytest.raises(ValueError, match="out of range"):
-        st.check_tables(tables(ostep=0.5))
+        st.check_tables(tables(ratio=0.5))
     with pytest.raises(ValueError, match="positive voltage"):
         st.choose(float("nan"), {}, tables(), {"lumped": 0.0})
 
@@ -93,3 +99,54 @@ def test_aim_slope_cancels_a_linear_curve_and_keeps_a_bow_balanced():
     bow = 0.75 - 1e-8 * (TEMPS - 42.5) ** 2  # symmetric about the range's middle: no slope to add
     assert st.aim_slope(TEMPS, bow, 0.0) == pytest.approx(0.0, abs=2e-8)
     assert st.aim_slope(TEMPS, bow + 3e-6 * (TEMPS - 27), 3e-6) == pytest.approx(0.0, abs=2e-8)
+
+
+def test_out_code_follows_unequal_bit_weights():
+    # bit 5 weighs 1.8% rather than 2%: code 0 is 1.8% below the mid code
+    weights = BINARY[:5] + (0.018,)
+    t = tables(weights=weights)
+    assert st.out_scale(0, weights) == pytest.approx(1 - 0.018)
+    assert st.out_code(0.750 * (1 - 0.018), 0, t) == 32  # read at code 0, 1.8% low: on target at mid code
+    assert st.out_code(0.750, 0, t) == 0
+
+
+class Dies:
+    """Dies read together: die i reads TPIN = aim (1 + err_i) scale(code); each call is one tester round."""
+
+    def __init__(self, errors, weights, bad=None):
+        self.errors, self.weights, self.bad, self.calls = list(errors), weights, bad, []
+
+    def one(self, die, code):
+        if die == self.bad:
+            return float("nan")
+        return ts.tpin_aim() * (1 + self.errors[die]) * ts.out_scale(code, self.weights)
+
+    def __call__(self, codes):
+        self.calls.append(list(codes))
+        return [self.one(i, c) for i, c in enumerate(codes)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_output_trims_are_output_trim_die_by_die(order):
+    # the table is production's binary one; the dies' own bits are 3% lighter, so some need the verify read twice
+    weights = tuple(0.97 * w for w in BINARY)
+    errors = [0.0, 0.0038, -0.0061, 0.0151, -0.0189, 0.00031][::order]
+    dies = Dies(errors, weights)
+    got = st.output_trims(dies, len(errors), BINARY)
+    for die, result in enumerate(got):
+        want = ts.output_trim(lambda code, die=die: dies.one(die, code), weights=BINARY)
+        assert result == want
+        assert result.ptat == ts.PTAT_CODE
+    assert dies.calls[0] == [32] * len(errors)  # every die read first at the mid code
+    assert 2 <= len(dies.calls) <= 3  # one round for each read a die takes at most
+    assert max(len(r.record) for r in got) == len(dies.calls)
+
+
+def test_output_trims_name_the_die_whose_reading_fails():
+    dies = Dies([0.0, 0.001, 0.002], BINARY, bad=1)
+    with pytest.raises(ts.TrimError, match="die 1"):
+        st.output_trims(dies, 3, BINARY)
+    with pytest.raises(ValueError, match="2 readings for 3 dies"):
+        st.output_trims(lambda codes: [0.75, 0.75], 3, BINARY)
+    with pytest.raises(ValueError, match="bit 0"):
+        st.output_trims(dies, 3, (0.0,) + BINARY[1:])

@@ -6,17 +6,18 @@ chopper mode turns over), every other group's into ea, eb, ec; the curvature gen
 """
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from vref.boxmethod import box_tc
+from vref.boxmethod import box_tc, read_curve
 from vref.modelfit import MODEL_PARAMS, model_card
 from vref.ngsession import NgspiceError
 from vref.shapes import TERMS
 from vref.strategies import OUT_MID
 from vref.tempsearch import grids
-from vref.trimsearch import CODES, MID_CODE, TESTER_LOAD, TrimError, bits, search
+from vref.trimsearch import CODES, MID_CODE, PTAT_CODE, TESTER_LOAD, TrimError, bits, check_weights, search
 
 TRIM_TEMP = 27.0
 TEMPS = grids()[0]  # the tc bench's fine grid: -40 to 125 degC in 5 degC steps, and 27 degC
@@ -25,7 +26,8 @@ PAIR = "pair"
 # drawn by shape; the curvature generator scales ginl. 'rest' is drawn by its parts: the PNPs, R1 and R3, the
 # trim's segments and the mirror's other devices; the start-up, the mux and the bias (its remainder) are left out
 SHAPE_GROUPS = ("legs", "taps", "pair", "amp", "rest_bjt", "rest_r1r3", "rest_trim", "rest_mirror")
-DIE_PARAMS = ("ostep", "ea", "eb", "ec", "pa", "pb", "pc")
+DIE_PARAMS = ("ea", "eb", "ec", "pa", "pb", "pc")
+OUT_WEIGHTS = tuple(f"ow{b}" for b in range(6))  # the model's output bit shares, fitted by benches/model.py
 
 
 def _json(path, what):
@@ -51,6 +53,11 @@ def read_params(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{path}: {name} is {value!r}, not a finite number")
     return {name: float(value) for name, value in params.items()}
+
+
+def weights(params):
+    """The output trim's step table of the model: each bit's share of VREF (ow0..ow5), checked."""
+    return check_weights(tuple(params[name] for name in OUT_WEIGHTS))
 
 
 def read_shapes(path):
@@ -108,7 +115,7 @@ def coefficients(z, shapes, scale=None):
     return {g: scale.get(g, 1.0) * (z[g] @ _root(shapes["cov"][g]).T) for g in SHAPE_GROUPS}
 
 
-def die_params(nominal, coeffs, ginl_factor=1.0, ostep=0.0):
+def die_params(nominal, coeffs, ginl_factor=1.0):
     """One die: the nominal set with the pair's (a, b, c) in pa, pb, pc and the rest's summed in ea, eb, ec."""
     unknown = set(coeffs) - set(SHAPE_GROUPS)
     if unknown:
@@ -127,13 +134,13 @@ def die_params(nominal, coeffs, ginl_factor=1.0, ostep=0.0):
         else:
             rest += np.asarray(value, dtype=float)
     p.update(ea=float(rest[0]), eb=float(rest[1]), ec=float(rest[2]),
-             pa=float(pair[0]), pb=float(pair[1]), pc=float(pair[2]), ostep=float(ostep))
+             pa=float(pair[0]), pb=float(pair[1]), pc=float(pair[2]))
     p["ginl"] = nominal["ginl"] * ginl_factor
     return p
 
 
 def card(params, name):
-    """The die's .model card: the fitted parameters and its own mismatch and output step."""
+    """The die's .model card: the fitted parameters (the output trim's shares among them) and its own mismatch."""
     extra = " ".join(f"{k}={params[k]:.10g}" for k in DIE_PARAMS if k in params)
     return model_card(params, name) + (" " + extra if extra else "")
 
@@ -344,3 +351,112 @@ def search_record(row):
         raise ValueError(f"{len(row)} readings, not {CODES}")
     result = search(read=lambda code: row[code])
     return result.code, len(result.record)
+
+
+# a transistor run of make fresh (signoff sim runs/tc.toml tc_shape --samples N --out build/fresh): one folder a
+# sample under spec/tc_shape, each with the figures its command printed and its trimmed curve tc.csv
+FRESH_LOGS = ("command.log", "run.log")
+FRESH_NEEDED = ("tc_ppm", "code", "out_code")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def fresh_figures(run):
+    """{figure: value} that one sample's command printed (tc_ppm, code, out_code needed, each finite)."""
+    run = Path(run)
+    log = next((run / name for name in FRESH_LOGS if (run / name).is_file()), None)
+    if log is None:
+        raise ValueError(f"{run}: no {' or '.join(FRESH_LOGS)}")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in FRESH_NEEDED:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{log}: {match.group(1)} is {match.group(2)!r}, not a number") from None
+    missing = [name for name in FRESH_NEEDED if name not in found]
+    if missing:
+        raise ValueError(f"{log}: no {', '.join(missing)} (a run made before the output trim prints no out_code)")
+    if not all(math.isfinite(v) for v in found.values()):
+        raise ValueError(f"{log}: a figure is not finite: {found}")
+    return found
+
+
+def read_fresh(folder, ptat_code=PTAT_CODE):
+    """The dies of a make fresh run: {'commit', 'names', 'tcs', 'temps', 'curves', 'out_codes'}.
+
+    folder: the run's --out (build/fresh); its commit is in the file beside it (build/fresh.commit). Every sample
+    must hold its figures and a curve on the same temperatures, and be trimmed at the PTAT code production holds.
+    """
+    folder = Path(folder)
+    stamp = folder.parent / f"{folder.name}.commit"
+    if not stamp.is_file():
+        raise FileNotFoundError(f"{stamp}: no commit recorded for the fresh run (make fresh writes it)")
+    commit = stamp.read_text().strip()
+    if not commit or len(commit.split()) != 1:
+        raise ValueError(f"{stamp}: {commit!r} is not a commit")
+    base = folder / "spec" / "tc_shape"
+    runs = list(base.glob("tt_sample_*"))
+    if not runs:
+        raise FileNotFoundError(f"{base}: no sample runs (tt_sample_*)")
+    try:
+        runs.sort(key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    except ValueError:
+        raise ValueError(f"{base}: a sample folder is not tt_sample_SEED") from None
+    names, tcs, curves, outs, temps = [], [], [], [], None
+    for run in runs:
+        found = fresh_figures(run)
+        if found["code"] != ptat_code:
+            raise ValueError(f"{run}: PTAT code {found['code']:g}, not {ptat_code}: not production's output trim")
+        path = run / "tc.csv"
+        if not path.is_file():
+            raise ValueError(f"{run}: no tc.csv")
+        t, v = read_curve(path)
+        if len(t) < 3 or not all(math.isfinite(x) for x in t + v):
+            raise ValueError(f"{path}: fewer than three points or a value that is not finite")
+        if temps is None:
+            temps = t
+        elif t != temps:
+            raise ValueError(f"{path}: its temperatures differ from {runs[0].name}'s")
+        names.append(run.name)
+        tcs.append(found["tc_ppm"])
+        outs.append(int(found["out_code"]))
+        curves.append(v)
+    return {"commit": commit, "names": names, "tcs": np.array(tcs), "temps": temps, "curves": np.array(curves),
+            "out_codes": outs}
+
+
+def final_figures(tcs, curves, target, above=30.0, also=15.0):
+    """The figures the final design is judged by: {name: value}, TC in ppm/degC and VREF's band in %."""
+    t = tc_stats(tcs, above, also)
+    low, high = band_pct(curves, target)
+    return {"above": float(t["above"]), "above_also": float(t["above_also"]), "median": t["median"],
+            "p90": t["p90"], "worst": t["worst"][1], "mean3": t["mean3"], "band_low": low, "band_high": high}
+
+
+def final_bands(tcs, curves, target, size, rng, count=1000, share=0.9):
+    """{name: (low, high)}: the central share of each final figure over random subsets of `size` dies."""
+    tcs = values(tcs)
+    curves = np.asarray(curves, dtype=float)
+    if curves.ndim != 2 or len(curves) != len(tcs):
+        raise ValueError(f"{len(curves)} curves for {len(tcs)} TC values")
+    if not 2 <= size <= len(tcs):
+        raise ValueError(f"subsets of {size} from {len(tcs)} dies")
+    picks = [rng.choice(len(tcs), size, replace=False) for _ in range(count)]
+    got = [final_figures(tcs[i], curves[i], target) for i in picks]
+    q = ((1 - share) / 2, (1 + share) / 2)
+    return {name: tuple(float(x) for x in np.quantile([g[name] for g in got], q)) for name in got[0]}
+
+
+def band_check(figures, bands):
+    """{name: (value, band, inside)} for every figure the bands hold; a figure the bands lack fails."""
+    missing = sorted(set(bands) - set(figures))
+    if missing:
+        raise ValueError(f"no transistor figure for {', '.join(missing)}")
+    out = {}
+    for name, (low, high) in bands.items():
+        value = float(figures[name])
+        if not math.isfinite(value):
+            raise ValueError(f"the transistor figure {name} is {value}")
+        out[name] = (value, (low, high), low <= value <= high)
+    return out

@@ -6,17 +6,22 @@ mode 11) at the mid PTAT code and the mid output code, which gives a but not b. 
 read by the regression of b on a that each group's measured shape gives (slope_gains), the PTAT code is
 chosen to take that slope out, and the output code to put VREF on target at that PTAT code; a second
 reading at the chosen codes sets the output code exactly. Tables come from the circuit without mismatch.
+
+Production's own procedure (output_trims) holds the PTAT code at trimsearch.PTAT_CODE and runs
+trimsearch.output_trim on each die: the output code from the step table and a verify read.
 """
 import math
 from typing import NamedTuple
 
 import numpy as np
 
-PTAT_CODES = 32
-PTAT_MID = 16
-OUT_BITS = 6
-OUT_CODES = 1 << OUT_BITS
-OUT_MID = 32
+from vref import trimsearch as ts
+
+PTAT_CODES = ts.CODES
+PTAT_MID = ts.PTAT_CODE
+OUT_BITS = ts.OUT_BITS
+OUT_CODES = ts.OUT_CODES
+OUT_MID = ts.OUT_MID
 
 
 class Tables(NamedTuple):
@@ -24,7 +29,7 @@ class Tables(NamedTuple):
     v27: np.ndarray      # VREF at each PTAT code, volts
     slope: np.ndarray    # the linear term b of VREF's curve at each PTAT code, volts per kelvin
     aim_slope: float     # the b that gives the least box TC with this circuit's own bow
-    ostep: float         # the output trim's step, relative
+    weights: tuple       # each output bit's share of VREF, bit 0 first (the step table)
     ratio: float         # TPIN over VREF in mode 11 (R3 into the tester's load)
     target: float        # VREF's target, volts
 
@@ -40,12 +45,13 @@ def check_tables(tables):
         raise ValueError("VREF does not rise with the PTAT code in the table")
     if not np.all(np.diff(slope) > 0):
         raise ValueError("the slope does not rise with the PTAT code in the table")
-    for name in ("aim_slope", "ostep", "ratio", "target"):
+    for name in ("aim_slope", "ratio", "target"):
         value = getattr(tables, name)
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{name} is {value!r}, not a finite number")
-    if not (0 < tables.ostep < 0.01 and 0.9 < tables.ratio <= 1 and tables.target > 0):
-        raise ValueError("ostep, ratio or target is out of range")
+    if not (0.9 < tables.ratio <= 1 and tables.target > 0):
+        raise ValueError("ratio or target is out of range")
+    ts.check_weights(tables.weights)
 
 
 def slope_gains(covariances, parts):
@@ -83,17 +89,64 @@ def estimate_slope(error, known, gains):
     return gains["lumped"] * lumped + sum(gains[k] * v for k, v in known.items())
 
 
-def out_scale(code, ostep):
-    return 1 + ostep * (code - OUT_MID)
+def out_scale(code, weights):
+    """VREF at an output code over VREF at the mid code, from the step table (trimsearch.out_scale)."""
+    return ts.out_scale(code, weights)
 
 
 def out_code(vref, code, tables):
-    """The output code that puts VREF, read at output code `code`, nearest the target (clipped)."""
-    if not vref > 0:
+    """The output code that puts VREF, read at output code `code`, nearest the target (clipped at the ends)."""
+    if not (isinstance(vref, (int, float)) and math.isfinite(vref) and vref > 0):
         raise ValueError(f"VREF read {vref!r}")
-    unscaled = vref / out_scale(code, tables.ostep)
-    best = OUT_MID + round((tables.target / unscaled - 1) / tables.ostep)
-    return int(min(OUT_CODES - 1, max(0, best)))
+    return ts.nearest_code(float(vref), code, tables.target, tables.weights)
+
+
+class _NotRead(Exception):
+    def __init__(self, code):
+        super().__init__(f"output code {code} not read yet")
+        self.code = code
+
+
+def output_trims(read, count, weights, rounds=4):
+    """Production's output trim (trimsearch.output_trim) on `count` dies that are read together.
+
+    read(out_codes) -> TPIN of every die in mode 11 at 27 degC, the PTAT code held at PTAT_CODE and each die
+    at its own output code. Each die runs output_trim on the readings taken so far; the reading it asks for
+    next is taken for every die that asks in one call of read, and the dies run again, until all are done
+    (three rounds at most: the mid code, the table's code, and the table's second code). Returns [OutputTrim].
+    """
+    weights = ts.check_weights(weights)
+    taken = [{} for _ in range(count)]
+    where = [OUT_MID] * count
+    done = [None] * count
+
+    def reader(die):
+        def read_one(code):
+            if code not in taken[die]:
+                raise _NotRead(code)
+            return taken[die][code]
+        return read_one
+
+    for _ in range(rounds):
+        asked = {}
+        for die in range(count):
+            if done[die] is not None:
+                continue
+            try:
+                done[die] = ts.output_trim(reader(die), weights=weights)
+            except ts.TrimError as err:
+                if not isinstance(err.__cause__, _NotRead):
+                    raise ts.TrimError(f"die {die}: {err}") from None
+                asked[die] = err.__cause__.code
+        if not asked:
+            return done
+        where = [asked.get(die, where[die]) for die in range(count)]
+        values = list(read(list(where)))
+        if len(values) != count:
+            raise ValueError(f"{len(values)} readings for {count} dies")
+        for die, code in asked.items():
+            taken[die][code] = values[die]
+    raise ts.TrimError(f"{sum(d is None for d in done)} dies still reading after {rounds} rounds")
 
 
 def ptat_code(slope_wanted, tables):
