@@ -81,7 +81,7 @@ SCENARIOS = {
 }
 # run unless --scenarios names others: the final design at both sigmas, and the one-unit array that the shapes
 # were measured on, for the check of the specified trim against the transistors
-DEFAULT_SCENARIOS = ("pnp9", "pnp9_upper", "calibrated", "upper")
+DEFAULT_SCENARIOS = ("pnp9", "pnp9_upper", "calibrated")
 FINAL_FIGURES = (("above", "dies above 30 ppm/degC", 0), ("above_also", "dies above 15 ppm/degC", 0),
                  ("median", "TC median, ppm/degC", 1), ("p90", "TC 90th percentile, ppm/degC", 1),
                  ("worst", "TC worst, ppm/degC", 1), ("mean3", "TC mean + 3 sigma, ppm/degC", 1),
@@ -369,9 +369,10 @@ def main(argv=None):
         jobs = [(name, args.params, args.shapes, args.seed, args.dies, str(osdi), args.vdd, str(out), tables)
                 for name in scenarios]
         if args.jobs > 1:
-            # one process a scenario, each with its own ngspice; spawned, so that none inherits this one's
-            with multiprocessing.get_context("spawn").Pool(min(args.jobs, len(jobs))) as workers:
-                done = workers.map(scenario_job, jobs)
+            # one process a scenario, each with its own ngspice (its shared library holds one session a process);
+            # spawned, so that none inherits this one's
+            with multiprocessing.get_context("spawn").Pool(min(args.jobs, len(jobs)), maxtasksperchild=1) as workers:
+                done = workers.map(scenario_job, jobs, chunksize=1)
         else:
             done = [scenario_job(job, session) for job in jobs]
         results = {name: res for name, res, _ in done}
