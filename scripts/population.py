@@ -536,10 +536,9 @@ def final_section(args, results, fresh):
         f"{measured}: 90% band of {size} dies |",
         "|---|---|---|---|",
     ]
-    figures, bands = {}, {}
-    for name in (measured, upper):
-        r = results[name][strategy]
-        figures[name] = pop.final_figures(r["tcs"], r["curves"], TARGET, TC_HIGH, TC_ALSO)
+    figures = {name: pop.final_figures(results[name][strategy]["tcs"], results[name][strategy]["curves"], TARGET,
+                                       TC_HIGH, TC_ALSO) for name in (measured, upper)}
+    bands = {}
     rng = np.random.default_rng([args.seed, 5])
     bands[size] = pop.final_bands(r["tcs"], r["curves"], TARGET, size, rng)
     for key, label, digits in FINAL_FIGURES:

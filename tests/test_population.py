@@ -254,6 +254,11 @@ def test_small_population_end_to_end(tmp_path):
     assert text.index("## The final design") < text.index("## Each group's shape")
     assert "4 transistor dies of make fresh on commit 2026abc" in text
     assert "| dies above 30 ppm/degC | 1 |" in text and "of 8 figures inside the model's band" in text
+    # with 12 dies the band of 12 is the measured-sigma column itself, figure by figure
+    for line in text[text.index("## The final design"):text.index("### Against")].splitlines():
+        if line.startswith("| TC ") or line.startswith("| dies ") or line.startswith("| VREF "):
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            assert cells[3] == f"{cells[1]} to {cells[1]}", line
     assert "variance scaled by 1/9" in text and "'s circuit, before the output trim" in text
 
 
