@@ -114,9 +114,12 @@ review-crossings: models layout
 
 # trim strategies over 1000 dies of the model, each group's mismatch by its measured shape (outside CI)
 POPULATION_JOBS ?= 4
+# --no-fresh leaves out the check against make fresh's transistor dies, and the record says so
+POPULATION_ARGS ?=
 population: models layout model
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/population/model
-	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json -j $(POPULATION_JOBS)
+	$(PYTHON) scripts/population.py --params build/population/model/spec/model/tt/vref_model.json -j $(POPULATION_JOBS) \
+		$(POPULATION_ARGS)
 
 # the register through the stock flow on sky130hd at 50 MHz: build/flow
 flow:

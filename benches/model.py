@@ -178,19 +178,22 @@ bea 0 ia i = {current}
 vma ia ea 0
 beb 0 ib i = {current}
 vmb ib eb 0
-ier 0 er 1u
+ber 0 er i = {current}
 """
-    each = "  op\n  let ie = i(vma)\n  let dvbe = v(ea)-v(eb)\n"
+    each = "  op\n  let ie = i(vma)\n  let dvbe = v(ea)-v(eb)\n  let dvber = v(er)-v(ea)\n"
     temps = blocks.temps
     samples = []
     for level in (1.0, 1.25):
         steps = {"before": f"alterparam k = {level}\nreset\n", "each": each}
-        rows = blocks.run(f"bjt_{level:g}", circuit, steps, ["ie", "v(ea)", "dvbe"])
+        rows = blocks.run(f"bjt_{level:g}", circuit, steps, ["ie", "v(ea)", "dvbe", "dvber"])
         samples.append(columns(rows, temps))
     currents = np.concatenate([s[0] for s in samples])
     vbe = np.concatenate([s[1] for s in samples])
     pnp = fit.fit_pnp(temps * 2, currents, vbe, TNOM)
     params.update(nf=pnp["nf"], is0=pnp["is0"], xti=pnp["xti"], eg=pnp["eg"], na=8.0)
+    # the replica is one unit where Q1 is several: its VBE over Q1's at the same current gives their area ratio
+    v_ea, dvber = samples[0][1], samples[0][3]
+    params["nrep"] = fit.area_ratio(temps, v_ea + dvber, v_ea, pnp["nf"])
     nd = samples[0][2] / (fit.thermal_voltage(temps) * math.log(8.0))
     params["nd"], params["ndtc"], params["ndtc2"] = fit.fit_tc(temps, nd, TNOM)
     return pnp["worst_v"]
@@ -397,7 +400,7 @@ def body():
     (bench.dir / "vref_model.json").write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
     print(f"fit: VBE within {vbe_worst * 1e3:.3f} mV, correction current within {knee_worst * 1e9:.3f} nA, "
           f"{inl_off * 1e9:.4f} nA in mode 11", flush=True)
-    for name in ("nd", "na", "nf", "m3", "vos", "ginl", "vknee", "kline"):
+    for name in ("nd", "na", "nf", "nrep", "m3", "vos", "ginl", "vknee", "kline"):
         report(f"fit_{name}", params[name])
     report("fit_vptc2", params["vptc2"])
     report("fit_q2_units", math.exp(params["nd"] * math.log(params["na"]) / params["nf"]))

@@ -46,6 +46,8 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
   parameter real m3tc1 = 0.0;
   parameter real m3tc2 = 0.0;
   parameter real mr = 1.0;
+  // the replica's pnp: Q1's saturation current over the replica's (Q1's units over the replica's one)
+  parameter real nrep = 1.0 from (0:inf);
 
   // error at the taps: amplifier offset and the taps' ratio error
   parameter real vos = 0.0;
@@ -141,9 +143,9 @@ module vref_model(VDD, VSS, VREF, TPIN, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TM0, 
 
     // replica node: its leg into a unit pnp and a copy of R2
     ier = mr * ileg - vbe / rr2;
-    vber = nf * vt * ln(ier / is);
+    vber = nf * vt * ln(ier * nrep / is);
     ier = mr * ileg - vber / rr2;
-    vber = nf * vt * ln(ier / is);
+    vber = nf * vt * ln(ier * nrep / is);
 
     // correction current above the knee, off in mode 11
     vptat = vp0 * (temp / (tnom + `P_CELSIUS0)) * (1 + vptc * dtemp + vptc2 * dtemp * dtemp);

@@ -32,6 +32,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 CORNERS = [("tt", "tt, 1.8 V"), ("slow_cold", "ss, 1.62 V"), ("fast_hot", "ff, 1.98 V")]
 CODES_LINE = re.compile(r"^VREF by code \(V\): (.*)$", re.M)
 MAX_BYTES = 150_000
@@ -247,25 +248,20 @@ def plot_layout(ctx):
 
 def plot_fresh(ctx):
     """Every fresh transistor die's VREF over temperature after its own trim (make fresh)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("fresh_script", ROOT / "scripts" / "fresh.py")
-    fresh = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(fresh)
-    folder, commit_file = ROOT / "build" / "fresh", ROOT / "build" / "fresh.commit"
-    if not commit_file.is_file():
-        raise Missing(f"{commit_file} is missing: run make fresh")
+    from vref import population as pop
+    from vref.trimsearch import TARGET
     try:
-        found, temps = fresh.read(folder, len(list((folder / "spec" / "tc_shape").glob("tt_sample_*"))))
-    except ValueError as error:
+        run = pop.read_fresh(ROOT / "build" / "fresh")
+        got = pop.final_figures(run["tcs"], run["curves"], TARGET)
+    except (ValueError, FileNotFoundError) as error:
         raise Missing(str(error)) from None
-    got = fresh.summarise(found)
-    words = (f"make fresh: tc_shape bench, {got['samples']} mismatch samples of a seed of the project's own, tt, "
-             f"each trimmed at 27 degC as production does; schematic, core extracted; commit "
-             f"{commit_file.read_text().strip()}. TC after trim: median {got['median']:.1f}, worst "
-             f"{got['worst']:.1f} ppm/degC, {got['above_30']} above 30")
+    words = (f"make fresh: tc_shape bench, {len(run['tcs'])} mismatch samples of a seed of the project's own, tt, "
+             f"each trimmed at 27 degC as production does; schematic, core extracted; commit {run['commit']}. "
+             f"TC after trim: median {got['median']:.1f}, worst {got['worst']:.1f} ppm/degC, "
+             f"{got['above']:.0f} above 30")
     fig, axis = figure("VREF of every fresh die after its own trim at 27 °C", words)
-    for _, _, _, volts in found:
-        axis.plot(temps, [(v / fresh.TARGET - 1) * 100 for v in volts], color="C0", alpha=0.25, linewidth=0.8)
+    for volts in run["curves"]:
+        axis.plot(run["temps"], [(v / TARGET - 1) * 100 for v in volts], color="C0", alpha=0.25, linewidth=0.8)
     axis.set_xlabel("temperature (°C)")
     axis.set_ylabel("VREF against 0.750 V (%)")
     axis.grid(True, alpha=0.3)

@@ -187,7 +187,7 @@ def out_scale(code, shares):
 
 MODEL_PARAMS = ["is0", "nf", "xti", "eg", "na", "nd", "ndtc", "ndtc2", "r1", "r1tc1", "r1tc2", "dr0", "dr1", "dr2", "dr3",
                 "dr4", "drtc1", "drtc2", "r2", "r2tc1", "r2tc2", "r3", "r3tc1", "r3tc2", "m3", "m3tc1", "m3tc2",
-                "mr", "vos", "etap", "ktap", "kline", "vp0", "vptc", "vptc2", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom",
+                "mr", "nrep", "vos", "etap", "ktap", "kline", "vp0", "vptc", "vptc2", "rptat", "vknee", "wknee", "ginl", "ron", "vdd0", "tnom",
                 "ow0", "ow1", "ow2", "ow3", "ow4", "ow5"]
 
 
