@@ -5,7 +5,7 @@ import pytest
 from vref.trimsearch import TrimError, bits, err_pct, search, steps_pct, tpin_aim
 
 LSB = 0.0013
-R3 = 360e3
+R3 = 365e3
 TESTER = 100e6
 
 
@@ -24,8 +24,8 @@ def best_by_hand(read, aim):
 
 
 def test_aim_and_error_figures():
-    assert tpin_aim() == pytest.approx(0.750 * (1 - 360e3 / 100e6), rel=1e-12)
-    assert tpin_aim() == pytest.approx(0.7473, rel=1e-12)
+    assert tpin_aim() == pytest.approx(0.750 * (1 - 365e3 / 100e6), rel=1e-12)
+    assert tpin_aim() == pytest.approx(0.7472625, rel=1e-12)
     assert err_pct(0.7515) == pytest.approx(0.2)
     assert err_pct(0.7485) == pytest.approx(-0.2)
     assert err_pct(0.75) == 0
@@ -57,7 +57,7 @@ def test_aiming_at_tpin_not_at_750():
     vref, read = trimmer(0.750 * 1.003)
     right = search(read)
     wrong = search(read, r3=0)
-    assert right.aim == pytest.approx(0.7473)
+    assert right.aim == pytest.approx(0.7472625)
     assert wrong.aim == 0.750
     assert right.code == 14
     assert wrong.code == 16

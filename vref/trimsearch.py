@@ -21,7 +21,8 @@ TARGET = 0.750
 BITS = 5
 CODES = 1 << BITS
 MID_CODE = 16
-R3 = 360e3  # VREF's output resistance: R3, 336 kohm, and the output trim's segments at its mid code, 24 kohm
+R3 = 365e3  # TPIN's source resistance in mode 11: R3 (336 kohm), the output trim's segments at their mid
+# code (24 kohm) and the mux's T-switch (about 5 kohm); fitted 360.7 kohm for the first two at tt (model bench)
 TESTER_LOAD = 100e6  # the tester's input resistance on TPIN
 
 # the output-scale trim: six bits, code up VREF up, mid code 32 the design value

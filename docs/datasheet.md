@@ -171,7 +171,7 @@ The drawn leaves, from their GDS by `scripts/layout_png.py`.
 The production tester trims each die once at 27 °C, by the output trim alone; the PTAT code stays at 16, the code at which the circuit without mismatch has its least box TC at all three corners (8.1, 9.4 and 7.8 ppm/°C at tt, slow_cold and fast_hot; codes 15 and 17 give 9.9 to 11.5; `tc_code`, schematics, commit ff16fb3):
 
 1. Power the die up and load PTAT code 16, output code 32 and mode 11 in one register load, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF. Wait 300 µs (row mode11_settle: TPIN within 0.01% of its final value after 168 to 229 µs at the nine points).
-2. Aim at 0.750 V × (1 − R3 / 100 MΩ) = 0.7473 V, since R3 (about 0.36 MΩ with the output trim at its mid code) and the tester's input divide VREF.
+2. Aim at 0.750 V × (1 − 365 kΩ / 100 MΩ) = 0.74726 V, since the source behind TPIN (R3 with the output trim at its mid code, 0.36 MΩ, and the T-switch, about 5 kΩ) and the tester's input divide VREF.
 3. Read TPIN. The output code whose predicted reading lies nearest the aim follows from that reading and the step table, each output bit's share of VREF (0.0617, 0.1230, 0.2445, 0.4912, 0.9861 and 1.9761% for OTRIM0 to OTRIM5, fitted to all 64 codes by the `codes` bench at tt, 27 °C).
 4. Load that output code (mode stays 11), wait 200 µs (ten time constants of R3 into TPIN's 60 pF; estimated, not simulated as a transient), and read TPIN again. If this second reading and the table point to another code, load it, wait and read a third time, and keep whichever of the two read nearer the aim.
 5. Load mode 00 with the chosen codes and hold them in the logic that drives the pins.
