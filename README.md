@@ -160,16 +160,17 @@ The supply current is taken from a transient after start-up. The TC rows come fr
 `model/vref.va` is compiled by OpenVAF at build time (`make model`, `build/model/vref.osdi`). It computes, at the simulator's temperature:
 
     IPTAT = (nd · VT · ln na − δ) / R1(code, T)         the current in Q1 and R1; δ = vos / ktap + etap · VBE
-    VBE   = nf · VT · ln(IE1 / IS(T)),  IE1 = IPTAT − δ / R2
+    VBE   = nf · VT · ln(IE1 / IS(T)),  IE1 = IPTAT − δ / R2       IS of Q1's nine units; the replica's is IS / nrep
     I     = VBE / R2 + IE1                              each matched leg
     VPTAT = vp0 · (T / T0) · (1 + vptc · dT + vptc2 · dT²)    the curvature block's PTAT node
     INL   = ginl · w · ln(1 + exp((VPTAT − vknee) / w)),  off in mode 11
     e     = ea + eb · dT + ec · κ(T) + (1 − 2 · CHOP) · (pa + pb · dT + pc · κ(T)),  κ = (T/T0) ln(T/T0) − (T/T0 − 1)
-    VREF  = (1 + ostep · (ocode − 32)) · (R3 · (m3 · I + INL) + e) + kline · (VDD − vdd0), behind R3
+    s     = 1 + Σk owk · (bitk − bitk(32))                  the output trim, OTRIM5..OTRIM0; bit 5 alone is mid
+    VREF  = s · (R3 · (m3 · I + INL) + e) + kline · (VDD − vdd0), behind s · R3
 
-with e a die's mismatch by its shape (zero in the fitted model; the population draws it, the input pair's share apart in pa, pb, pc so that the chopper mode under study turns it over), ocode the output trim under study on pins OTRIM5..OTRIM0 (ostep is 0 in the fitted model: the circuit has no output trim yet, and the model bench holds it at its mid code 32 with CHOP low), R1 at code 0 less what each set trim bit takes off it, each resistor with its own temperature coefficients, and TPIN joined to the PTAT node, the replica node or VREF through the switch's on-resistance by the mode pins. The bench `model` fits every parameter at the corner from simulations of the leaves alone (the drawn ones from their extraction): the PNP array at the core's current, the resistor array with the trim leaf at each bit, the mirror with its gate line servoed to the core's current, the amplifier's offset, the curvature block with VREF held, and the mux switch; the supply term kline from the mirror, the amplifier and the curvature block at the supply's two ends, 1.62 and 1.98 V, at every corner. It then trims the whole circuit at 27 °C as production does, runs it and the model at the `tc` bench's 15 °C grid, and prints the worst difference (row model, 1 mV); at the same code it compares them again in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd) and on TPIN in mode 01, the PTAT node into the tester's 100 MΩ (row model_tpin01), 1 mV each. The model has no supply current, start-up or dynamics.
+with e a die's mismatch by its shape (zero in the fitted model; the population draws it, the input pair's share apart in pa, pb, pc so that a chopper mode, studied and not built, could turn it over; CHOP is held low), owk each output bit's share of R3, R1 at code 0 less what each set trim bit takes off it, each resistor with its own temperature coefficients, and TPIN joined to the PTAT node, the replica node or VREF through the switch's on-resistance by the mode pins. The bench `model` fits every parameter at the corner from simulations of the leaves alone (the drawn ones from their extraction): the PNP array at the core's current (Q1, Q2 and the replica, whose VBE over Q1's gives nrep), the resistor array with the trim leaf at each bit, R3 in series with the output trim's segments at the mid code and with each bit alone toggled from it (ow0..ow5), the mirror with its gate line servoed to the core's current, the amplifier's offset, the curvature block with VREF held, and the mux switch; the supply term kline from the mirror, the amplifier and the curvature block at the supply's two ends, 1.62 and 1.98 V, at every corner. It then trims the model and the whole circuit at 27 °C as production does (the output code from the step table, PTAT code 16), runs both at the `tc` bench's 15 °C grid, and prints the worst difference (row model, 1 mV); at the same code it compares them again in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd) on TPIN in mode 01, the PTAT node into the tester's 100 MΩ (row model_tpin01), and at the output trim's two ends, codes 0 and 63 (row model_otrim), 1 mV each. The model has no supply current, start-up or dynamics.
 
-`make population` compares trim strategies on the model over 1,000 dies: each die's error is drawn group by group from the shape (the coefficients of 1, T and VBE(T)) that the group's transistor samples gave in `make sensitivity` (`model/shapes.json`, written by `make shapes`), and each strategy computes its codes from the tester's readings at 27 °C and step tables (`vref/strategies.py`) or searches the PTAT code bit by bit as today. Its record, with the choice, is `docs/population.md`.
+`make population` compares trim strategies on the model over 1,000 dies: each die's error is drawn group by group from the shape (the coefficients of 1, T and VBE(T)) that the group's transistor samples gave in `make sensitivity` (`model/shapes.json`, written by `make shapes`), and each strategy computes its codes from the tester's readings at 27 °C and step tables (`vref/strategies.py`; 'output' is production's own procedure, `vref/trimsearch.py`) or searches the PTAT code bit by bit as the earlier circuit did. Its record leads with the final design, every group at its measured σ and at its 95% upper bound, and checks a `make fresh` run against the model's bands for 100 dies: `docs/population.md`.
 
 ## Simulation models
 
@@ -203,7 +204,7 @@ On a fresh machine with the kit in `$PDK_ROOT`, the stock flow in `$FLOW_HOME`, 
 |---|---|
 | `make sensitivity-op` | the untrimmed error over the 30 locked seeds with mismatch in one group of devices at a time (schematics) |
 | `make sensitivity` | the same with the `tc_shape` bench (runs/tc.toml): each sample's curve before and after its trim, its untrimmed error and TC after trim, for each group; `SENSITIVITY_GROUPS=rest_bjt,rest_r1r3,rest_trim,rest_mirror` runs the parts of 'rest' |
-| `make fresh` | `tc_shape` over 100 samples of a seed that no other run uses (2026), drawn leaves extracted: every die's TC after its own trim |
+| `make fresh` | `tc_shape` over 100 samples of a seed that no other run uses (2026), drawn leaves extracted: every die's TC after its own trim; `scripts/fresh.py` prints the count above 30 and above 15 ppm/°C, the median, the 90th percentile, the worst, mean + 3σ, VREF's band over temperature and the output codes used, and exits non-zero if a die is above 30 ppm/°C |
 | `make shapes` | each group's shape from the runs of the two targets above, into `model/shapes.json` (generated, committed) |
 | `make review-startup` | `startup` over the 30 seeds at ff, 1.98 V, -40 °C, at slow_cold and at fast_hot, with the kick current after settling |
 | `make review-curv` | the curvature lift with mismatch in vref_curv only, and with MNL's threshold at ±3σ |
