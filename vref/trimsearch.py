@@ -17,6 +17,8 @@ division (tpin_aim).
 import math
 from typing import NamedTuple
 
+import numpy as np
+
 TARGET = 0.750
 BITS = 5
 CODES = 1 << BITS
@@ -188,45 +190,30 @@ def output_trim(read, target=TARGET, r3=R3, load=TESTER_LOAD, weights=OUT_WEIGHT
 
 def fit_weights(volts):
     """Each output bit's share of VREF, least squares over VREF at all 64 output codes (mid code 32)."""
-    if len(volts) != OUT_CODES:
-        raise ValueError(f"{len(volts)} readings given, not one for each of the {OUT_CODES} output codes")
+    values = _readings(volts, OUT_CODES, "output code")
+    rows = [[bit - m for bit, m in zip(out_bits(c).values(), out_bits(OUT_MID).values())] for c in range(OUT_CODES)]
+    rhs = [v / values[OUT_MID] - 1 for v in values]
+    shares, *_ = np.linalg.lstsq(np.array(rows, dtype=float), np.array(rhs), rcond=None)
+    return tuple(float(w) for w in shares)
+
+
+def _readings(volts, codes, what):
+    """The readings as floats, one for each of `codes` codes, each a positive voltage."""
+    if len(volts) != codes:
+        raise ValueError(f"{len(volts)} readings given, not one for each of the {codes} {what}s")
     values = []
     for code, value in enumerate(volts):
         try:
             value = float(value)
         except (TypeError, ValueError):
-            raise ValueError(f"output code {code} read {value!r}, not a number") from None
+            raise ValueError(f"{what} {code} read {value!r}, not a number") from None
         if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"output code {code} read {value}, not a positive voltage")
+            raise ValueError(f"{what} {code} read {value}, not a positive voltage")
         values.append(value)
-    mid = values[OUT_MID]
-    rows = [[bit - m for bit, m in zip(out_bits(c).values(), out_bits(OUT_MID).values())] for c in range(OUT_CODES)]
-    rhs = [v / mid - 1 for v in values]
-    # normal equations, 6 x 6, solved by Gaussian elimination
-    n = OUT_BITS
-    a = [[sum(r[i] * r[j] for r in rows) for j in range(n)] + [sum(r[i] * y for r, y in zip(rows, rhs))]
-         for i in range(n)]
-    for i in range(n):
-        pivot = max(range(i, n), key=lambda k: abs(a[k][i]))
-        a[i], a[pivot] = a[pivot], a[i]
-        for k in range(n):
-            if k != i:
-                f = a[k][i] / a[i][i]
-                a[k] = [x - f * y for x, y in zip(a[k], a[i])]
-    return tuple(a[i][n] / a[i][i] for i in range(n))
+    return values
 
 
 def steps_pct(volts, codes=CODES):
     """Step from each code to the next, in % of the lower code's VREF; every code 0..codes-1 must be given."""
-    if len(volts) != codes:
-        raise ValueError(f"{len(volts)} readings given, not one for each of the {codes} codes")
-    values = []
-    for code, value in enumerate(volts):
-        try:
-            value = float(value)
-        except (TypeError, ValueError):
-            raise ValueError(f"code {code} read {value!r}, not a number") from None
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"code {code} read {value}, not a positive voltage")
-        values.append(value)
+    values = _readings(volts, codes, "code")
     return [(high / low - 1) * 100 for low, high in zip(values, values[1:])]
