@@ -51,6 +51,7 @@ EXERCISED_BY = {
     "vref_core": ["op", "trim", "tc", "codes"],
     "vref_mirror": ["loop", "psrr", "line"],
     "vref_trim": ["codes"],
+    "vref_otrim": ["codes", "tc", "psrr", "line"],
     "vref_aux": ["loop", "tpinvbe"],
     "vref_amp": ["loop"],
     "vref_curv": ["curvdelta", "curvloop", "tpin"],
@@ -65,7 +66,8 @@ OWN_SOURCES = {
     "ctrl": "schematic, core extracted, register from the flow's netlist",
 }
 # the model bench's figures that compare the model with the whole circuit
-MODEL_AGAINST_CIRCUIT = {"model.model_err_mv", "model.model_vdd_err_mv", "model.model_tpin01_err_mv"}
+MODEL_AGAINST_CIRCUIT = {"model.model_err_mv", "model.model_vdd_err_mv", "model.model_tpin01_err_mv",
+                         "model.model_otrim_err_mv"}
 # parts that are not SPICE leaves: the register and the model, their words from their first line
 EXTRA_PARTS = [
     ("vref_ctrl", "rtl/vref_ctrl.sv", "`rtl/vref_ctrl.sv`, `flow/`", ["logic", "flow", "ctrl"]),
