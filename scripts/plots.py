@@ -266,7 +266,7 @@ def plot_fresh(ctx):
     axis.set_ylabel("VREF against 0.750 V (%)")
     axis.grid(True, alpha=0.3)
     fig.tight_layout()
-    ctx.save(fig, "vref_fresh")
+    ctx.save(fig, "vref_fresh", colours=32)
 
 
 PLOTS = {"temperature": plot_temperature, "trim": plot_trim, "model": plot_model, "population": plot_population,

@@ -178,6 +178,10 @@ The production tester trims each die once at 27 °C, by the output trim alone; t
 
 So a die takes two reads, three at most, against six for the PTAT trim's bit-by-bit search. `vref/trimsearch.py` (output_trim) is this procedure; the `trim`, `tc` and `codes` benches run it, as a DC operating point a reading (a fully settled reading, so their results hold for a tester only after the waits above). The PTAT trim keeps its specified span and steps (rows trim_step_*, trim_span_*), and its bit-by-bit search stays in the same file for the model's population.
 
+### Every die after its trim
+
+On 100 mismatch samples of a seed that the project's other runs do not use (`make fresh`: seed 2026, tt, commit bc3a8ad, schematic leaves with the drawn leaves extracted, each sample trimmed as above; `scripts/fresh.py`), the box TC after the trim is at most 19.9 ppm/°C: no die above 30 ppm/°C and 12 above 15, median 11.0, 90th percentile 15.9, mean + 3σ 19.9 ppm/°C. VREF stays within −0.193 to +0.341% of 0.750 V (mean ± 3σ over the dies, the worst temperature at each end) from −40 to 125 °C, and the dies used output codes 16 to 43, so the trim's span (−1.98 to +1.91%) is not reached. The locked 30 samples are held to 30 ppm/°C each by row tc_every_die, which guards against a return and is not evidence for the population. The model's population over 1,000 dies and its bands for 100 dies are in docs/population.md.
+
 ## Model
 
 `model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model), at the supply's two ends (row model_vdd) and on TPIN in mode 01 (row model_tpin01). It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
@@ -205,5 +209,9 @@ The model against the whole circuit after the same trim, at each corner (`model`
 ![TC after trim over the model's population](img/vref_population.png)
 
 The box TC after one trim at 27 °C over the model's population of 1,000 dies, each group's mismatch drawn by its measured shape at its measured σ: today's circuit with the PTAT trim alone, and the trim chosen for the next circuit (an output trim, the PTAT code at its least-TC code, the PNP array at nine times its units), which is not built yet (`make population`, docs/population.md).
+
+![VREF of every fresh die after its trim](img/vref_fresh.png)
+
+VREF of each of the 100 fresh dies over temperature after its own trim at 27 °C (`make fresh`, commit bc3a8ad, drawn leaves extracted). The rise above about 50 °C is the curvature correction's knee.
 
 The plots are drawn by `scripts/plots.py` (`make plots`) from the sign-off run's results and the population's record; each names its run in its title.

@@ -190,7 +190,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: on 100 fresh mismatch samples at tt (`make fresh`, seed 2026, commit b265739, drawn leaves extracted), each trimmed at 27 °C as production does, 14 dies are above 30 ppm/°C (median 16.2, worst 65.0, mean + 3σ 51.8), where the locked 30 samples give 4 (`make sensitivity`, all groups, schematics). The slope after trim follows the untrimmed error at −5.18 mV per % (r = −0.82).
 - Cause: the PTAT trim is searched for the value at 27 °C, so every error that is not PTAT-shaped becomes slope: the pair's offset is flat, the legs, the taps and the amplifier's other devices tilt against the value (b per a of −1.3 to −2.8 µV/K per mV). And the largest slope has no value at all: the PNPs' mismatch (group rest_bjt, σ of the slope 7.1 µV/K, no correlation with the value), because the kit moves each unit's saturation current, XTI and beta together and Q1 is a single unit, so no reading at 27 °C can see it. The circuit without mismatch also has its least TC at PTAT code 17 (6.8 ppm/°C at tt), not at code 15, where its value sits on target (10.7 ppm/°C) (`make centring`).
-- Fix: chosen on the model's population (`docs/population.md`), not built yet: an output trim that scales VREF (±2% in 64 steps) takes the value, the PTAT code stays at the least-TC code, and the PNP array gets nine times its units (Q1 of 9, Q2 of 72). Predicted on the model: at most 24.6 ppm/°C over 1,000 dies with every group's σ at its 95% upper bound.
+- Fix: built. An output trim (vref_otrim: R3's six binary segments at its VSS end, ±2% in 64 steps of about 0.062%) takes the value, the PTAT code stays at 16, where the circuit without mismatch now has its least TC, and the PNP array has nine times its units (Q1 of 9, Q2 of 72; R2 and R3 re-centred). On 100 fresh samples of the same seed (`make fresh`, commit bc3a8ad, drawn leaves extracted): no die above 30 ppm/°C and 12 above 15; median 11.0, 90th percentile 15.9, worst 19.9, mean + 3σ 19.9 ppm/°C; VREF within −0.193 to +0.341% (3σ band) from −40 to 125 °C; output codes 16 to 43 used.
 
 ## Q1 of nine units put the least TC far from the mid code
 
