@@ -296,8 +296,8 @@ def write_csv(path, per):
 
 def scenario_job(job, session=None):
     """One scenario, in its own ngspice session unless one is given: (name, results, regression check)."""
-    name, params, shapes_path, seed, count, osdi, vdd, out, tables = job
-    nominal = pop.read_params(params)
+    name, params, shapes_path, seed, count, osdi, vdd, out, tables, offset = job
+    nominal = dict(pop.read_params(params), **offset)
     data = pop.read_shapes(shapes_path)
     z = pop.draw(np.random.default_rng(seed), count)
     _, factor, larger = SCENARIOS[name]
@@ -333,6 +333,9 @@ def main(argv=None):
                         "bands against (its commit in the file beside it, FRESH.commit)")
     parser.add_argument("--no-fresh", action="store_true", help="leave the check against a transistor run out")
     parser.add_argument("--no-replay", action="store_true", help="leave out the replay of the transistor samples")
+    parser.add_argument("--nominal-curve", help="the circuit's untrimmed curve without mismatch at PTAT code 16 and "
+                        "output code 32 (a tc_shape run's untrimmed_tc.csv): the model's error against it, fitted onto "
+                        "1, T and VBE(T), is added to every die")
     parser.add_argument("--osdi", default=OSDI)
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", default="docs/population.md")
@@ -362,11 +365,21 @@ def main(argv=None):
         clock = Clock()
         session = Session(log_path=out / "ngspice.log")
         tables, nominal_curves, nominal_tcs = nominal_tables(session, out, nominal, osdi, args.vdd)
+        offset = {}
+        if args.nominal_curve:
+            # the model's own error against the circuit without mismatch, at production's untrimmed codes, onto
+            # 1, T and VBE(T): every die carries it, and the step tables are taken again with it
+            offset = pop.nominal_offset(args.nominal_curve, pop.TEMPS, nominal_curves[st.PTAT_MID])
+            nominal = dict(nominal, **offset)
+            tables, nominal_curves, nominal_tcs = nominal_tables(session, out, nominal, osdi, args.vdd)
+            print("the model's nominal error against " + args.nominal_curve + ": "
+                  + ", ".join(f"{k} {v * 1e3:+.4f} mV" for k, v in offset.items()), flush=True)
+        args.offset = offset
         clock.lap("step tables of the die without mismatch")
         replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd)
         if replayed:
             clock.lap("replay of the transistor samples")
-        jobs = [(name, args.params, args.shapes, args.seed, args.dies, str(osdi), args.vdd, str(out), tables)
+        jobs = [(name, args.params, args.shapes, args.seed, args.dies, str(osdi), args.vdd, str(out), tables, offset)
                 for name in scenarios]
         if args.jobs > 1:
             # one process a scenario, each with its own ngspice (its shared library holds one session a process);
@@ -417,6 +430,10 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         f"- command: `{args.command}`",
         f"- shapes: `{args.shapes}`, from the tc_shape runs of make sensitivity and make fresh on commit "
         f"{data['commit']} (scripts/shapes.py)",
+        *([f"- the model's own error against the circuit without mismatch (`{args.nominal_curve}`, PTAT code "
+            f"{PTAT_CODE}, output code 32), fitted onto 1, T and VBE(T), is added to every die and to the step tables: "
+            f"a {args.offset['ea'] * 1e3:+.4f} mV, b {args.offset['eb'] * 1e6:+.4f} uV/K, "
+            f"c {args.offset['ec'] * 1e3:+.4f} mV"] if getattr(args, "offset", None) else []),
         f"- {args.dies} dies a scenario, seed {args.seed}, every scenario on the same draws; VDD {args.vdd:g} V; "
         f"one ngspice thread, {clock.total():.0f} s in all",
         f"- the model's output bit shares (ow0 to ow5, `{args.params}`): "

@@ -394,3 +394,28 @@ def test_weights_read_from_the_fitted_parameters():
     assert len(w) == 6 and all(0 < x < 0.05 for x in w)
     with pytest.raises(ValueError, match="bit 2"):
         pop.weights(dict(nominal(), ow2=-1e-3))
+
+
+def test_nominal_offset_recovers_a_known_error(tmp_path):
+    from vref import shapes as shape_basis
+    from vref.boxmethod import write_curve
+    temps = [float(t) for t in range(-40, 126, 5)]
+    model = np.full(len(temps), 0.75)
+    known = (2e-4, -3e-6, 5e-4)
+    error = shape_basis.basis(np.array(temps)) @ np.array(known)
+    path = tmp_path / "nominal.csv"
+    write_curve(path, temps, list(model + error))
+    got = pop.nominal_offset(path, temps, model)
+    # the CSV keeps nine digits, about 1 nV
+    assert (got["ea"], got["eb"], got["ec"]) == pytest.approx(known, rel=1e-5, abs=1e-9)
+    # the sign: a circuit above the model gives a positive a
+    assert got["ea"] > 0
+    # the die carries it under its own draw
+    die = pop.die_params(dict(nominal(), **got), {"legs": [1e-4, 0.0, 0.0]})
+    assert die["ea"] == pytest.approx(known[0] + 1e-4)
+    assert die["eb"] == pytest.approx(known[1])
+    write_curve(path, temps[2:], list(model[2:]))
+    with pytest.raises(ValueError):
+        pop.nominal_offset(path, temps, model)
+    with pytest.raises(ValueError):
+        pop.nominal_offset(path, temps, model[:-1])

@@ -14,6 +14,7 @@ import numpy as np
 from vref.boxmethod import box_tc, read_curve
 from vref.modelfit import MODEL_PARAMS, model_card
 from vref.ngsession import NgspiceError
+from vref import shapes as shape_basis
 from vref.shapes import TERMS
 from vref.strategies import OUT_MID
 from vref.tempsearch import grids
@@ -133,6 +134,8 @@ def die_params(nominal, coeffs, ginl_factor=1.0):
             pair += np.asarray(value, dtype=float)
         else:
             rest += np.asarray(value, dtype=float)
+    # the nominal set's own ea, eb, ec (the model's nominal error, where it is corrected) stay under the die's
+    rest += np.array([float(nominal.get(k, 0.0)) for k in ("ea", "eb", "ec")])
     p.update(ea=float(rest[0]), eb=float(rest[1]), ec=float(rest[2]),
              pa=float(pair[0]), pb=float(pair[1]), pc=float(pair[2]))
     p["ginl"] = nominal["ginl"] * ginl_factor
@@ -424,6 +427,21 @@ def read_fresh(folder, ptat_code=PTAT_CODE):
         curves.append(v)
     return {"commit": commit, "names": names, "tcs": np.array(tcs), "temps": temps, "curves": np.array(curves),
             "out_codes": outs}
+
+
+def nominal_offset(path, temps, model_curve):
+    """{'ea', 'eb', 'ec'}: the circuit's curve without mismatch (a CSV of temperature and volts) less the model's,
+    on the model's temperatures, fitted onto 1, T - T0 and kappa(T) (vref/shapes.py)."""
+    t, v = read_curve(path)
+    temps = [float(x) for x in temps]
+    model_curve = np.asarray(model_curve, dtype=float)
+    if len(model_curve) != len(temps) or not np.all(np.isfinite(model_curve)):
+        raise ValueError("the model's nominal curve does not match its temperatures")
+    if min(t) > min(temps) or max(t) < max(temps) or not all(math.isfinite(x) for x in v):
+        raise ValueError(f"{path}: its curve does not span {min(temps):g} to {max(temps):g} degC")
+    circuit = np.interp(temps, t, v)
+    (a, b, c), _ = shape_basis.fit(temps, circuit - model_curve)
+    return {"ea": float(a), "eb": float(b), "ec": float(c)}
 
 
 def final_figures(tcs, curves, target, above=30.0, also=15.0):

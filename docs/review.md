@@ -43,13 +43,13 @@ The plan was reviewed three times, the first whole circuit once, and the drawn c
 
 ## Review of the drawn core and the model (DC1 to DC9)
 
-DC3 is not repaired yet: the trim that corrects each error by its shape is chosen on the model's population (docs/population.md, and the plan-beyond findings below) and is built in transistors next.
+DC3 is repaired in the circuit: an output trim takes the value at 27 °C, the PTAT code is held at the least-TC code, and the PNP array has nine times its units. The model's population, which chose it, reads more optimistic than the transistors (BP3).
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
 | DC1 CI fails on a fresh machine: the tests load the plot script, whose modules requirements.txt did not install | high | `requirements.txt` holds every module that the code CI runs imports (numpy, pytest, klayout, matplotlib, Pillow); `make plots` installs the same file | `.ci/run` on a clean clone with an empty HOME and a fresh virtual environment holding only what `.ci/run` installs | met: on commit ccfdc26, `.ci/run` in a fresh virtual environment (no numpy, matplotlib or Pillow before it ran) and an empty HOME installed them, ran pytest (368 passed) and both sign-off runs, and exited 0 | README (Sign-off) |
 | DC2 the start-up releases with 2 to 3 σ of margin | high | the reference vs at a quarter of the start-up's bias (1/29 of Q1's current at ff, 1.98 V, -40 °C, 1/38 at tt); each comparator a 32 µm² weak-inversion nfet_01v8_lvt pair with 40 µm² strong-inversion pfet_01v8_lvt loads, input offset σ 1.52 to 1.66 mV from the kit's coefficients; the kicks driven from the rails through a level shifter and an inverter, the GP kick four times longer | `startup_offset`: the whole circuit from the dead state with +10 mV (6 σ at the worst corner) in series with both comparators' reference inputs, rows settle_offset, start_ptat_offset and kick_off_offset at every corner and -40, 27, 125 °C; `startup` prints the four kicks (node A, GP, SU, IB precharge) and row kick_off reads the largest; `make review-startup` | least margin 68 mV for node A and 71 mV for PSNS over vs at ff, 1.98 V, -40 °C (45 and 47 σ), 68 to 137 mV at the nine points; with the offset: settle 25.5 to 42.6 µs, largest kick 0.009 nA; without it: settle 26.0 to 42.2 µs, largest kick 0.009 nA (`signoff sim` at the nine points, commit 79c651d, core extracted). The offset deck bites: +80 mV on node A's comparator leaves 169 µA of kick on and VREF at 0.823 V. `make review-startup` (schematics, commit 79c651d): all 90 samples start, settle 18.8 to 45.3 µs, largest kick 0.0099 nA; idd 21.90 µA at tt | signoff run, this table, docs/failures.md |
-| DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | open: chosen on the model, not built: an output trim of ±2% in 64 steps that takes the value at 27 °C, the PTAT code held at the circuit's least-TC code, and the PNP array at nine times its units (docs/population.md, The choice) | TC of every die after its trim on ≥ 100 fresh transistor samples (`make fresh`) and on 1,000 model dies (`make population`) | confirmed on transistors: `make fresh` (100 samples of seed 2026, tt, commit b265739, drawn leaves extracted) leaves 14 dies above 30 ppm/°C and 54 above 15, median 16.2, 90th percentile 34.4, worst 65.0, mean + 3σ 51.8, slope after trim −5.18 mV per % of untrimmed error (r = −0.82); `make sensitivity` (b265739, locked 30, schematics) 4 of 30 above 30 with every group. On the model (`make population`, commit in docs/population.md): today's trim 164 of 1,000 above 30; the choice 0 of 1,000 at the measured σ (worst 19.9 ppm/°C) and at the 95% upper bound (worst 24.6) | docs/population.md, this table, docs/failures.md |
+| DC3 one trim at 27 °C leaves one die in eight above 30 ppm/°C | high | built: vref_otrim, R3's six binary segments at its VSS end (±2% in 64 steps of about 0.062%); production's procedure `vref/trimsearch.py` (output_trim: PTAT code held at 16, the output code from the step table and one verify read); Q1 of 9 units and Q2 of 72 (R2 12% longer so that the least TC sits at code 16, R3 re-centred); vref_ctrl holds the six bits | `make fresh` (100 samples of seed 2026, tt, drawn leaves extracted, `scripts/fresh.py`) against the model's bands (`make population`); row tc_every_die (each of the locked 30 samples ≤ 30 ppm/°C: a guard, not evidence); stretch row tc_mismatch; `make centring`'s bench (`tc_code`) at codes 15 to 17 at the three corners | met on transistors: `make fresh` on commit bc3a8ad (the circuit as built; the aim on TPIN has since counted the T-switch's 5 kΩ, 0.005% lower) leaves no die above 30 ppm/°C and 12 above 15, median 11.0, 90th percentile 15.9, worst 19.9, mean + 3σ 19.9 ppm/°C, VREF within −0.193 to +0.341% over temperature, output codes 16 to 43 (against 14 above 30 and a worst of 65.0 with the PTAT trim alone on commit b265739). The circuit without mismatch: 8.1 / 9.4 / 7.8 ppm/°C at code 16 at tt / slow_cold / fast_hot, codes 15 and 17 worse at each (`tc_code`, schematics, commit ff16fb3). The model's population: see BP3 | docs/population.md, docs/datasheet.md (Trim), docs/failures.md, this table |
 | DC7 the model's supply term and PTAT shape | medium | kline from the mirror, amplifier and correction blocks at the supply's two ends, 1.62 and 1.98 V, at every corner, in place of the corner's supply ±10% (1.458 V at slow_cold, 2.178 V at fast_hot); the PTAT node vp0 · (T/T0) · (1 + vptc · dT + vptc2 · dT²) (model/vref.va, fit_ptat in vref/modelfit.py) | the `model` bench also compares the model with the whole circuit at the trimmed code in mode 00 with the supply at 1.62 and at 1.98 V (row model_vdd, ≤ 1 mV) and on TPIN in mode 01 into the tester's 100 MΩ (row model_tpin01, ≤ 1 mV), over the 15 °C grid; `signoff sim signoff/vref.toml model --corner C --samples 0` at tt, slow_cold and fast_hot on commit 0866684 (drawn leaves extracted) | met at the three corners: model_vdd 0.568 / 0.728 / 0.530 mV and model_tpin01 0.081 / 0.118 / 0.060 mV at tt / slow_cold / fast_hot, model 0.514 / 0.565 / 0.530 mV (0.470 / 0.522 / 0.483 on commit b265739). kline 1.32e-4 / 1.34e-4 / 1.40e-4 V/V (was 1.32e-4 / 1.29e-3 / 8.09e-5): from 1.62 to 1.98 V at 27 °C the model's VREF rises 0.047 / 0.048 / 0.050 mV and the circuit's 0.093 / 0.095 / 0.093 mV (the old fit's 0.47 mV at slow_cold). The PTAT node's fit is within 0.036 to 0.069 mV of the block (−0.5 to +0.9 mV with the straight shape); the old fits against the same circuit runs give model_tpin01 0.878 / 0.808 / 0.960 mV, worst at −40 °C. The rise of model and model_vdd is error that the old fits hid: the straight shape's +0.8 to +0.9 mV at 125 °C lifted the model's correction there, and at slow_cold the old kline lifted the model's 1.98 V curve by 0.4 mV. What remains is a fall of the model below the circuit above 95 °C, −0.51 to −0.57 mV at 125 °C in mode 00 at every corner; in mode 11, the correction off, it is −0.37 mV at tt (a development copy of the bench on commit 0866684, not kept), so most of it is in the core, not in the supply term or the PTAT node; and the circuit's line grows from 0.07 mV at −40 °C to 0.24 mV at 125 °C (tt), which a constant kline cannot follow (the blocks at tt show the same growth, 0.19 mV, 0.07 to 0.09 mV under the circuit at every temperature) | this table, signoff run |
 | DC4 the PTAT cell's forcing loop is not shown stable | medium | none needed in the circuit | `curvloop`: Middlebrook's probe at SU in a copy of vref_curv (tests/test_curvloop_copy.py fails if the copy drifts from the leaf), row curv_phase_margin (≥ 55°) at every corner and -40, 27, 125 °C | met: 83.06 to 84.44° at 7.34 to 8.82 kHz, 31.5 to 33.6 dB of loop gain (`signoff sim` at the nine points, commit 45d7bba, core extracted) | signoff run |
 | DC5 rows that cannot fail | medium | mode 10: row mode10_bump gates VREF's largest move from the entry into mode 10 with TPIN at 0 V to 200 µs after the return to mode 00 (≤ 1 mV); mode10_recover, which read 0 µs by construction, is removed, because any move that it could see exceeds 1 mV. Mode 11: `mode11` bench and row mode11_settle, the tester's wait of 300 µs. Leaf rows: dvbe_sigma, tap_match and pair_offset give the σ over 30 samples of the array's ΔVBE, the tap ratio and the pair's input offset against the mismatch budget, beside nominal rows for the systematic slips (dvbe_err, tap_nominal, pair_balance). Amp rows: `amp` holds the amplifier's output as far under its supply as the running reference holds GP and biases it with a copy of IBA's current | `tpinvbe`, `mode11`, `amp` at the nine points; `bjt`, `res`, `pair` over 30 samples at tt and -40, 27, 125 °C (layout configuration, extracted) | mode10_bump met, 0.0098 to 0.0124 mV; with VBER wired to node A in a copy it reads 401 to 593 mV (a slip that tpin_vbe alone passes). mode11_settle met: TPIN within 0.01% in 150 to 206 µs, VREF 150 to 205 µs, VREF falling to 0.10 to 0.13 V on the edge. dvbe_sigma met (0.144 to 0.241%, limit 0.48%), tap_match met (0.0159%, limit 0.041%), pair_offset not met: 0.215 mV against the budget's 0.18 mV (signoff/pending). amp_gain, amp_supply and pair_vsd met; amp_idd not met with the real bias: 5.08 to 7.19 µA against 6 µA (6.01 µA at tt, 27 °C; signoff/pending) | signoff run, docs/datasheet.md, signoff/pending |
@@ -59,11 +59,11 @@ DC3 is not repaired yet: the trim that corrects each error by its shape is chose
 
 ## Review of the plan beyond the specification (BP1 to BP5)
 
-These findings concern the trim by shape. It is chosen on the model's population (docs/population.md, `make population`, with `make sensitivity`, `make fresh` and `make shapes` before it) and is built in transistors next.
+These findings concern the trim by shape. It was chosen on the model's population and is built: the output trim, production's procedure and the nine-unit PNP array (DC3).
 
 | finding | severity | fix | test or run | result | recorded |
 |---|---|---|---|---|---|
-| BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but a worse worst die, 27.6 against 24.6 ppm/°C for the output trim alone), so no mode swaps the pair | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built; the model's CHOP pin stays only for the population | docs/population.md |
+| BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but a worse worst die, 27.6 against 24.6 ppm/°C for the output trim alone; population of commit e7a0f46), so no mode swaps the pair, and the circuit has no new test mode | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built, so no `loop` row or mode transient is owed to one; the model's CHOP pin stays for the population only, held low in every comparison with the circuit | docs/population.md |
 | BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's slope per % is 8 to 16% shallower than the transistors' (−4.77 against −5.18 to −5.69 mV). Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
 | BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every strategy judged with every group's σ at its measured value and at its 95% upper bound (×1.28); 100 fresh transistor dies check the model's bands; the locked-seed row is kept as a guard only (to be built) | `make population` (scenarios at both σ); `make fresh` against the model's band of 100 dies | with today's trim the model's band of 100 dies holds 11 to 22 above 30 ppm/°C and 44 to 60 above 15; `make fresh` gives 14 and 54, inside; its median 16.2 and 90th percentile 34.4 against the model's 13.5 to 18.0 and 30.4 to 40.0, inside. The choice is judged at the upper bound: 0 of 1,000 above 30, worst 24.6 ppm/°C | docs/population.md, this table |
 | BP4 the output trim's span and place | medium | ±2% in 64 steps of 0.0625% (chosen); segments at R3's VSS end with NMOS switches, bodies on VSS (to be built) | `psrr`, `line` and `tc` at both extreme codes (to be built); the span each die uses on the model | on the model the chosen design uses −1.88 to +1.00% at the upper bound, centred near −0.4% because the PTAT code held for the least TC sits 0.27% above code 16 and the circuit without mismatch already reads +0.14% there; the circuit's R3 can be re-centred by that much when it is built. Place not built | docs/population.md, this table |
