@@ -38,7 +38,7 @@ CODES_LINE = re.compile(r"^VREF by code \(V\): (.*)$", re.M)
 MAX_BYTES = 150_000
 NAMES = ["temperature", "trim", "model", "population", "fresh", "layout"]
 # the population's strategy and scenario chosen (scripts/population.py, CHOICE)
-CHOSEN = ("output", "pnp9")
+CHOSEN = ("output", "calibrated")
 
 _spec = importlib.util.spec_from_file_location("docs", ROOT / "scripts" / "docs.py")
 docs = importlib.util.module_from_spec(_spec)
@@ -188,7 +188,7 @@ def plot_model(ctx):
 
 
 def plot_population(ctx):
-    """TC after trim over the model's population: today's PTAT trim against the strategy chosen in its design."""
+    """TC after trim over the model's population of the final design: the specified PTAT trim alone against production's."""
     today = read_table(ctx.population / "population_calibrated.csv", ["die", "ptat_tc_ppm"], among=True)
     chosen = read_table(ctx.population / f"population_{CHOSEN[1]}.csv", ["die", f"{CHOSEN[0]}_tc_ppm"], among=True)
     dies = len(today["die"])
@@ -203,9 +203,9 @@ def plot_population(ctx):
     fig.suptitle("TC after one trim at 27 degC over the model's population", fontsize=11)
     fig.text(0.5, 0.87, textwrap.fill(words, 110), ha="center", fontsize=7)
     bins = [2 * i for i in range(0, 41)]
-    axis.hist(today["ptat_tc_ppm"], bins=bins, color="0.6", label="PTAT trim alone, today's circuit")
+    axis.hist(today["ptat_tc_ppm"], bins=bins, color="0.6", label="the specified PTAT trim alone, bit by bit")
     axis.hist(chosen[f"{CHOSEN[0]}_tc_ppm"], bins=bins, alpha=0.7,
-              label="output trim, PNP array of nine times the units")
+              label="production's trim: the output trim, PTAT code held at 16")
     axis.axvline(30, color="k", linewidth=0.8, linestyle="--")
     axis.set_xlabel("box TC after trim (ppm/degC)")
     axis.set_ylabel("dies")

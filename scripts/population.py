@@ -11,9 +11,9 @@ alone, search the PTAT code bit by bit (vref/trimsearch.py). The box TC is taken
 with 27 degC (the tc bench's fine grid).
 
 Draws: numpy default_rng(seed); every scenario uses the same draws, scaled. The transistor samples are also
-replayed one by one on the model with the specified trim, which checks the shapes die by die.
+replayed one by one on the model with production's trim, which checks the shapes die by die.
 
-The record leads with the final design (scenarios pnp9 and pnp9_upper, strategy 'output') and, with --fresh,
+The record leads with the final design (CHOICE: strategy 'output', scenarios calibrated and upper) and, with --fresh,
 checks a transistor run of make fresh against the model's bands for that many dies; --no-fresh leaves the check
 out and the record says so.
 """
@@ -50,10 +50,6 @@ FINAL_SIZE = 100  # the dies of a transistor run that checks the model's bands (
 UPPER = 1.28  # the 95% upper bound of a sigma from 30 samples (chi-squared, 29 degrees of freedom)
 TC_HIGH, TC_ALSO = 30.0, 15.0
 SPEC_PCT = 0.2
-# design review, DC3: 64 fresh transistor dies at tt, trimmed at 27 degC as production does
-REVIEW = {"count": 64, "slope_per_pct_mv": -5.4, "slope_r": -0.87, "slope_residual_mv": 1.2,
-          "slope_sigma_mv": 2.43, "tc_above_30": 8, "tc_median": 14.2, "tc_worst": 50.7}
-
 STRATEGIES = {
     # name: (what it is, the parts it reads apart, whether the PTAT code moves, reads beside the mid-code one)
     "ptat": ("the specified PTAT trim alone, searched bit by bit", None, True, 0),
@@ -79,9 +75,8 @@ SCENARIOS = {
     "pnp9_amp_upper": ("the PNPs at 9 times their units and the amplifier's other devices at 4 times their area, "
                        "upper bound", UPPER, {"rest_bjt": 9, "amp": 4}),
 }
-# run unless --scenarios names others: the final design at both sigmas, and the one-unit array that the shapes
-# were measured on, for the check of the specified trim against the transistors
-DEFAULT_SCENARIOS = ("pnp9", "pnp9_upper", "calibrated")
+# run unless --scenarios names others: the final design at both sigmas (the shapes are measured on it)
+DEFAULT_SCENARIOS = ("calibrated", "upper")
 FINAL_FIGURES = (("above", "dies above 30 ppm/degC", 0), ("above_also", "dies above 15 ppm/degC", 0),
                  ("median", "TC median, ppm/degC", 1), ("p90", "TC 90th percentile, ppm/degC", 1),
                  ("worst", "TC worst, ppm/degC", 1), ("mean3", "TC mean + 3 sigma, ppm/degC", 1),
@@ -89,10 +84,13 @@ FINAL_FIGURES = (("above", "dies above 30 ppm/degC", 0), ("above_also", "dies ab
                  ("band_high", "VREF over temperature, 3 sigma band, high end, %", 3))
 
 
-# the strategy chosen, and the scenarios at measured sigma and at the upper bound of the design chosen
-CHOICE = ("output", "pnp9", "pnp9_upper")
+# the strategy chosen, and the scenarios at measured sigma and at the upper bound of the design chosen; the shapes
+# of model/shapes.json are measured on that design, so no group's sigma is scaled (pnp9 and pnp9_upper scaled the
+# PNPs of the one-unit array, whose shapes chose it)
+CHOICE = ("output", "calibrated", "upper")
 CHOICE_REASONS = [
-    "Why: each die's error splits into what one reading at 27 degC sees (a, the value) and a slope b that it "
+    "Why (as the choice was made, on the shapes of the circuit with Q1 of one unit, commit b265739, and the "
+    "scenarios pnp9 and pnp9_upper): each die's error splits into what one reading at 27 degC sees (a, the value) and a slope b that it "
     "mostly does not. The specified PTAT trim, searched for the value, turns a into slope. An output trim takes a "
     "out without touching the slope, and frees the PTAT code to stay where the circuit without mismatch has its "
     "least TC. What is left is each die's own slope, and its largest part comes from the PNPs (rest_bjt above: "
@@ -152,8 +150,8 @@ def nominal_tables(session, folder, nominal, osdi, vdd):
     return tables, curves, tcs
 
 
-def replay(session, folder, nominal, data, osdi, vdd):
-    """Each transistor sample's own (a, b, c) on the model, trimmed with the specified PTAT trim: {set: rows}."""
+def replay(session, folder, nominal, data, osdi, vdd, tables):
+    """Each transistor sample's own (a, b, c) on the model, trimmed by production's trim: {set: rows}."""
     sets, dies = [], []
     for group, entry in list(data["groups"].items()) + [("fresh", data["fresh"])]:
         for s in entry["samples"]:
@@ -162,13 +160,14 @@ def replay(session, folder, nominal, data, osdi, vdd):
             dies.append(pop.die_params(nominal, {target: s["coeffs"]}))
             sets.append((group, s))
     circuit = pop.Dies(session, folder, dies, osdi, vdd, name="replay")
-    codes = pop.trim_codes(pop.tpin_table(circuit))
-    curves = circuit.curves(codes, [st.OUT_MID] * len(dies))
+    count = len(dies)
+    trims = st.output_trims(lambda o: circuit.read([PTAT_CODE] * count, o), count, tables.weights)
+    curves = circuit.curves([t.ptat for t in trims], [t.code for t in trims])
     circuit.close()
     tcs = pop.box_tcs(curves)
     out = {}
-    for (group, s), code, tc in zip(sets, codes, tcs):
-        out.setdefault(group, []).append((s["tc_ppm"], float(tc), s["code"], code))
+    for (group, s), tc in zip(sets, tcs):
+        out.setdefault(group, []).append((s["tc_ppm"], float(tc)))
     return out
 
 
@@ -258,13 +257,13 @@ def summarise(curves, codes, out_codes, untrimmed, reads, tables):
 
 
 def regression_check(res, seed):
-    """The one-reading regression of the slope after the specified PTAT trim on the untrimmed error, with subset bands."""
+    """The one-reading regression of the slope after a trim on the untrimmed error, with subset bands."""
     x, y = res["untrimmed"], res["slopes"]
     full = shapes.regression(x, y)
     rows = np.c_[x, y]
     rng = np.random.default_rng([seed, 3])
     bands = {}
-    for n in (30, REVIEW["count"], 100):
+    for n in (30, 100):
         if n > len(rows):
             continue
         bands[n] = {
@@ -310,7 +309,7 @@ def scenario_job(job, session=None):
     results, _ = run_scenario(session, Path(out), nominal, data, z, (factor, larger), gains, tables, osdi, vdd, name)
     write_csv(Path(out) / f"population_{name}.csv", results)
     print(f"scenario {name}: {time.monotonic() - started:.1f} s", flush=True)
-    return name, results, regression_check(results["ptat"], seed)
+    return name, results, regression_check(results[CHOICE[0]], seed)
 
 
 def git_state():
@@ -376,7 +375,7 @@ def main(argv=None):
                   + ", ".join(f"{k} {v * 1e3:+.4f} mV" for k, v in offset.items()), flush=True)
         args.offset = offset
         clock.lap("step tables of the die without mismatch")
-        replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd)
+        replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd, tables)
         if replayed:
             clock.lap("replay of the transistor samples")
         jobs = [(name, args.params, args.shapes, args.seed, args.dies, str(osdi), args.vdd, str(out), tables, offset)
@@ -439,10 +438,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         f"- the model's output bit shares (ow0 to ow5, `{args.params}`): "
         + ", ".join(f"{w * 100:.4f}%" for w in tables.weights),
         "",
-        f"The shapes are those measured on commit {data['commit'].split()[0]}'s circuit, before the output trim and with Q1 of "
-        "one unit and Q2 of eight; they are not measured again on the final design. For the nine-unit PNP array "
-        "(Q1 of 9, Q2 of 72) the PNP group (rest_bjt) is drawn with its variance scaled by 1/9, its sigma by 1/3; "
-        "every other group is drawn as measured.",
+        *shapes_words(data),
         "",
         *final_section(args, results, fresh),
         "## Each group's shape",
@@ -451,7 +447,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "e(T) = a + b (T - T0) + c kappa(T), which spans 1, T and VBE(T) (vref/shapes.py). Sigmas over the "
         "locked 30 samples, one group of devices with mismatch at a time (schematics, tt).",
         "",
-        "| group | untrimmed sigma | TC after the specified PTAT trim: mean, sigma, worst | sigma of a | sigma of b | "
+        "| group | untrimmed sigma | TC after the transistor run's trim: mean, sigma, worst | sigma of a | sigma of b | "
         "sigma of c | correlation of a and b | slope after trim per % of untrimmed error | fit within |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
@@ -469,7 +465,7 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         "review-curv), not by its fit: its error is a knee above 27 degC, which 1, T and VBE(T) do not follow.",
         "",
         f"Fresh samples (make fresh, seed of the project's own, {f['count']} samples, tt, {f['view']}): TC after "
-        f"the specified PTAT trim mean {f['tc_mean']:.1f}, sigma {f['tc_sigma']:.2f}, worst {f['tc_worst']:.1f} ppm/degC, "
+        f"the run's trim mean {f['tc_mean']:.1f}, sigma {f['tc_sigma']:.2f}, worst {f['tc_worst']:.1f} ppm/degC, "
         f"{f['tc_above_30']} above 30 and {f['tc_above_15']} above 15; slope after trim {f['slope_per_pct_mv']:+.2f} "
         f"mV per % of untrimmed error, r {f['slope_r']:+.2f}, residual {f['slope_residual_mv']:.2f} mV, "
         f"slope sigma {f['slope_sigma_mv']:.2f} mV.",
@@ -477,19 +473,17 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
     ]
     if replayed:
         lines += ["## Replay: each transistor sample on the model", "",
-                  "Each sample's own (a, b, c) on the model die, trimmed with the specified PTAT trim (bit by bit on TPIN), TC against "
-                  "the transistors' TC after the same trim.", "",
-                  "| samples | count | TC, model less transistors: mean, worst | code, model less transistors: "
-                  "dies off |", "|---|---|---|---|"]
+                  "Each sample's own (a, b, c) on the model die, trimmed by production's trim, TC against the "
+                  "transistors' TC after theirs.", "",
+                  "| samples | count | TC, model less transistors: mean, worst |", "|---|---|---|"]
         for group, rows in replayed.items():
-            diff = np.array([m - t for t, m, _, _ in rows])
-            off = sum(1 for _, _, ct, cm in rows if ct != cm)
+            diff = np.array([m - t for t, m in rows])
             lines.append(f"| {group} | {len(rows)} | {np.mean(diff):+.2f}, {diff[np.argmax(np.abs(diff))]:+.2f} "
-                         f"ppm/degC | {off} of {len(rows)} |")
+                         f"ppm/degC |")
         lines.append("")
-    if "calibrated" not in checks:
-        lines += ["## The model against the transistors: the specified PTAT trim", "",
-                  "Not run: the comparison takes the scenario 'calibrated', which this run left out.", ""]
+    if CHOICE[1] not in checks:
+        lines += ["## The model against the transistors: production's trim", "",
+                  f"Not run: the comparison takes the scenario '{CHOICE[1]}', which this run left out.", ""]
     else:
         lines += against(args, data, results, checks, f)
     lines += [
@@ -534,6 +528,20 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         *choice(results, nominal_tcs),
     ]
     Path(args.record).write_text("\n".join(lines) + "\n")
+
+
+def shapes_words(data):
+    """What design the shapes were measured on, and how the final design's scenarios draw them: lines."""
+    _, measured, _ = CHOICE
+    larger = SCENARIOS[measured][2]
+    made = data["commit"].split()[0]
+    if larger:
+        return [f"The shapes are those measured on commit {made}'s circuit; the final design's scenarios scale "
+                + ", ".join(f"{g}'s variance by 1/{k:g}" for g, k in larger.items()) + "; every other group is drawn "
+                "as measured.", ""]
+    return [f"The shapes are measured on the final design (commit {made}: the output trim, Q1 of 9 and Q2 of 72 "
+            "units), each group over the locked 30 samples, and every group is drawn as measured; the transistor runs "
+            "of this record are trimmed by production's trim, as the model's dies are.", ""]
 
 
 def final_section(args, results, fresh):
@@ -645,39 +653,34 @@ def choice(results, nominal_tcs):
 
 
 def against(args, data, results, checks, f):
-    """The comparison of the calibrated scenario's the specified PTAT trim with the transistor runs: lines."""
-    lines = []
-    lines += [
-        "## The model against the transistors: the specified PTAT trim",
-        "",
-        "The slope after the specified PTAT trim (VREF at 125 less at -40 degC) against the untrimmed error: the regression "
-        "one reading can use. The bands hold 90% of 1,000 random subsets of the population's dies of that size.",
-        "",
-        "| figure | model, 1,000 dies | band of 30 | band of 64 | band of 100 | transistors: design review DC3, "
-        "64 fresh dies | transistors: make fresh, 100 dies | transistors: locked 30 |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    c = checks["calibrated"]
+    """The model's one-reading regression after production's trim against the transistor runs: lines."""
+    strategy, measured, _ = CHOICE
+    c = checks[measured]
     a = data["groups"]["all"]
-    res = results["calibrated"]["ptat"]
+    res = results[measured][strategy]
+    b = c["bands"]
+    lines = [
+        "## The model against the transistors: production's trim",
+        "",
+        "The slope after production's trim (VREF at 125 less at -40 degC) against the untrimmed error, on the model's "
+        f"dies ('{measured}') and on the transistor runs of model/shapes.json, each trimmed the same way. The bands hold "
+        "90% of 1,000 random subsets of the population's dies of that size.",
+        "",
+        "| figure | model, 1,000 dies | band of 30 | band of 100 | transistors: make fresh, 100 dies | "
+        "transistors: locked 30 |",
+        "|---|---|---|---|---|---|",
+    ]
     for label, key, rkey, unit in (("slope per % of untrimmed error", "k", "slope_per_pct_mv", "mV"),
                                    ("correlation r", "r", "slope_r", ""),
                                    ("residual sigma of the slope", "res", "slope_residual_mv", "mV"),
                                    ("sigma of the slope", "sigma", "slope_sigma_mv", "mV")):
-        b = c["bands"]
-        lines.append(f"| {label} | {c[key]:+.2f} {unit} | {fmt_band(b, 30, key, 2)} | {fmt_band(b, 64, key, 2)} | "
-                     f"{fmt_band(b, 100, key, 2)} | {REVIEW[rkey]:+.2f} | {f[rkey]:+.2f} | {a[rkey]:+.2f} |")
-    b = c["bands"]
+        lines.append(f"| {label} | {c[key]:+.2f} {unit} | {fmt_band(b, 30, key, 2)} | {fmt_band(b, 100, key, 2)} | "
+                     f"{f[rkey]:+.2f} | {a[rkey]:+.2f} |")
     lines.append(f"| TC above 30 ppm/degC | {res['tc']['above']} of {args.dies} | {fmt_band(b, 30, 'above', 0)} | "
-                 f"{fmt_band(b, 64, 'above', 0)} | {fmt_band(b, 100, 'above', 0)} | {REVIEW['tc_above_30']} | "
-                 f"{f['tc_above_30']} | {a['tc_above_30']} |")
+                 f"{fmt_band(b, 100, 'above', 0)} | {f['tc_above_30']} | {a['tc_above_30']} |")
     lines.append(f"| TC above 15 ppm/degC | {res['tc']['above_also']} of {args.dies} | "
-                 f"{fmt_band(b, 30, 'above_also', 0)} | {fmt_band(b, 64, 'above_also', 0)} | "
-                 f"{fmt_band(b, 100, 'above_also', 0)} | | {f['tc_above_15']} | {a['tc_above_15']} |")
-    lines.append(f"| TC median | {res['tc']['median']:.1f} | {fmt_band(b, 30, 'median')} | {fmt_band(b, 64, 'median')} "
-                 f"| {fmt_band(b, 100, 'median')} | {REVIEW['tc_median']} | | |")
-    lines.append(f"| TC 90th percentile | {res['tc']['p90']:.1f} | {fmt_band(b, 30, 'p90')} | {fmt_band(b, 64, 'p90')} "
-                 f"| {fmt_band(b, 100, 'p90')} | | | |")
+                 f"{fmt_band(b, 30, 'above_also', 0)} | {fmt_band(b, 100, 'above_also', 0)} | {f['tc_above_15']} | "
+                 f"{a['tc_above_15']} |")
     lines += ["", *verdicts(c, f, a), ""]
     return lines
 
@@ -687,8 +690,7 @@ def verdicts(c, fresh, locked):
     for label, key, rkey in (("slope per %", "k", "slope_per_pct_mv"), ("correlation", "r", "slope_r"),
                              ("residual", "res", "slope_residual_mv"), ("slope sigma", "sigma", "slope_sigma_mv")):
         got = []
-        for who, n, value in (("DC3's 64", 64, REVIEW[rkey]), ("make fresh's 100", 100, fresh[rkey]),
-                              ("the locked 30", 30, locked[rkey])):
+        for who, n, value in (("make fresh's 100", 100, fresh[rkey]), ("the locked 30", 30, locked[rkey])):
             if n not in c["bands"]:
                 got.append(f"{who}: no band (fewer dies)")
                 continue
@@ -696,7 +698,6 @@ def verdicts(c, fresh, locked):
             got.append(f"{who} {'inside' if inside(value, band) else 'outside'}")
         out.append(f"- {label}: " + ", ".join(got) + " the model's band.")
     return out
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -229,7 +229,7 @@ def test_small_population_end_to_end(tmp_path):
     assert OSDI.is_file(), f"{OSDI} is missing: run 'make model' (make pytest builds it first)"
     record = tmp_path / "population.md"
     done = subprocess.run([sys.executable, "scripts/population.py", "--params", str(PARAMS), "--shapes", str(SHAPES),
-                           "--dies", "12", "--scenarios", "pnp9,pnp9_upper,calibrated", "--out", str(tmp_path),
+                           "--dies", "12", "--scenarios", "calibrated,upper", "--out", str(tmp_path),
                            "--record", str(record), "--fresh", str(FRESH), "--timeout", "300"], cwd=ROOT,
                           capture_output=True, text=True, timeout=400)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -259,13 +259,15 @@ def test_small_population_end_to_end(tmp_path):
         if line.startswith("| TC ") or line.startswith("| dies ") or line.startswith("| VREF "):
             cells = [c.strip() for c in line.strip("|").split("|")]
             assert cells[3] == f"{cells[1]} to {cells[1]}", line
-    assert "variance scaled by 1/9" in text and "'s circuit, before the output trim" in text
+    # the shapes are measured on the final design: no group is scaled, and the record says so
+    assert "The shapes are measured on the final design" in text and "variance by 1/" not in text
+    assert "## The model against the transistors: production's trim" in text
 
 
 def test_end_to_end_without_the_fresh_run_says_so_or_fails(tmp_path):
     record = tmp_path / "population.md"
     base = [sys.executable, "scripts/population.py", "--params", str(PARAMS), "--shapes", str(SHAPES), "--dies", "12",
-            "--scenarios", "pnp9,pnp9_upper", "--no-replay", "--out", str(tmp_path), "--record", str(record)]
+            "--scenarios", "calibrated,upper", "--no-replay", "--out", str(tmp_path), "--record", str(record)]
     done = subprocess.run(base + ["--fresh", str(tmp_path / "nofresh")], cwd=ROOT, capture_output=True, text=True,
                           timeout=120)
     assert done.returncode != 0 and "no commit recorded" in done.stderr

@@ -176,7 +176,7 @@ The production tester trims each die once at 27 °C, by the output trim alone; t
 4. Load that output code (mode stays 11), wait 200 µs (ten time constants of R3 into TPIN's 60 pF; estimated, not simulated as a transient), and read TPIN again. If this second reading and the table point to another code, load it, wait and read a third time, and keep whichever of the two read nearer the aim.
 5. Load mode 00 with the chosen codes and hold them in the logic that drives the pins.
 
-So a die takes two reads, three at most, against six for the PTAT trim's bit-by-bit search. `vref/trimsearch.py` (output_trim) is this procedure; the `trim`, `tc` and `codes` benches run it, as a DC operating point a reading (a fully settled reading, so their results hold for a tester only after the waits above). The PTAT trim keeps its specified span and steps (rows trim_step_*, trim_span_*), and its bit-by-bit search stays in the same file for the model's population.
+So a die takes one to three reads (2.06 on average over `make fresh`'s dies: one where the first reading already points to code 32), against six for the PTAT trim's bit-by-bit search. `vref/trimsearch.py` (output_trim) is this procedure; the `trim`, `tc` and `codes` benches run it, as a DC operating point a reading (a fully settled reading, so their results hold for a tester only after the waits above). The PTAT trim keeps its specified span and steps (rows trim_step_*, trim_span_*), and its bit-by-bit search stays in the same file for the model's population.
 
 ### Every die after its trim
 

@@ -66,8 +66,8 @@ These findings concern the trim by shape. It was chosen on the model's populatio
 | BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but a worse worst die, 27.6 against 24.6 ppm/°C for the output trim alone; population of commit e7a0f46), so no mode swaps the pair, and the circuit has no new test mode | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built, so no `loop` row or mode transient is owed to one; the model's CHOP pin stays for the population only, held low in every comparison with the circuit | docs/population.md |
 | BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's slope per % is 8 to 16% shallower than the transistors' (−4.77 against −5.18 to −5.69 mV). Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
 | BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every strategy judged with every group's σ at its measured value and at its 95% upper bound (×1.28); 100 fresh transistor dies check the model's bands; the locked-seed row is kept as a guard only (to be built) | `make population` (scenarios at both σ); `make fresh` against the model's band of 100 dies | with today's trim the model's band of 100 dies holds 11 to 22 above 30 ppm/°C and 44 to 60 above 15; `make fresh` gives 14 and 54, inside; its median 16.2 and 90th percentile 34.4 against the model's 13.5 to 18.0 and 30.4 to 40.0, inside. The choice is judged at the upper bound: 0 of 1,000 above 30, worst 24.6 ppm/°C | docs/population.md, this table |
-| BP4 the output trim's span and place | medium | ±2% in 64 steps of 0.0625% (chosen); segments at R3's VSS end with NMOS switches, bodies on VSS (to be built) | `psrr`, `line` and `tc` at both extreme codes (to be built); the span each die uses on the model | on the model the chosen design uses −1.88 to +1.00% at the upper bound, centred near −0.4% because the PTAT code held for the least TC sits 0.27% above code 16 and the circuit without mismatch already reads +0.14% there; the circuit's R3 can be re-centred by that much when it is built. Place not built | docs/population.md, this table |
-| BP5 the new trim's reads against CI's processor time | medium | the output code computed from one reading at the mid codes and a step table, then one more reading at the code computed (vref/strategies.py): two readings a die against up to six for the bit-by-bit search | the reads column of the strategies' table; CI's processor time once the trim is built | two reads a die on the model, against up to six; `.ci/run` on a clean clone of commit 9431222 took 124.6 processor minutes (18.8 minutes on 8 cores), with the `model` bench's two new comparisons; the trim itself, and the CI time it costs, come with the circuit | docs/population.md, README |
+| BP4 the output trim's span and place | medium | built: ±2% in 64 steps (measured −1.98 to +1.91%, 0.0589 to 0.0696% a step at tt, 27 °C); six binary segments at R3's VSS end, each shunted by an xhigh_po resistor through an nfet_01v8 switch with its body on VSS, so every node of the trim sits within 70 mV of VSS (ip/vref_otrim.spice); R3 re-centred so that the mid code puts the circuit without mismatch 0.2% over target | rows psrr_otrim_ends, line_otrim_ends and tc_otrim_ends (codes 0 and 63 at each corner's own temperature), otrim_step_min, otrim_step_max, otrim_span_down, otrim_span_up (`codes`, 27 °C, every corner); the planted fault otrim_bits_swapped; the output codes that the fresh dies and the model's dies use | PSRR with the trim at code 0 and 63: 47.97 to 57.85 dB at tt and slow_cold, −40, 27 and 125 °C (`signoff sim`, commit 6a98ee3, drawn leaves extracted), against 48.58 to 61.63 dB at code 32 at the nine points; the sign-off run's figures are in the README's table. The fresh dies use output codes 16 to 43 and the model's 1,000 dies 10 to 47: no die reaches an end | signoff run, docs/population.md, this table |
+| BP5 the new trim's reads against CI's processor time | medium | built: the output code computed from one reading at the mid code and the fitted step table (each bit's share of VREF), then one reading at that code, and a third only where that reading points to another code (`vref/trimsearch.py`, output_trim); the `trim`, `tc` and `codes` benches run it | tests/test_trimsearch.py (known codes, sign and scale, a wrong table taken up by the verify read, the nearer of two kept in either order, garbled readings failing); the reads on the model's dies; CI's processor time | `make fresh`'s 100 dies and its die without mismatch read TPIN once (7, where the first reading already points to code 32), twice (81) or three times (13), 2.06 on average, and the model's 1,000 dies 1.97 on average, 3 at most, against up to six for the bit-by-bit search; CI's processor time in the README (Sign-off) | docs/population.md, README |
 
 ## Planted faults
 
