@@ -116,30 +116,36 @@ if $alive = 1
 end
 
 * supply sensitivity: only the amplifier's supply moves, so that the circuit keeps the
-* operating point solved above (a fresh solve of it at 1.62 V once failed); over that range
-* its GP keeps its drop under VDD within 1.3 mV
+* operating point solved above; over that range its GP keeps its drop under VDD within 1.3 mV.
+* One DC sweep of the amplifier's supply: each point starts from its neighbour's solution (two
+* fresh operating points, at 1.62 and 1.98 V, once fell to ngspice's transient fallback with the
+* PNP array of 81 units, and a fresh solve at 1.62 V failed before that)
 set held = 1
-alter vamp dc=1.62
-op
-if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
+dc vamp 1.62 1.98 0.06
+let vref_s = v(VREF)
+let ptat_s = v(xdut.ptat)
+let oerr_s = v(out)-v(gpset)
+let nd_s = v(nd)
+let gp_s = v(gpset)
+let last = length(vref_s)-1
+if last <> 6
   set held = 0
 end
-if abs(v(out)-v(gpset)) > 1e-3
-  set held = 0
+let k = 0
+while k le last
+  if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
+    set held = 0
+  end
+  if abs(oerr_s[k]) > 1e-3
+    set held = 0
+  end
+  let k = k + 1
 end
-set vos_low = $&v(nd)
-set gp_lo = $&v(gpset)
-alter vamp dc=1.98
-op
-if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
-  set held = 0
-end
-if abs(v(out)-v(gpset)) > 1e-3
-  set held = 0
-end
-let dvos = 1e3*abs(v(nd)-$vos_low)
-echo "gp_lo_v = $gp_lo"
-echo "gp_hi_v = $&v(gpset)"
+let dvos = 1e3*abs(nd_s[last]-nd_s[0])
+let gp_lo = gp_s[0]
+let gp_hi = gp_s[last]
+echo "gp_lo_v = $&gp_lo"
+echo "gp_hi_v = $&gp_hi"
 if $alive = 1
   if $held = 1
     echo "amp_dvos_uv = $&dvos"

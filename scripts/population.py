@@ -335,6 +335,8 @@ def main(argv=None):
     parser.add_argument("--nominal-curve", help="the circuit's untrimmed curve without mismatch at PTAT code 16 and "
                         "output code 32 (a tc_shape run's untrimmed_tc.csv): the model's error against it, fitted onto "
                         "1, T and VBE(T), is added to every die")
+    parser.add_argument("--group-means", action="store_true", help="add each drawn group's mean shape over its "
+                        "transistor samples to every die")
     parser.add_argument("--osdi", default=OSDI)
     parser.add_argument("--out", default="build/population")
     parser.add_argument("--record", default="docs/population.md")
@@ -365,14 +367,22 @@ def main(argv=None):
         session = Session(log_path=out / "ngspice.log")
         tables, nominal_curves, nominal_tcs = nominal_tables(session, out, nominal, osdi, args.vdd)
         offset = {}
+        if args.group_means:
+            # each drawn group's mean shape over its transistor samples: mismatch shifts the mean die as well as
+            # spreading the dies (the draws themselves have zero mean)
+            offset = pop.group_means(data["data"])
+            print("the groups' mean shapes: " + ", ".join(f"{k} {v * 1e3:+.4f} mV" for k, v in offset.items()),
+                  flush=True)
         if args.nominal_curve:
             # the model's own error against the circuit without mismatch, at production's untrimmed codes, onto
             # 1, T and VBE(T): every die carries it, and the step tables are taken again with it
-            offset = pop.nominal_offset(args.nominal_curve, pop.TEMPS, nominal_curves[st.PTAT_MID])
+            error = pop.nominal_offset(args.nominal_curve, pop.TEMPS, nominal_curves[st.PTAT_MID])
+            offset = {k: offset.get(k, 0.0) + v for k, v in error.items()}
+            print("the model's nominal error against " + args.nominal_curve + ": "
+                  + ", ".join(f"{k} {v * 1e3:+.4f} mV" for k, v in error.items()), flush=True)
+        if offset:
             nominal = dict(nominal, **offset)
             tables, nominal_curves, nominal_tcs = nominal_tables(session, out, nominal, osdi, args.vdd)
-            print("the model's nominal error against " + args.nominal_curve + ": "
-                  + ", ".join(f"{k} {v * 1e3:+.4f} mV" for k, v in offset.items()), flush=True)
         args.offset = offset
         clock.lap("step tables of the die without mismatch")
         replayed = None if args.no_replay else replay(session, out, nominal, data["data"], osdi, args.vdd, tables)
@@ -429,10 +439,14 @@ def record(args, data, tables, nominal_tcs, replayed, results, checks, gains, cl
         f"- command: `{args.command}`",
         f"- shapes: `{args.shapes}`, from the tc_shape runs of make sensitivity and make fresh on commit "
         f"{data['commit']} (scripts/shapes.py)",
-        *([f"- the model's own error against the circuit without mismatch (`{args.nominal_curve}`, PTAT code "
-            f"{PTAT_CODE}, output code 32), fitted onto 1, T and VBE(T), is added to every die and to the step tables: "
-            f"a {args.offset['ea'] * 1e3:+.4f} mV, b {args.offset['eb'] * 1e6:+.4f} uV/K, "
-            f"c {args.offset['ec'] * 1e3:+.4f} mV"] if getattr(args, "offset", None) else []),
+        *([f"- added to every die and to the step tables: "
+            + " and ".join(w for w, on in (("each drawn group's mean shape over its transistor samples",
+                                            args.group_means),
+                                           (f"the model's own error against the circuit without mismatch "
+                                            f"(`{args.nominal_curve}`, PTAT code {PTAT_CODE}, output code 32), fitted onto "
+                                            "1, T and VBE(T)", args.nominal_curve)) if on)
+            + f": a {args.offset['ea'] * 1e3:+.4f} mV, b {args.offset['eb'] * 1e6:+.4f} uV/K, "
+            f"c {args.offset['ec'] * 1e3:+.4f} mV in all"] if getattr(args, "offset", None) else []),
         f"- {args.dies} dies a scenario, seed {args.seed}, every scenario on the same draws; VDD {args.vdd:g} V; "
         f"one ngspice thread, {clock.total():.0f} s in all",
         f"- the model's output bit shares (ow0 to ow5, `{args.params}`): "

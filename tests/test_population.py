@@ -421,3 +421,19 @@ def test_nominal_offset_recovers_a_known_error(tmp_path):
         pop.nominal_offset(path, temps, model)
     with pytest.raises(ValueError):
         pop.nominal_offset(path, temps, model[:-1])
+
+
+def test_group_means_sum_the_drawn_groups_only():
+    data = {"groups": {g: {"mean": [1e-4 * (i + 1), 1e-7, 0.0]} for i, g in enumerate(pop.SHAPE_GROUPS)}}
+    data["groups"]["all"] = {"mean": [1.0, 1.0, 1.0]}  # not drawn: left out
+    got = pop.group_means(data)
+    n = len(pop.SHAPE_GROUPS)
+    assert got["ea"] == pytest.approx(1e-4 * n * (n + 1) / 2)
+    assert got["eb"] == pytest.approx(1e-7 * n)
+    assert got["ec"] == 0.0
+    data["groups"]["legs"]["mean"] = [1e-4, "x", 0.0]
+    with pytest.raises((ValueError, TypeError)):
+        pop.group_means(data)
+    del data["groups"]["legs"]
+    with pytest.raises(KeyError):
+        pop.group_means(data)

@@ -429,6 +429,17 @@ def read_fresh(folder, ptat_code=PTAT_CODE):
             "out_codes": outs}
 
 
+def group_means(data):
+    """{'ea', 'eb', 'ec'}: the sum over the drawn groups of each group's mean (a, b, c) over its samples."""
+    total = np.zeros(len(TERMS))
+    for g in SHAPE_GROUPS:
+        mean = np.asarray(data["groups"][g]["mean"], dtype=float)
+        if mean.shape != (len(TERMS),) or not np.all(np.isfinite(mean)):
+            raise ValueError(f"group {g}: its mean shape is {data['groups'][g]['mean']!r}")
+        total += mean
+    return {"ea": float(total[0]), "eb": float(total[1]), "ec": float(total[2])}
+
+
 def nominal_offset(path, temps, model_curve):
     """{'ea', 'eb', 'ec'}: the circuit's curve without mismatch (a CSV of temperature and volts) less the model's,
     on the model's temperatures, fitted onto 1, T - T0 and kappa(T) (vref/shapes.py)."""
