@@ -117,38 +117,101 @@ end
 
 * supply sensitivity: only the amplifier's supply moves, so that the circuit keeps the
 * operating point solved above; over that range its GP keeps its drop under VDD within 1.3 mV.
-* One DC sweep of the amplifier's supply: each point starts from its neighbour's solution (two
-* fresh operating points, at 1.62 and 1.98 V, once fell to ngspice's transient fallback with the
-* PNP array of 81 units, and a fresh solve at 1.62 V failed before that)
-set held = 1
-dc vamp 1.62 1.98 0.06
-let vref_s = v(VREF)
-let ptat_s = v(xdut.ptat)
-let oerr_s = v(out)-v(gpset)
-let nd_s = v(nd)
-let gp_s = v(gpset)
-let last = length(vref_s)-1
-if last <> 6
-  set held = 0
+* A fresh operating point at each end; where one is not the running state with the output held
+* (with the PNP array of 81 units, 1.98 V at tt, 27 C fell to ngspice's transient fallback), a DC
+* sweep from the corner's own supply, where the first operating point was solved, out to that
+* end, each point solved from its neighbour (a sweep's own first point at an end hung at
+* slow_cold, -40 C, so the sweep is the second way, not the first)
+let v0 = @vamp[dc]
+set v0 = $&v0
+alter vamp dc=1.62
+op
+set held_lo = 1
+if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
+  set held_lo = 0
 end
-let k = 0
-while k le last
-  if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
-    set held = 0
-  end
-  if abs(oerr_s[k]) > 1e-3
-    set held = 0
-  end
-  let k = k + 1
+if abs(v(out)-v(gpset)) > 1e-3
+  set held_lo = 0
 end
-let dvos = 1e3*abs(nd_s[last]-nd_s[0])
-let gp_lo = gp_s[0]
-let gp_hi = gp_s[last]
-echo "gp_lo_v = $&gp_lo"
-echo "gp_hi_v = $&gp_hi"
+let nd_end = v(nd)
+let gp_end = v(gpset)
+set nd_lo = $&nd_end
+set gp_lo = $&gp_end
+alter vamp dc=1.98
+op
+set held_hi = 1
+if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
+  set held_hi = 0
+end
+if abs(v(out)-v(gpset)) > 1e-3
+  set held_hi = 0
+end
+let nd_end = v(nd)
+let gp_end = v(gpset)
+set nd_hi = $&nd_end
+set gp_hi = $&gp_end
+if $held_lo = 0
+  if $v0 > 1.6201
+    set held_lo = 1
+    dc vamp $v0 1.62 -0.06
+    let vref_s = v(VREF)
+    let ptat_s = v(xdut.ptat)
+    let oerr_s = v(out)-v(gpset)
+    let last = length(vref_s)-1
+    let k = 0
+    while k le last
+      if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
+        set held_lo = 0
+      end
+      if abs(oerr_s[k]) > 1e-3
+        set held_lo = 0
+      end
+      let k = k + 1
+    end
+    let nd_s = v(nd)
+    let gp_s = v(gpset)
+    let nd_end = nd_s[last]
+    let gp_end = gp_s[last]
+    set nd_lo = $&nd_end
+    set gp_lo = $&gp_end
+  end
+end
+if $held_hi = 0
+  if $v0 < 1.9799
+    set held_hi = 1
+    dc vamp $v0 1.98 0.06
+    let vref_s = v(VREF)
+    let ptat_s = v(xdut.ptat)
+    let oerr_s = v(out)-v(gpset)
+    let last = length(vref_s)-1
+    let k = 0
+    while k le last
+      if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
+        set held_hi = 0
+      end
+      if abs(oerr_s[k]) > 1e-3
+        set held_hi = 0
+      end
+      let k = k + 1
+    end
+    let nd_s = v(nd)
+    let gp_s = v(gpset)
+    let nd_end = nd_s[last]
+    let gp_end = gp_s[last]
+    set nd_hi = $&nd_end
+    set gp_hi = $&gp_end
+  end
+end
+let ndh = $nd_hi
+let ndl = $nd_lo
+let dvos = 1e3*abs(ndh-ndl)
+echo "gp_lo_v = $gp_lo"
+echo "gp_hi_v = $gp_hi"
 if $alive = 1
-  if $held = 1
-    echo "amp_dvos_uv = $&dvos"
+  if $held_lo = 1
+    if $held_hi = 1
+      echo "amp_dvos_uv = $&dvos"
+    end
   end
 end
 .endc

@@ -184,9 +184,9 @@ On 100 mismatch samples of a seed that the project's other runs do not use (`mak
 
 ## Model
 
-`model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model), at the supply's two ends (row model_vdd) and on TPIN in mode 01 (row model_tpin01). It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
+`model/vref.va` (Verilog-A, compiled by OpenVAF) gives VREF and TPIN against temperature, supply, trim code and test mode. Its equations and the block simulations that fit it are in the README (Model). It is fitted at each corner by the `model` bench and must agree with the whole circuit within 1 mV at every point of the `tc` bench's 15 °C grid after the same trim (row model), at the supply's two ends (row model_vdd), on TPIN in mode 01 (row model_tpin01) and at the output trim's two ends, codes 0 and 63 (row model_otrim). The output trim's bit shares are fitted from R3 and its segments alone, and the replica PNP's area against Q1's from the array. It holds no supply current, start-up or dynamics, so it answers only for settled operating points.
 
-It also carries, for the population, a die's mismatch by its shape, an output trim and a chopper mode that the circuit does not have yet (held at their neutral settings when it is fitted and compared). `make population` compares trim strategies on the model over 1,000 dies, each die's error drawn group by group from the shape that the group's transistor samples gave (`make sensitivity`, `make shapes`). The record, with its commit, its comparison with the transistor runs and the strategy chosen, is `docs/population.md`.
+It also carries, for the population, a die's mismatch by its shape and a chopper mode that the circuit does not have (held neutral and low when it is fitted and compared). `make population` runs production's trim and other strategies on the model over 1,000 dies, each die's error drawn group by group from the shape that the group's transistor samples gave on the built design (`make sensitivity`, `make shapes`). With every group at its 95% upper bound, none of 1,000 dies is above 30 ppm/°C (worst 28.9, mean + 3σ 21.5 ppm/°C); at the measured σ, worst 23.0 (docs/population.md, generated on commit 8e98a4c). The model's dies read 1 to 2 ppm/°C better in the bulk than the 100 fresh transistor dies, and 5 of the 8 figures that `make fresh` prints lie outside the model's band for 100 dies (signoff/pending, population_bands), so the model's tail is a guide and the fresh run is the evidence.
 
 ## Register
 

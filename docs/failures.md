@@ -172,7 +172,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: with the bias that the core's IBA leg gives it (0.97 to 1.33 µA) in place of an ideal 1 µA, the amplifier draws 5.08 to 7.19 µA, over row amp_idd's 6 µA at tt, 27 °C (6.01 µA) and at fast_hot (7.11 to 7.19 µA); with an ideal 1 µA it drew 5.34 µA at tt, 27 °C (`amp` bench at the three corners, each at -40, 27 and 125 °C, commit 0e30c17, schematics with the drawn leaves extracted). A trial IBA leg of 0.8 of today's (xmpi and xmci w = 8, xrdi l = 220, outside the tree) gave 0.78 to 1.10 µA and 4.06 to 6.02 µA: still over at fast_hot, 125 °C.
 - Cause: IBA is half a mirror leg, about 1.13 µA at tt, and follows the core's current, which rises about 18% at fast_hot with the resistors; the amplifier's currents are all copies of its bias, and it was sized for 1 µA.
-- Fix: not made yet (signoff/pending, amp_idd). An IBA leg in vref_mirror of about 0.75 of today's, or an amplifier sized for its real bias, would bring it under 6 µA at fast_hot; either moves the loop, PSRR, start-up (which precharges IB) and offset, so every whole-circuit row must be run again with it.
+- Fix: not made yet (signoff/pending, amp_idd). An IBA leg in vref_mirror of about 0.75 of today's, or an amplifier sized for its real bias, would bring it under 6 µA at fast_hot; either moves the loop, PSRR, start-up and offset. Since R2 was lengthened for the nine-unit PNP array the core's current is lower: IBA 0.87 to 1.20 µA and the amplifier 4.56 to 6.46 µA, still over at fast_hot only (CI sign-off run of commit b23bcf2), so a leg of about 0.9 of today's would do (estimated).
 
 ## Start-up released with 2 to 3 σ of margin
 
@@ -203,3 +203,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Symptom: the supply current at fast_hot, 125 °C rose by 0.15 µA for each output bit at 1 (25.69 µA at code 0, 26.56 µA at code 63; `op` at five codes, schematics, before commit ff16fb3).
 - Cause: each bit's inverter was the minimum device (l = 0.15 µm), whose off PMOS leaks that much at ff, 125 °C while its input sits at VDD.
 - Fix: the inverters are long-channel (w = 0.42, l = 1 µm); the current no longer moves with the code (25.693 µA at codes 0, 32 and 63). The PTAT trim's inverters in vref_trim are the older minimum devices and were not changed.
+
+## Amplifier bench lost its supply figure with the nine-unit PNP array
+
+- Symptom: in the CI sign-off run of commit b23bcf2 the `amp` bench at tt, 27 °C printed no amp_dvos_uv, so row amp_supply failed with one of nine runs empty; the log shows the fresh operating point at 1.98 V reached only by ngspice's transient fallback, after gmin and source stepping failed on the array's emitter nodes.
+- Cause: the bench solved two fresh operating points, one at each end of the amplifier's supply; with 121 PNP instances in the core's array the plain solve from ngspice's own guess no longer converges everywhere, and the fallback's end state does not hold the amplifier's output at its set level.
+- Fix: DC sweeps of the amplifier's supply in 60 mV steps from the corner's own supply, where the bench's first operating point was solved, out to 1.62 and to 1.98 V, each point solved from its neighbour and checked for the running state and the held output. A single sweep from 1.62 V was tried first: its first point, a fresh solve, fell to the transient fallback at slow_cold, -40 °C and ran for more than 14 minutes. amp_supply 0.67 µV at tt, 27 °C and 0.13 µV at fast_hot, 125 °C (`signoff sim`).

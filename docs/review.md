@@ -65,7 +65,7 @@ These findings concern the trim by shape. It was chosen on the model's populatio
 |---|---|---|---|---|---|
 | BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but a worse worst die, 27.6 against 24.6 ppm/°C for the output trim alone; population of commit e7a0f46), so no mode swaps the pair, and the circuit has no new test mode | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built, so no `loop` row or mode transient is owed to one; the model's CHOP pin stays for the population only, held low in every comparison with the circuit | docs/population.md |
 | BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's slope per % is 8 to 16% shallower than the transistors' (−4.77 against −5.18 to −5.69 mV). Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
-| BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every strategy judged with every group's σ at its measured value and at its 95% upper bound (×1.28); 100 fresh transistor dies check the model's bands; the locked-seed row is kept as a guard only (to be built) | `make population` (scenarios at both σ); `make fresh` against the model's band of 100 dies | with today's trim the model's band of 100 dies holds 11 to 22 above 30 ppm/°C and 44 to 60 above 15; `make fresh` gives 14 and 54, inside; its median 16.2 and 90th percentile 34.4 against the model's 13.5 to 18.0 and 30.4 to 40.0, inside. The choice is judged at the upper bound: 0 of 1,000 above 30, worst 24.6 ppm/°C | docs/population.md, this table |
+| BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every group's σ at its measured value and at its 95% upper bound (×1.28); each group's shape measured again on the built design (`make sensitivity`, all groups and the parts of 'rest', 330 runs, and `make shapes`); 100 fresh transistor dies check the model's bands for 100 dies (`scripts/population.py --fresh`); row tc_every_die kept as a guard only | `make population` (scenarios calibrated and upper, production's trim on every model die); `make fresh` against the model's band of 100 dies, figure by figure | met for the one-in-1,000 bound: with every group at its upper bound the model holds 0 of 1,000 dies above 30 ppm/°C (worst 28.9, mean + 3σ 21.5; at the measured σ 0 above 30, worst 23.0; docs/population.md, generated on commit 8e98a4c). Not met for the bands: make fresh's figures lie inside the model's 100-die band on 3 of 8 (above 30, worst, VREF's low end); the model's dies read 1 to 2 ppm/°C better in the bulk (transistors 12 above 15, median 11.0, 90th percentile 15.8, mean + 3σ 19.9, VREF's high end +0.341%; model's bands 1 to 8, 8.8 to 9.8, 12.3 to 14.2, 16.2 to 19.3, +0.208 to +0.260%). Attempts, each a `scripts/population.py` run on 1,000 dies: (1) shapes of the one-unit array, PNPs scaled by 1/9 in variance (commit d22c877): 3 of 8; (2) shapes measured on the built design: 3 of 8 (the record); (3) with the model's own error against the circuit without mismatch added to every die (`--nominal-curve`, the fresh run's die without mismatch: a −0.083 mV, b +0.5 µV/K, c +7.1 mV): 2 of 8, median 10.4 against 11.0 (band 10.0 to 10.8), 90th percentile band 12.9 to 14.7, upper bound worst 27.0; (4) with each drawn group's mean shape added (`--group-means`), alone 3 of 8 and with (3) 2 of 8, upper bound worst 27.2 and 25.7. The locked 30 with every group (`make sensitivity`, group all): TC after trim 11.0 ± 2.9, worst 24.0 ppm/°C, none above 30 | docs/population.md, signoff/pending (population_bands), this table |
 | BP4 the output trim's span and place | medium | built: ±2% in 64 steps (measured −1.98 to +1.91%, 0.0589 to 0.0696% a step at tt, 27 °C); six binary segments at R3's VSS end, each shunted by an xhigh_po resistor through an nfet_01v8 switch with its body on VSS, so every node of the trim sits within 70 mV of VSS (ip/vref_otrim.spice); R3 re-centred so that the mid code puts the circuit without mismatch 0.2% over target | rows psrr_otrim_ends, line_otrim_ends and tc_otrim_ends (codes 0 and 63 at each corner's own temperature), otrim_step_min, otrim_step_max, otrim_span_down, otrim_span_up (`codes`, 27 °C, every corner); the planted fault otrim_bits_swapped; the output codes that the fresh dies and the model's dies use | PSRR with the trim at code 0 and 63: 47.97 to 57.85 dB at tt and slow_cold, −40, 27 and 125 °C (`signoff sim`, commit 6a98ee3, drawn leaves extracted), against 48.58 to 61.63 dB at code 32 at the nine points; the sign-off run's figures are in the README's table. The fresh dies use output codes 16 to 43 and the model's 1,000 dies 10 to 47: no die reaches an end | signoff run, docs/population.md, this table |
 | BP5 the new trim's reads against CI's processor time | medium | built: the output code computed from one reading at the mid code and the fitted step table (each bit's share of VREF), then one reading at that code, and a third only where that reading points to another code (`vref/trimsearch.py`, output_trim); the `trim`, `tc` and `codes` benches run it | tests/test_trimsearch.py (known codes, sign and scale, a wrong table taken up by the verify read, the nearer of two kept in either order, garbled readings failing); the reads on the model's dies; CI's processor time | `make fresh`'s 100 dies and its die without mismatch read TPIN once (7, where the first reading already points to code 32), twice (81) or three times (13), 2.06 on average, and the model's 1,000 dies 1.97 on average, 3 at most, against up to six for the bit-by-bit search; CI's processor time in the README (Sign-off) | docs/population.md, README |
 
@@ -113,6 +113,24 @@ The TC part, `make sensitivity` on commit b265739 (the `tc_shape` bench of runs/
 | all | all | 0.345% | 3.83 | 17.19 | 8.63 | 8.45 | 41.75 |
 
 With every group at once, 4 of the 30 samples are above 30 ppm/°C. The same target on commit dc24ae4 (the `tc` bench, which has no untrimmed curve) gave σ of the TC after trim of 2.28 (legs), 5.90 (taps), 4.44 (pair), 3.70 (rest of the amplifier), 0.87 (curvature), 5.56 (rest) and 8.38 ppm/°C (all), 3 of 30 above 30; the circuit of the TC path is the same, and the two runs draw different values for some groups (taps 0.144 and 0.125% untrimmed), which is the spread of a 30-sample σ and the order of the draws. The PNPs carry almost all of 'rest': their mismatch tilts the curve (σ of the untrimmed TC 3.64 ppm/°C) while it barely moves the value at 27 °C, which is what no trim at 27 °C can read; each sample's shape is in docs/population.md. The nominal TC at tt is 10.7 ppm/°C.
+
+On the built design (the output trim, PTAT code held at 16, Q1 of 9 and Q2 of 72 units), `make sensitivity` ran again for every group and the parts of 'rest' (330 runs of `tc_shape`, schematics, locked 30 seeds; commits 7eb7c76 and c5b2280 ('rest' and 'all'), whose circuits are the same; the parts of 'rest' with the local change of one test file), each sample trimmed by production's trim. Every sample gave its figures. `make shapes` wrote model/shapes.json from them.
+
+| group | σ of the untrimmed error | mean TC after trim | σ of the TC after trim | lowest | highest | σ of the slope b |
+|---|---|---|---|---|---|---|
+| legs | 0.140% | 8.84 ppm/°C | 0.73 ppm/°C | 7.95 | 11.33 | 1.66 µV/K |
+| taps | 0.123% | 9.49 ppm/°C | 1.20 ppm/°C | 7.96 | 13.35 | 2.90 µV/K |
+| pair | 0.309% | 8.23 ppm/°C | 0.11 ppm/°C | 8.11 | 8.46 | 0.03 µV/K |
+| rest of the amplifier | 0.106% | 8.98 ppm/°C | 1.08 ppm/°C | 8.04 | 12.97 | 2.35 µV/K |
+| curvature generator | 0.001% | 8.74 ppm/°C | 0.61 ppm/°C | 7.54 | 10.08 | 1.41 µV/K |
+| rest | 0.083% | 9.69 ppm/°C | 1.24 ppm/°C | 8.18 | 12.61 | 3.25 µV/K |
+| of which the PNPs | 0.028% | 9.43 ppm/°C | 1.01 ppm/°C | 8.01 | 11.39 | 2.70 µV/K |
+| of which R1 and R3 | 0.076% | 8.88 ppm/°C | 0.70 ppm/°C | 8.03 | 10.51 | 1.66 µV/K |
+| of which both trims' segments | 0.039% | 8.84 ppm/°C | 0.54 ppm/°C | 8.06 | 10.05 | 0.94 µV/K |
+| of which the mirror's other devices | 0.001% | 8.43 ppm/°C | 0.06 ppm/°C | 8.29 | 8.57 | 0.10 µV/K |
+| all | 0.425% | 10.99 ppm/°C | 2.94 ppm/°C | 7.74 | 24.05 | 5.57 µV/K |
+
+The output trim takes the input pair's flat error out whole (σ of the TC after trim 0.11 against 4.45 ppm/°C with the PTAT trim alone), and the nine-unit array cuts the PNPs' slope σ from 7.1 to 2.7 µV/K. With every group at once none of the 30 is above 30 ppm/°C (worst 24.0); mean + 3σ is 19.8 ppm/°C, over the stretch row tc_mismatch's 15.
 
 ## Crossings
 
