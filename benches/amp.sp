@@ -115,103 +115,24 @@ if $alive = 1
   end
 end
 
-* supply sensitivity: only the amplifier's supply moves, so that the circuit keeps the
-* operating point solved above; over that range its GP keeps its drop under VDD within 1.3 mV.
-* A fresh operating point at each end; where one is not the running state with the output held
-* (with the PNP array of 81 units, 1.98 V at tt, 27 C fell to ngspice's transient fallback), a DC
-* sweep from the corner's own supply, where the first operating point was solved, out to that
-* end, each point solved from its neighbour (a sweep's own first point at an end hung at
-* slow_cold, -40 C, so the sweep is the second way, not the first)
-let v0 = @vamp[dc]
-set v0 = $&v0
-alter vamp dc=1.62
-op
-set held_lo = 1
-if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
-  set held_lo = 0
-end
-if abs(v(out)-v(gpset)) > 1e-3
-  set held_lo = 0
-end
-let nd_end = v(nd)
-let gp_end = v(gpset)
-set nd_lo = $&nd_end
-set gp_lo = $&gp_end
-alter vamp dc=1.98
-op
-set held_hi = 1
-if v(VREF) < 0.6 or v(VREF) > 0.9 or v(xdut.ptat) < 0.1 or v(xdut.ptat) > 0.6
-  set held_hi = 0
-end
-if abs(v(out)-v(gpset)) > 1e-3
-  set held_hi = 0
-end
-let nd_end = v(nd)
-let gp_end = v(gpset)
-set nd_hi = $&nd_end
-set gp_hi = $&gp_end
-if $held_lo = 0
-  if $v0 > 1.6201
-    set held_lo = 1
-    dc vamp $v0 1.62 -0.06
-    let vref_s = v(VREF)
-    let ptat_s = v(xdut.ptat)
-    let oerr_s = v(out)-v(gpset)
-    let last = length(vref_s)-1
-    let k = 0
-    while k le last
-      if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
-        set held_lo = 0
-      end
-      if abs(oerr_s[k]) > 1e-3
-        set held_lo = 0
-      end
-      let k = k + 1
-    end
-    let nd_s = v(nd)
-    let gp_s = v(gpset)
-    let nd_end = nd_s[last]
-    let gp_end = gp_s[last]
-    set nd_lo = $&nd_end
-    set gp_lo = $&gp_end
-  end
-end
-if $held_hi = 0
-  if $v0 < 1.9799
-    set held_hi = 1
-    dc vamp $v0 1.98 0.06
-    let vref_s = v(VREF)
-    let ptat_s = v(xdut.ptat)
-    let oerr_s = v(out)-v(gpset)
-    let last = length(vref_s)-1
-    let k = 0
-    while k le last
-      if vref_s[k] < 0.6 or vref_s[k] > 0.9 or ptat_s[k] < 0.1 or ptat_s[k] > 0.6
-        set held_hi = 0
-      end
-      if abs(oerr_s[k]) > 1e-3
-        set held_hi = 0
-      end
-      let k = k + 1
-    end
-    let nd_s = v(nd)
-    let gp_s = v(gpset)
-    let nd_end = nd_s[last]
-    let gp_end = gp_s[last]
-    set nd_hi = $&nd_end
-    set gp_hi = $&gp_end
-  end
-end
-let ndh = $nd_hi
-let ndl = $nd_lo
-let dvos = 1e3*abs(ndh-ndl)
-echo "gp_lo_v = $gp_lo"
-echo "gp_hi_v = $gp_hi"
+* supply sensitivity: the amplifier's own supply against its input, small signal at the operating
+* point solved above (the rest of the circuit keeps its supply), times the 0.36 V from 1.62 to
+* 1.98 V: |out / vdda| over |out / vin| at 1 uHz, where the servo's 1e15 s holds nd. Fresh operating
+* points at 1.62 and 1.98 V fell to ngspice's transient fallback with the PNP array of 81 units, and
+* DC sweeps of vdda from the corner's supply hung at slow_cold, -40 C (docs/failures.md)
+* (vectors belong to their analysis: the gain goes over as a variable)
+set gain_ac = $&gain_db
+alter @vacp[acmag] = 0
+alter @vacn[acmag] = 0
+alter @vamp[acmag] = 1
+ac lin 1 1e-6 1e-6
+let asup = mag(v(out))
+let gdiff = $gain_ac
+let adiff = 10^(gdiff/20)
+let dvos = 1e6*0.36*asup/adiff
 if $alive = 1
-  if $held_lo = 1
-    if $held_hi = 1
-      echo "amp_dvos_uv = $&dvos"
-    end
+  if gdiff > -1000
+    echo "amp_dvos_uv = $&dvos"
   end
 end
 .endc

@@ -208,4 +208,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - Symptom: in the CI sign-off run of commit b23bcf2 the `amp` bench at tt, 27 °C printed no amp_dvos_uv, so row amp_supply failed with one of nine runs empty; the log shows the fresh operating point at 1.98 V reached only by ngspice's transient fallback, after gmin and source stepping failed on the array's emitter nodes.
 - Cause: the bench solved two fresh operating points, one at each end of the amplifier's supply; with 121 PNP instances in the core's array the plain solve from ngspice's own guess no longer converges everywhere, and the fallback's end state does not hold the amplifier's output at its set level.
-- Fix: DC sweeps of the amplifier's supply in 60 mV steps from the corner's own supply, where the bench's first operating point was solved, out to 1.62 and to 1.98 V, each point solved from its neighbour and checked for the running state and the held output. A single sweep from 1.62 V was tried first: its first point, a fresh solve, fell to the transient fallback at slow_cold, -40 °C and ran for more than 14 minutes. amp_supply 0.67 µV at tt, 27 °C and 0.13 µV at fast_hot, 125 °C (`signoff sim`).
+- Fix: the supply change is taken small-signal at the operating point that the bench has already solved: |out/VDDA| over |out/VIN| at 1 µHz, where the servo's 1e15 s holds its node, times the 0.36 V from 1.62 to 1.98 V; 0.62 µV at tt, 27 °C against 0.67 µV from operating points at the two ends where they converged (`signoff sim` of amp). Tried first and left: DC sweeps of the amplifier's supply from the corner's own supply (a sweep's first point, a fresh solve, hung for more than 14 minutes at slow_cold, -40 °C, and fell to the transient fallback at fast_hot, 27 °C), and fresh operating points at the ends with such a sweep as the second way (the end at 1.98 V at tt, 27 °C still gave no figure in signoff's run).
