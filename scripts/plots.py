@@ -197,11 +197,11 @@ def plot_population(ctx):
     if made is None:
         raise Missing(f"{record} names no commit for the population's run")
     words = (f"{dies} dies of the Verilog-A model each, every group at its measured sigma (source: model); "
-             f"{ctx.population}/population_calibrated.csv and population_{CHOSEN[1]}.csv, make population on commit "
+             f"{ctx.population}/population_{CHOSEN[1]}.csv, both trims on the same dies, make population on commit "
              f"{made.group(1)} (docs/population.md)")
     fig, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    fig.suptitle("TC after one trim at 27 degC over the model's population", fontsize=11)
-    fig.text(0.5, 0.87, textwrap.fill(words, 110), ha="center", fontsize=7)
+    fig.suptitle("TC after one trim at 27 degC over the model's population", fontsize=11, y=0.99)
+    fig.text(0.5, 0.83, textwrap.fill(words, 110), ha="center", fontsize=7)
     bins = [2 * i for i in range(0, 41)]
     axis.hist(today["ptat_tc_ppm"], bins=bins, color="0.6", label="the specified PTAT trim alone, bit by bit")
     axis.hist(chosen[f"{CHOSEN[0]}_tc_ppm"], bins=bins, alpha=0.7,
@@ -211,7 +211,7 @@ def plot_population(ctx):
     axis.set_ylabel("dies")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    fig.tight_layout(rect=(0, 0, 1, 0.85))
+    fig.tight_layout(rect=(0, 0, 1, 0.80))
     ctx.save(fig, "vref_population")
 
 

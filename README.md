@@ -1,6 +1,6 @@
 # cavern-vref
 
-cavern-vref is a trimmable, curvature-corrected bandgap voltage reference for SKY130 (sky130A), meant for automotive and industrial sensor-interface chips whose converters need a full-scale reference that holds from -40 to 125 °C after one trim at 27 °C. It gives VREF = 0.750 V from a 1.62 to 1.98 V supply into 10 pF. A 5-bit trim of the PTAT resistor spans about ±2% of the output, a 6-bit output trim at R3's VSS end scales VREF by about ±2% in steps of about 0.062%, and a test mode routes the PTAT node, a base-emitter replica or VREF itself to a test pin for the production tester. Production holds the PTAT code at the circuit's least-TC code and trims the value with the output trim, from two readings of the test pin at 27 °C (Trim, below).
+cavern-vref is a trimmable, curvature-corrected bandgap voltage reference for SKY130 (sky130A), meant for automotive and industrial sensor-interface chips whose converters need a full-scale reference that holds from -40 to 125 °C after one trim at 27 °C. It gives VREF = 0.750 V from a 1.62 to 1.98 V supply into 10 pF. A 5-bit trim of the PTAT resistor spans about ±2% of the output, a 6-bit output trim at R3's VSS end scales VREF by about ±2% in steps of about 0.062%, and a test mode routes the PTAT node, a base-emitter replica or VREF itself to a test pin for the production tester. Production holds the PTAT code at the circuit's least-TC code and trims the value with the output trim, from one to three readings of the test pin at 27 °C (docs/datasheet.md, Trim).
 
 Every block is a SPICE subcircuit at transistor level on the kit's devices. The core's matched structures are drawn by klayout.db scripts (the 11×11 PNP array, the interdigitated resistor array and the common-centroid input pair), pass DRC in KLayout and Magic and LVS in netgen, and every whole-circuit row is simulated on their extraction. A small register, `vref_ctrl` (SystemVerilog), holds the trim code, the test mode and the output trim's code in front of the pins and goes through the kit's stock OpenROAD flow. A Verilog-A model, whose parameters are fitted to the leaves at each corner, answers for VREF against temperature, supply, trim code and test mode where transistor runs are too long, such as the production trim over a population of dies.
 

@@ -208,7 +208,7 @@ The model against the whole circuit after the same trim, at each corner (`model`
 
 ![TC after trim over the model's population](img/vref_population.png)
 
-The box TC after one trim at 27 °C over the model's population of 1,000 dies, each group's mismatch drawn by its measured shape at its measured σ: today's circuit with the PTAT trim alone, and the trim chosen for the next circuit (an output trim, the PTAT code at its least-TC code, the PNP array at nine times its units), which is not built yet (`make population`, docs/population.md).
+The box TC after one trim at 27 °C over the model's population of 1,000 dies of the built design, each group's mismatch drawn by the shape measured on it at its measured σ: production's trim (the output trim, PTAT code held at 16) against the specified PTAT trim searched bit by bit on the same dies (`make population`, docs/population.md, generated on commit 8e98a4c).
 
 ![VREF of every fresh die after its trim](img/vref_fresh.png)
 
