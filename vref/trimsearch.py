@@ -8,8 +8,9 @@ mismatch, and only the output-scale trim takes the value:
    trim's step table (OUT_WEIGHTS, each bit's share of VREF): no search.
 3. Load that code (mode stays 11); wait CODE_WAIT; read TPIN again. If the second reading and the table
    point to another code, load it, wait and read a third time, and keep whichever of the two read nearer
-   the aim. Two reads a die, three at most, against six for the bit-by-bit search.
-4. Load mode 00 with the chosen codes, and write them to the part's one-time memory.
+   the aim. One to three reads a die (one where the first reading already points to the mid code), against six
+   for the bit-by-bit search.
+4. Load mode 00 with the chosen codes; the chip that holds the IP keeps them and loads them into vref_ctrl.
 
 TPIN in mode 11 is VREF through R3 into the tester's 100 Mohm, so the aim on TPIN is the target less that
 division (tpin_aim).
@@ -37,7 +38,7 @@ PTAT_CODE = 16  # held: the least-TC PTAT code of the circuit without mismatch (
 # table misses, and a die's own steps move by their segments' mismatch
 OUT_WEIGHTS = (0.0006167, 0.0012297, 0.0024453, 0.0049122, 0.0098608, 0.0197612)
 MODE_WAIT = 300e-6  # after entering mode 11: TPIN within 0.01% (row mode11_settle)
-CODE_WAIT = 200e-6  # after a code change in mode 11: ten time constants of R3 into TPIN's 60 pF (19 us)
+CODE_WAIT = 200e-6  # after a code change in mode 11: ten time constants of R3 into TPIN's 60 pF (19 us), estimated
 
 
 class TrimError(RuntimeError):
