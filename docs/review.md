@@ -66,8 +66,8 @@ These findings concern the trim by shape. It was chosen on the model's populatio
 | BP1 swapping the amplifier's inputs alone turns the core into a latch | high | no chopper: the population shows that reading the pair's offset does not pay at the tail (with the PNP array of nine times the units, at the upper bound: 47 dies above 15 ppm/°C against 90 without it, but a worse worst die, 27.6 against 24.6 ppm/°C for the output trim alone; population of commit e7a0f46), so no mode swaps the pair, and the circuit has no new test mode | the strategies' table of `make population` (split_chop against output) | closed without a circuit: no such mode is built, so no `loop` row or mode transient is owed to one; the model's CHOP pin stays for the population only, held low in every comparison with the circuit | docs/population.md |
 | BP2 leg A against leg B is flat, and the population's shapes are assumed | high | each group's shape measured: every sample's untrimmed curve less the curve without mismatch fitted onto 1, T and VBE(T) (vref/shapes.py, scripts/shapes.py, model/shapes.json), and the population draws each group's (a, b, c) from its measured covariance, the input pair apart; 'rest' drawn by its parts (PNPs, R1 and R3, trim, mirror) | the population's one-reading regression against the transistors' in docs/population.md, and each transistor sample replayed on the model | the legs are not PTAT-shaped: b per a −1.34 µV/K per mV (flat would be 0, PTAT +3.33); the taps follow VBE (−2.59, r = −1.00); the pair is flat (b σ 0.06 µV/K); the PNPs tilt and bow with no value (b σ 7.1 µV/K, r = +0.05 with a). The model's slope after today's trim per % of untrimmed error is −4.77 mV against −5.40 (DC3's 64 dies), −5.18 (`make fresh`) and −5.69 (locked 30), each inside its sampling band; r −0.80 against −0.87 (DC3's 64: just outside the band of 64, −0.86 to −0.71), −0.82 and −0.87; residual 1.37 mV against 1.20, 1.46 and 1.14, inside; slope σ 2.28 mV against 2.43, 2.52 (`make fresh`: just outside the band of 100, 2.04 to 2.51) and 2.26. So the model's slope per % is 8 to 16% shallower than the transistors' (−4.77 against −5.18 to −5.69 mV). Replayed, the samples' TC on the model is within +0.1 to +0.5 ppm/°C on average of the transistors', −7.3 to +7.3 ppm/°C at worst, where the bit-by-bit search lands one code apart | docs/population.md, this table |
 | BP3 one die in 1,000 cannot be shown from 30-sample calibrations alone | medium | every group's σ at its measured value and at its 95% upper bound (×1.28); each group's shape measured again on the built design (`make sensitivity`, all groups and the parts of 'rest', 330 runs, and `make shapes`); 100 fresh transistor dies check the model's bands for 100 dies (`scripts/population.py --fresh`); row tc_every_die kept as a guard only | `make population` (scenarios calibrated and upper, production's trim on every model die); `make fresh` against the model's band of 100 dies, figure by figure | met for the one-in-1,000 bound: with every group at its upper bound the model holds 0 of 1,000 dies above 30 ppm/°C (worst 28.9, mean + 3σ 21.5; at the measured σ 0 above 30, worst 23.0; docs/population.md, generated on commit 8e98a4c). Not met for the bands: make fresh's figures lie inside the model's 100-die band on 3 of 8 (above 30, worst, VREF's low end); the model's dies read 1 to 2 ppm/°C better in the bulk (transistors 12 above 15, median 11.0, 90th percentile 15.8, mean + 3σ 19.9, VREF's high end +0.341%; model's bands 1 to 8, 8.8 to 9.8, 12.3 to 14.2, 16.2 to 19.3, +0.208 to +0.260%). Attempts, each a `scripts/population.py` run on 1,000 dies: (1) shapes of the one-unit array, PNPs scaled by 1/9 in variance (commit d22c877): 3 of 8; (2) shapes measured on the built design: 3 of 8 (the record); (3) with the model's own error against the circuit without mismatch added to every die (`--nominal-curve`, the fresh run's die without mismatch: a −0.083 mV, b +0.5 µV/K, c +7.1 mV): 2 of 8, median 10.4 against 11.0 (band 10.0 to 10.8), 90th percentile band 12.9 to 14.7, upper bound worst 27.0; (4) with each drawn group's mean shape added (`--group-means`), alone 3 of 8 and with (3) 2 of 8, upper bound worst 27.2 and 25.7. The locked 30 with every group (`make sensitivity`, group all): TC after trim 11.0 ± 2.9, worst 24.0 ppm/°C, none above 30 | docs/population.md, signoff/pending (population_bands), this table |
-| BP4 the output trim's span and place | medium | built: ±2% in 64 steps (measured −1.98 to +1.91%, 0.0589 to 0.0696% a step at tt, 27 °C); six binary segments at R3's VSS end, each shunted by an xhigh_po resistor through an nfet_01v8 switch with its body on VSS, so every node of the trim sits within 70 mV of VSS (ip/vref_otrim.spice); R3 re-centred so that the mid code puts the circuit without mismatch 0.2% over target | rows psrr_otrim_ends, line_otrim_ends and tc_otrim_ends (codes 0 and 63 at each corner's own temperature), otrim_step_min, otrim_step_max, otrim_span_down, otrim_span_up (`codes`, 27 °C, every corner); the planted fault otrim_bits_swapped; the output codes that the fresh dies and the model's dies use | PSRR with the trim at code 0 and 63: 47.97 to 57.85 dB at tt and slow_cold, −40, 27 and 125 °C (`signoff sim`, commit 6a98ee3, drawn leaves extracted), against 48.58 to 61.63 dB at code 32 at the nine points; the sign-off run's figures are in the README's table. The fresh dies use output codes 16 to 43 and the model's 1,000 dies 10 to 47: no die reaches an end | signoff run, docs/population.md, this table |
-| BP5 the new trim's reads against CI's processor time | medium | built: the output code computed from one reading at the mid code and the fitted step table (each bit's share of VREF), then one reading at that code, and a third only where that reading points to another code (`vref/trimsearch.py`, output_trim); the `trim`, `tc` and `codes` benches run it | tests/test_trimsearch.py (known codes, sign and scale, a wrong table taken up by the verify read, the nearer of two kept in either order, garbled readings failing); the reads on the model's dies; CI's processor time | `make fresh`'s 100 dies and its die without mismatch read TPIN once (7, where the first reading already points to code 32), twice (81) or three times (13), 2.06 on average, and the model's 1,000 dies 1.97 on average, 3 at most, against up to six for the bit-by-bit search; CI's processor time in the README (Sign-off) | docs/population.md, README |
+| BP4 the output trim's span and place | medium | built: ±2% in 64 steps (measured −1.98 to +1.91%, 0.0589 to 0.0696% a step at tt, 27 °C); six binary segments at R3's VSS end, each shunted by an xhigh_po resistor through an nfet_01v8 switch with its body on VSS, so every node of the trim sits within 70 mV of VSS (ip/vref_otrim.spice); R3 re-centred so that the mid code puts the circuit without mismatch 0.2% over target | rows psrr_otrim_ends, line_otrim_ends and tc_otrim_ends (codes 0 and 63 at each corner's own temperature), otrim_step_min, otrim_step_max, otrim_span_down, otrim_span_up (`codes`, 27 °C, every corner); the planted fault otrim_bits_swapped; the output codes that the fresh dies and the model's dies use | met in the CI sign-off run of commit cb941b1 (drawn leaves extracted): PSRR 48.33 to 55.57 dB, line 0.019 to 0.235 mV and TC 8.07 to 9.83 ppm/°C with the output trim at code 0 and 63 at the three corners (at code 32 and after the trim: PSRR 48.58 to 61.63 dB, TC 7.67 to 9.37 ppm/°C); steps 0.0584 to 0.0717%, span −1.976 to +1.903% at 27 °C at every corner; the planted fault otrim_bits_swapped is caught by otrim_step_min. Also `signoff sim` of psrr at codes 0 and 63 at tt and slow_cold, −40, 27 and 125 °C: 47.97 to 57.85 dB (commit 6a98ee3). The fresh dies use output codes 16 to 43 and the model's 1,000 dies 10 to 47: no die reaches an end | signoff run, docs/population.md, this table |
+| BP5 the new trim's reads against CI's processor time | medium | built: the output code computed from one reading at the mid code and the fitted step table (each bit's share of VREF), then one reading at that code, and a third only where that reading points to another code (`vref/trimsearch.py`, output_trim); the `trim`, `tc` and `codes` benches run it | tests/test_trimsearch.py (known codes, sign and scale, a wrong table taken up by the verify read, the nearer of two kept in either order, garbled readings failing); the reads on the model's dies; CI's processor time | `make fresh`'s 100 dies and its die without mismatch read TPIN once (7, where the first reading already points to code 32), twice (81) or three times (13), 2.06 on average, and the model's 1,000 dies 1.97 on average, 3 at most, against up to six for the bit-by-bit search; `.ci/run` on a clean clone of commit cb941b1: 179.4 processor minutes and 35.3 minutes on 8 cores, against 136.6 on commit 5e6c3a5: the output trim's rows and the 121-unit array cost more than the trim's reads saved; under the 200 minutes, not well under (README, Sign-off) | docs/population.md, README |
 
 ## Planted faults
 
@@ -79,6 +79,7 @@ Each is a patch that signoff applies to a copy of the tree; the first lines of e
 | bjt_missing_via (`signoff/vref_layout.toml`) | one Q2 emitter of the drawn PNP array without its via | lvs | caught | signoff run |
 | curv_r5_half (`signoff/vref.toml`) | the correction's resistor R5 drawn as one of its two series units | curv_lift_hot (`curvdelta`, 125 °C) | caught: the lift is 6.39 to 6.54 mV at the three corners against 2.5 to 5.0 mV (`signoff sim` on a patched copy, commit after 652903a). The model bench on the same copy (tt) fits the correction's slope ginl at 3.56e-7 A/V against 2.13e-7 A/V for the circuit as drawn | signoff run, this table |
 | ctrl_reset_code (`signoff/vref.toml`) | the register resets the trim code to 15 instead of 16 | logic_bench (`logic`) | caught: 51 failures (Icarus, patched copy) | signoff run |
+| otrim_bits_swapped (`signoff/vref.toml`) | the output trim's bits 3 and 4 wired to each other's segment, so VREF falls by 15 steps from output code 15 to 16 | otrim_step_min (`codes`, 27 °C) | caught (the CI sign-off run's faults, commit cb941b1) | signoff run |
 
 ## Mismatch sensitivity
 
