@@ -118,7 +118,7 @@ end
 * supply sensitivity: the amplifier's own supply against its input, small signal at the operating
 * point solved above (the rest of the circuit keeps its supply), times the 0.36 V from 1.62 to
 * 1.98 V: |out / vdda| over |out / vin| at 1 uHz, where the servo's 1e15 s holds nd. Fresh operating
-* points at 1.62 and 1.98 V fell to ngspice's transient fallback with the PNP array of 81 units, and
+* points at 1.62 and 1.98 V fell to ngspice's transient fallback with the PNP array of 121 instances, and
 * DC sweeps of vdda from the corner's supply hung at slow_cold, -40 C (docs/failures.md)
 * (vectors belong to their analysis: the gain goes over as a variable)
 set gain_ac = $&gain_db

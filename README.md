@@ -195,7 +195,7 @@ ngspice turns the kit's res_xhigh_po body into a voltage-dependent source and dr
 - `signoff/vref.toml` (kind models) runs the whole-circuit and block benches in `benches/` at the corners of `signoff/vref.limits.toml` (tt at 1.8 V and 27 °C, slow_cold at ss, 1.62 V and -40 °C, fast_hot at ff, 1.98 V and 125 °C), with 30 fixed-seed mismatch samples where a row asks for them. The drawn leaves are simulated from their extraction, the other leaves from their schematics.
 - `signoff/vref_layout.toml` (kind analog) holds the drawn leaves to zero DRC errors in KLayout's and Magic's decks, to an LVS match in netgen, and to one row on each leaf alone at the same corners, and runs the planted layout fault.
 
-`.ci/run` on a clean clone of commit cb941b1, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 35.3 minutes on 8 cores (over the 30 minutes that CI aims at: the two `amp` points at slow_cold, −40 °C ran last and alone) and took 179.4 processor minutes (user 10,678 s, system 86 s, from `/usr/bin/time` around `.ci/run`, alone on the machine); 492 tests passed. On 2 cores that is about 90 minutes of work for each core, inside the 120 minutes that CI has, but nearer the 200-minute ceiling than before: the output trim's rows (codes at 64 codes, `tc`, `psrr` and `line` at both ends, the planted fault on the codes bench) and the array of 121 PNP instances in every whole-circuit simulation raised it from 136.6 processor minutes (commit 5e6c3a5), and the `amp` bench at slow_cold, whose operating points need gmin stepping on the array, ran about 12 minutes a point. Both configurations ended SIGNOFF OPEN: every failed item stands in `signoff/pending` (amp_idd and pair_offset). The commits after it change docs, generated records and a docstring only. The generated tables and plots of this file and the datasheet come from that run.
+`.ci/run` on a clean clone of commit cb941b1, with an empty HOME and a fresh Python virtual environment that held only what `.ci/run` installs, exited 0 in 35.3 minutes on 8 cores (over the 30 minutes that CI aims at: the two `amp` points at slow_cold, −40 °C ran last and alone) and took 179.4 processor minutes (user 10,678 s, system 86 s, from `/usr/bin/time` around `.ci/run`, alone on the machine); 492 tests passed. On 2 cores that is about 90 minutes of work for each core, inside the 120 minutes that CI has, but nearer the 200-minute ceiling than before: the output trim's rows (codes at 64 codes, `tc`, `psrr` and `line` at both ends, the planted fault on the codes bench) and the array of 121 PNP instances in every whole-circuit simulation raised it from 136.6 processor minutes (commit 5e6c3a5), and the `amp` bench at slow_cold, whose operating points need gmin stepping on the array, ran about 12 minutes a point. Both configurations ended SIGNOFF OPEN: every failed item stands in `signoff/pending` (amp_idd and pair_offset). The commits after it change docs, generated records, a docstring and a bench comment only. The generated tables and plots of this file and the datasheet come from that run.
 
 Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists each unmet row with its reason and every part of the specification not built yet.
 

@@ -24,7 +24,7 @@ The start-up compares node A with its own PNP, fed at a quarter of the start-up'
 | TPIN | output | test pin, for a tester's 100 MΩ ∥ 50 pF |
 | TRIM4..TRIM0 | input | trim code at 0 to VDD logic levels; code 16 is mid, and VREF rises with the code |
 | TM1, TM0 | input | test mode |
-| OTRIM5..OTRIM0 | input | output trim code at 0 to VDD logic levels; code 32 is mid, VREF rises with the code, about 0.062% a step (-1.98 to +1.91% at tt, 27 °C) |
+| OTRIM5..OTRIM0 | input | output trim code at 0 to VDD logic levels; code 32 is mid, VREF rises with the code, about 0.062% a step (-1.98 to +1.91% at tt, 27 °C: `codes` bench, CI sign-off run of commit cb941b1, core extracted) |
 
 | TM1 TM0 | TPIN | curvature correction |
 |---|---|---|
