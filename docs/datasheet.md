@@ -35,7 +35,7 @@ The start-up compares node A with its own PNP, fed at a quarter of the start-up'
 
 Mode 10 reads a replica so that the test pin's 50 pF never loads node A, which the start-up senses. Mode 11 turns the correction off, which moves VREF at 27 °C by no more than row curv_lift_trim allows (±0.1 mV).
 
-Entering mode 10 with TPIN at 0 V moves VREF by 0.0098 to 0.0124 mV up to 200 µs after the return to mode 00 (row mode10_bump, ≤ 1 mV; `tpinvbe` bench at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C, commit 45d7bba, schematic leaves with the drawn leaves extracted). Entering mode 11 with TPIN at 0 V shares VREF's 10 pF with the tester's 50 pF, so VREF falls to 0.10 to 0.13 V and R3 then charges both. TPIN comes within 0.01% of its final value 168 to 229 µs after the mode's edge (`mode11` bench at the nine points, commit 6a98ee3, drawn leaves extracted; slowest at slow_cold, 125 °C); with Q1 of one unit it took 150 to 206 µs and VREF 150 to 205 µs (commit 45d7bba). The tester waits 300 µs after selecting mode 11 before it reads TPIN (row mode11_settle). The `trim` bench reads TPIN in mode 11 as a DC operating point, which is a fully settled reading, so its results hold for a tester only after this wait.
+Entering mode 10 with TPIN at 0 V moves VREF by 0.0098 to 0.0124 mV up to 200 µs after the return to mode 00 (row mode10_bump, ≤ 1 mV; `tpinvbe` bench at tt, slow_cold and fast_hot, each at -40, 27 and 125 °C, commit 45d7bba, schematic leaves with the drawn leaves extracted). Entering mode 11 with TPIN at 0 V shares VREF's 10 pF with the tester's 50 pF, so VREF falls to 0.10 to 0.13 V and R3 then charges both. TPIN comes within 0.01% of its final value 168 to 229 µs after the mode's edge (`mode11` bench at the nine points, commit 6a98ee3, drawn leaves extracted, a plain deck without the resistor body's temperature coefficient; with it R3, and so this wait, is longer at -40 °C); with Q1 of one unit it took 150 to 206 µs and VREF 150 to 205 µs (commit 45d7bba). The tester waits 300 µs after selecting mode 11 before it reads TPIN (row mode11_settle). The `trim` bench reads TPIN in mode 11 as a DC operating point, which is a fully settled reading, so its results hold for a tester only after this wait.
 
 ## Electrical characteristics
 
@@ -182,7 +182,7 @@ The drawn leaves, from their GDS by `scripts/layout_png.py`.
 
 The production tester trims each die once at 27 °C, by the output trim alone; the PTAT code stays at 16, the code at which the circuit without mismatch has its least box TC at all three corners (8.1, 9.4 and 7.8 ppm/°C at tt, slow_cold and fast_hot; codes 15 and 17 give 9.9 to 11.5; `tc_code`, schematics, commit ff16fb3):
 
-1. Power the die up and load PTAT code 16, output code 32 and mode 11 in one register load, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF. Wait 300 µs (row mode11_settle: TPIN within 0.01% of its final value after 168 to 229 µs at the nine points).
+1. Power the die up and load PTAT code 16, output code 32 and mode 11 in one register load, so that TPIN reads VREF through the T-switch into the tester's 100 MΩ ∥ 50 pF. Wait 300 µs (row mode11_settle: TPIN within 0.01% of its final value after 168 to 229 µs at the nine points, without the resistor body's temperature coefficient).
 2. Aim at 0.750 V × (1 − 365 kΩ / 100 MΩ) = 0.74726 V, since the source behind TPIN (R3 with the output trim at its mid code, 0.36 MΩ, and the T-switch, about 5 kΩ) and the tester's input divide VREF.
 3. Read TPIN. The output code whose predicted reading lies nearest the aim follows from that reading and the step table, each output bit's share of VREF (0.0617, 0.1230, 0.2445, 0.4912, 0.9861 and 1.9761% for OTRIM0 to OTRIM5, fitted to all 64 codes by the `codes` bench at tt, 27 °C).
 4. Load that output code (mode stays 11), wait 200 µs (ten time constants of R3 into TPIN's 60 pF; estimated, not simulated as a transient), and read TPIN again. If this second reading and the table point to another code, load it, wait and read a third time, and keep whichever of the two read nearer the aim.
